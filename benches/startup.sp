@@ -1,0 +1,34 @@
+* mitwell start-up of the bias
+.include spice/mitwell.spice
+.include benches/fixture.inc
+.param cdet=5p supply_start=0 enable=0
+
+xdut vdd vddd 0 in vref vret out pd rst mitwell
+
+* The supply ramps from zero in 1 us, or is up and the enable arrives
+* Reset is held, as the sequencer holds it while the bias starts.
+vsupply vsupply 0 pwl(0 {supply_start * vdd} 2u {supply_start * vdd} 3u {vdd})
+vpd pd_source 0 pwl(0 {enable * vddd} 2u {enable * vddd} 2.01u 0)
+rpd pd_source pd 1k
+vrst rst 0 {vddd}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save i(vsense)
+
+* Ramp the supply with the macro enabled
+tran 10n 40u 0 20n
+let macro_current = -i(vsense)
+wrdata startup_ramp.dat macro_current
+
+* Enable with the supply up
+alterparam enable = 1
+alterparam supply_start = 1
+reset
+tran 10n 40u 0 20n
+let macro_current = -i(vsense)
+wrdata startup_enable.dat macro_current
+.endc
+.end

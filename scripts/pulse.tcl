@@ -1,0 +1,39 @@
+# Charge gain and decay of one pulse
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+measure::run {
+    set options [measure::arguments $argv {--start {1 0} --charge {1 0}} 1]
+    set path [lindex [dict get $options files] 0]
+    set start [measure::number [measure::option $options --start] --start]
+    set charge [measure::number [measure::option $options --charge] --charge]
+    if {$charge <= 0.0} {
+        measure::fail "--charge must be positive"
+    }
+
+    # Read the waveform
+    set table [measure::read_table $path time 2]
+    lassign [dict get $table columns] times values
+    measure::progress "read [llength $times] samples from $path"
+
+    # Measure the peak
+    set pulse [measure::pulse_peak $times $values $start]
+    set peak [dict get $pulse peak]
+    set signal {}
+    foreach v $values {
+        lappend signal [expr {[dict get $pulse baseline] - $v}]
+    }
+    measure::progress [format "peak %.6g mV at %.6g us" [expr {1e3 * $peak}]\
+        [expr {1e6 * [dict get $pulse time]}]]
+
+    # Fit the decay
+    set t1 [expr {[dict get $pulse time] + 0.3e-6}]
+    set fit [measure::decay_fit $times $signal $t1 [dict get $pulse index] $peak]
+    measure::progress [format "decay fit from %.6g to %.6g us in %d iterations,\
+        offset %.4g mV" [expr {1e6 * $t1}] [expr {1e6 * [dict get $fit t2]}]\
+        [dict get $fit iterations] [expr {1e3 * [dict get $fit offset]}]]
+
+    measure::figure gain_mv_fc [expr {1e3 * $peak / (1e15 * $charge)}]
+    measure::figure tau_us [expr {1e6 * [dict get $fit tau]}]
+    measure::figure residual_pct [expr {100.0 * [dict get $fit residual] / $peak}]
+}

@@ -1,0 +1,41 @@
+# Settling of the output after enable
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+measure::run {
+    set options [measure::arguments $argv {--enable {1 0} --band {1 0}} 1]
+    set path [lindex [dict get $options files] 0]
+    set enable [measure::number [measure::option $options --enable] --enable]
+    set band [measure::number [measure::option $options --band] --band]
+    if {$band <= 0.0} {
+        measure::fail "--band must be positive"
+    }
+
+    # Read the waveform
+    set table [measure::read_table $path time 2]
+    lassign [dict get $table columns] times values
+    set end [lindex $times end]
+    if {$enable < [lindex $times 0] || $enable >= $end} {
+        measure::fail "enable at $enable s is outside the data"
+    }
+    set final [lindex $values end]
+    measure::progress [format "read %d samples, final level %.6g V"\
+        [llength $times] $final]
+
+    # Find the last excursion
+    # The run must go on 10 us past it, or the last sample is no baseline.
+    set excursion [measure::last_excursion $times $values $final $band $enable]
+    set settled [expr {$excursion eq "" ? $enable : $excursion}]
+    if {$end - $settled < 10e-6} {
+        measure::fail [format "the data end %.4g us after the last excursion,\
+            need 10 us" [expr {1e6 * ($end - $settled)}]]
+    }
+    if {$excursion eq ""} {
+        measure::progress "output stays in the band after enable"
+    } else {
+        measure::progress [format "output last leaves the band at %.6g us"\
+            [expr {1e6 * $excursion}]]
+    }
+
+    measure::figure settle_us [expr {1e6 * ($settled - $enable)}]
+}
