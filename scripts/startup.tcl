@@ -6,8 +6,9 @@ measure::run {
     set options [measure::arguments $argv {--event {2 1}} 0]
     set events [measure::option $options --event]
 
-    # Measure each file
-    set worst {}
+    # Read each record
+    set records {}
+    set running 0.0
     foreach event $events {
         lassign $event event_text path
         set event_time [measure::number $event_text --event]
@@ -20,11 +21,30 @@ measure::run {
         if {$final == 0.0} {
             measure::fail "$path ends at zero current"
         }
-        set excursion [measure::last_excursion $times $currents $final\
-            [expr {0.02 * abs($final)}] $event_time]
-        set time [expr {$excursion eq "" ? 0.0 : 1e6 * ($excursion - $event_time)}]
-        measure::progress [format "%s: final %.6g A, within 2%% after %.6g us"\
-            $path $final $time]
+        set running [expr {max($running, abs($final))}]
+        lappend records $path $event_time $times $currents
+    }
+
+    # Measure each record against the running current
+    # Every record ends in the same state, so the largest final current is
+    # the running one. A record that ends away from it never started, and
+    # its time is the whole record after the event.
+    set band [expr {0.02 * $running}]
+    set worst {}
+    foreach {path event_time times currents} $records {
+        set final [lindex $currents end]
+        if {abs(abs($final) - $running) > $band} {
+            set time [expr {1e6 * ([lindex $times end] - $event_time)}]
+            measure::progress [format "%s: ends at %.6g A, not within 2%% of the\
+                running %.6g A, so it did not start in %.6g us" $path $final\
+                $running $time]
+        } else {
+            set excursion [measure::last_excursion $times $currents $final\
+                $band $event_time]
+            set time [expr {$excursion eq "" ? 0.0 : 1e6 * ($excursion - $event_time)}]
+            measure::progress [format "%s: final %.6g A, within 2%% after %.6g us"\
+                $path $final $time]
+        }
         if {$worst eq "" || $time > $worst} {
             set worst $time
         }

@@ -39,6 +39,22 @@ test startup_negative_current {
     near [dict get $figures time_us] [expr {log(50.0)}] 1e-3 time_us
 }
 
+test startup_dead_record_takes_its_length {
+    startup_file [scratch a.dat] 2e-6 1e-6 10e-6
+    startup_file [scratch b.dat] 1e-6 2e-6 0.5e-6
+    set figures [expect_figures [run_script startup --event 2e-6 [scratch a.dat]\
+        --event 1e-6 [scratch b.dat]] time_us]
+    near [dict get $figures time_us] 29.0 1e-3 time_us
+}
+
+test startup_dead_record_first {
+    startup_file [scratch a.dat] 2e-6 1e-6 10e-6
+    startup_file [scratch b.dat] 1e-6 2e-6 0.5e-6
+    set figures [expect_figures [run_script startup --event 1e-6 [scratch b.dat]\
+        --event 2e-6 [scratch a.dat]] time_us]
+    near [dict get $figures time_us] 29.0 1e-3 time_us
+}
+
 test startup_zero_current_fails {
     startup_file [scratch a.dat] 2e-6 1e-6 0.0
     expect_failure [run_script startup --event 2e-6 [scratch a.dat]] "zero current"
