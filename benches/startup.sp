@@ -13,22 +13,23 @@ rpd pd_source pd 1k
 vrst rst 0 {vddd}
 
 .control
+* Probe the reference branch, the diode that sets vbp
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save i(vsense)
+save @n.xdut.xsplit.xbias.xmp2.nsg13_hv_pmos[ids]
 
 * Ramp the supply with the macro enabled
 tran 10n 40u 0 20n
-let macro_current = -i(vsense)
-wrdata startup_ramp.dat macro_current
+let reference = @n.xdut.xsplit.xbias.xmp2.nsg13_hv_pmos[ids]
+wrdata startup_ramp.dat reference
 
 * Enable with the supply up
 alterparam enable = 1
 alterparam supply_start = 1
 reset
 tran 10n 40u 0 20n
-let macro_current = -i(vsense)
-wrdata startup_enable.dat macro_current
+let reference = @n.xdut.xsplit.xbias.xmp2.nsg13_hv_pmos[ids]
+wrdata startup_enable.dat reference
 .endc
 .end

@@ -3,10 +3,11 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::run {
-    set options [measure::arguments $argv {--enable {1 0} --band {1 0}} 1]
+    set options [measure::arguments $argv {--enable {1 0} --band {1 0} --awake {1 0}} 1]
     set path [lindex [dict get $options files] 0]
     set enable [measure::number [measure::option $options --enable] --enable]
     set band [measure::number [measure::option $options --band] --band]
+    set awake [measure::number [measure::option $options --awake] --awake]
     if {$band <= 0.0} {
         measure::fail "--band must be positive"
     }
@@ -22,19 +23,28 @@ measure::run {
     measure::progress [format "read %d samples, final level %.6g V"\
         [llength $times] $final]
 
-    # Find the last excursion
-    # The run must go on 10 us past it, or the last sample is no baseline.
-    set excursion [measure::last_excursion $times $values $final $band $enable]
-    set settled [expr {$excursion eq "" ? $enable : $excursion}]
-    if {$end - $settled < 10e-6} {
-        measure::fail [format "the data end %.4g us after the last excursion,\
-            need 10 us" [expr {1e6 * ($end - $settled)}]]
-    }
-    if {$excursion eq ""} {
-        measure::progress "output stays in the band after enable"
+    # Check that the output woke up
+    # A macro that never wakes rests at its power-down level and would look
+    # settled, so its time is the whole record after enable.
+    if {$final < $awake} {
+        measure::progress [format "final level %.6g V is below the awake level\
+            %.6g V, so the output did not wake" $final $awake]
+        set settled $end
     } else {
-        measure::progress [format "output last leaves the band at %.6g us"\
-            [expr {1e6 * $excursion}]]
+        # Find the last excursion
+        # The run must go on 10 us past it, or the last sample is no baseline.
+        set excursion [measure::last_excursion $times $values $final $band $enable]
+        set settled [expr {$excursion eq "" ? $enable : $excursion}]
+        if {$end - $settled < 10e-6} {
+            measure::fail [format "the data end %.4g us after the last excursion,\
+                need 10 us" [expr {1e6 * ($end - $settled)}]]
+        }
+        if {$excursion eq ""} {
+            measure::progress "output stays in the band after enable"
+        } else {
+            measure::progress [format "output last leaves the band at %.6g us"\
+                [expr {1e6 * $excursion}]]
+        }
     }
 
     measure::figure settle_us [expr {1e6 * ($settled - $enable)}]

@@ -30,54 +30,67 @@ proc expected_settle_us {step tau band} {
 
 test settle_falling_step {
     settle_file [scratch s.dat] 0.1 2e-6
-    set figures [expect_figures [run_script settle [scratch s.dat] --enable 5e-6\
+    set figures [expect_figures [run_script settle [scratch s.dat] --awake 1.0 --enable 5e-6\
         --band 0.002] settle_us]
     near [dict get $figures settle_us] [expected_settle_us 0.1 2e-6 0.002] 1e-3 settle_us
 }
 
 test settle_rising_step {
     settle_file [scratch s.dat] -0.1 4e-6
-    set figures [expect_figures [run_script settle [scratch s.dat] --enable 5e-6\
+    set figures [expect_figures [run_script settle [scratch s.dat] --awake 1.0 --enable 5e-6\
         --band 0.002] settle_us]
     near [dict get $figures settle_us] [expected_settle_us -0.1 4e-6 0.002] 1e-3 settle_us
 }
 
 test settle_inside_band {
     settle_file [scratch s.dat] 0.001 2e-6
-    set figures [expect_figures [run_script settle [scratch s.dat] --enable 5e-6\
+    set figures [expect_figures [run_script settle [scratch s.dat] --awake 1.0 --enable 5e-6\
         --band 0.002] settle_us]
     expect {[dict get $figures settle_us] == 0} "settle_us is not 0"
 }
 
 test settle_short_record_fails {
     settle_file [scratch s.dat] 0.1 2e-6 20e-6
-    expect_failure [run_script settle [scratch s.dat] --enable 5e-6 --band 0.002]\
+    expect_failure [run_script settle [scratch s.dat] --awake 1.0 --enable 5e-6 --band 0.002]\
         "need 10 us"
 }
 
 test settle_late_glitch_fails {
     settle_file [scratch s.dat] 0.1 2e-6 40e-6 35e-6
-    expect_failure [run_script settle [scratch s.dat] --enable 5e-6 --band 0.002]\
+    expect_failure [run_script settle [scratch s.dat] --awake 1.0 --enable 5e-6 --band 0.002]\
         "need 10 us"
 }
 
 test settle_enable_past_data_fails {
     settle_file [scratch s.dat] 0.1 2e-6
-    expect_failure [run_script settle [scratch s.dat] --enable 50e-6 --band 0.002]\
+    expect_failure [run_script settle [scratch s.dat] --awake 1.0 --enable 50e-6 --band 0.002]\
         "outside the data"
 }
 
 test settle_missing_file_fails {
-    expect_failure [run_script settle [scratch absent.dat] --enable 5e-6 --band 0.002]\
+    expect_failure [run_script settle [scratch absent.dat] --awake 1.0 --enable 5e-6 --band 0.002]\
         "no such file"
 }
 
 test settle_nonnumeric_fails {
-    expect_failure [run_script settle [case pulse_nonnumeric.dat] --enable 1e-6\
+    expect_failure [run_script settle [case pulse_nonnumeric.dat] --awake 1.0 --enable 1e-6\
         --band 0.002] "line 12: not a number"
 }
 
 test settle_truncated_fails {
-    expect_failure [run_script settle [case pulse_truncated.dat] --enable 1e-6\
+    expect_failure [run_script settle [case pulse_truncated.dat] --awake 1.0 --enable 1e-6\
         --band 0.002] "line 42: expected 2 fields, found 1"
+}
+
+test settle_output_never_wakes {
+    settle_file [scratch s.dat] 0.1 2e-6
+    set figures [expect_figures [run_script settle [scratch s.dat] --awake 1.5\
+        --enable 5e-6 --band 0.002] settle_us]
+    near [dict get $figures settle_us] 35.0 1e-3 settle_us
+}
+
+test settle_missing_awake_fails {
+    settle_file [scratch s.dat] 0.1 2e-6
+    expect_failure [run_script settle [scratch s.dat] --enable 5e-6 --band 0.002]\
+        "missing option --awake"
 }

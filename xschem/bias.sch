@@ -173,23 +173,23 @@ T {output filters} 2400 -440 0 0 0.3 0.3 {}
 T {gate nodes draw no current, so a high R costs no headroom} 2400 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2400 -300 0 0 {name=R2 w=0.5u l=96.4u model=rhigh body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -330 0 1 {name=l105 sig_type=std_logic lab=vbp_raw}
-C {lab_pin.sym} 2400 -270 0 1 {name=l106 sig_type=std_logic lab=vbp_mid}
-C {sg13g2_pr/rhigh.sym} 2400 -180 0 0 {name=R3 w=0.5u l=96.4u model=rhigh body=vdd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 -210 0 1 {name=l107 sig_type=std_logic lab=vbp_mid}
-C {lab_pin.sym} 2400 -150 0 1 {name=l108 sig_type=std_logic lab=vbp}
-T {625 kohm} 2430 -250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 -270 0 1 {name=l106 sig_type=std_logic lab=vbp}
+T {312 kohm} 2430 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 -240 0 0 {name=C2 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -270 0 1 {name=l109 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2600 -210 0 1 {name=l110 sig_type=std_logic lab=vdd}
-T {5.4 pF, 47 kHz, tail and buffer noise} 2630 -250 0 0 0.2 0.2 {}
+T {5.4 pF, 94 kHz, tail and buffer noise} 2630 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2400 20 0 0 {name=R4 w=0.5u l=96.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -10 0 1 {name=l111 sig_type=std_logic lab=vcn_raw}
-C {lab_pin.sym} 2400 50 0 1 {name=l112 sig_type=std_logic lab=vcn_mid}
-C {sg13g2_pr/rhigh.sym} 2400 140 0 0 {name=R5 w=0.5u l=96.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 110 0 1 {name=l113 sig_type=std_logic lab=vcn_mid}
-C {lab_pin.sym} 2400 170 0 1 {name=l114 sig_type=std_logic lab=vcn}
-T {625 kohm} 2430 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 50 0 1 {name=l112 sig_type=std_logic lab=vcn}
+T {312 kohm} 2430 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 80 0 0 {name=C3 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 50 0 1 {name=l115 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2600 110 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {2.4 pF, fold node noise via the pair's gds} 2630 70 0 0 0.2 0.2 {}
+T {2.4 pF, fold node noise via the pair gds} 2630 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -500 0 0 {name=MS8 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -500 0 0 {name=l117 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2420 -530 0 1 {name=l118 sig_type=std_logic lab=vbp_raw}
+C {lab_pin.sym} 2420 -470 0 1 {name=l119 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2420 -500 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {shorts the vbp filter until the loop runs, so the start does not stall on its capacitor} 2450 -560 0 0 0.2 0.2 {}
