@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := pulse linearity noise loop wake powerdown power startup
 CONFIG := signoff/mitwell.toml
 
-.PHONY: all netlists rtl table test unit clean
+.PHONY: all netlists rtl table test unit plots clean
 
 all: table
 
@@ -47,3 +47,19 @@ test: unit netlists rtl
 
 clean:
 	rm -rf build
+
+# Redraw the datasheet plots from the last sign-off run
+RUN := build/signoff/mitwell/spec
+CORNERS := tt slow fast
+
+plots:
+	@mkdir -p build/plots doc/plots
+	tclsh scripts/plot.tcl --title "Output pulse, 0.1 pC into 5 pF" \
+	  --x "time (us)" --y "output change (mV)" --xrange 0 42 --yrange -220 20 \
+	  --log none $(foreach c,$(CORNERS),--series $(c) $(RUN)/pulse/$(c)/pulse.dat time "v(out)" 1e6 1e3 1) \
+	  --out build/plots/pulse.mvg
+	tclsh scripts/plot.tcl --title "Input-referred noise current, 5 pF" \
+	  --x "frequency (Hz)" --y "noise (A per root Hz)" --xrange 1 1e8 --yrange 1e-14 1e-10 \
+	  --log xy $(foreach c,$(CORNERS),--series $(c) $(RUN)/noise/$(c)/noise.dat frequency inoise_total 1 1 0) \
+	  --out build/plots/noise.mvg
+	for plot in pulse noise; do magick mvg:build/plots/$$plot.mvg PNG24:doc/plots/$$plot.png; done
