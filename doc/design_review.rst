@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it
-and got only the specification and the plan. They worked concrete cases by hand
-and reported only faults that they could show. The table keeps each finding,
-its fix, and the testbench or run that now covers it. Where the run has not been
-built yet, the item stands in ``signoff/pending``.
+Before any design work the plan was checked against the specification alone,
+by working concrete cases through it: headroom, range, stability and start-up
+at the worst corner, the logic's sequences and the run times. Only faults
+with a failing case were kept. The table gives each one, its fix, and the
+testbench or run that now covers it. Where that run is not built yet, the item
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -11,11 +11,17 @@ from the stray capacitance is not removed by the driven wells. That leaves
 132 e rms and the follower 110 e rms.
 
 Attempt 1, recorded: pair at 1000 um by 0.5 um, sinks at 30 um by 12 um,
-follower at 200 um by 1 um, filtered bias. 443 e rms.
+follower at 200 um by 1 um, bias outputs behind 625 kohm filters. 443 e rms.
 
-Attempt 2, recorded: as attempt 1 with the bias outputs filtered and the
-folded branches at 12 uA. 432 e rms.
+Attempt 2, recorded: filters at 312 kohm, folded branches at 12 uA (the design
+now in the schematics). 432 e rms.
 
-A prototype run with the tail raised from 110 uA to 165 uA gave 424 e rms at the
-fast corner, which is still over the limit and takes the supply current well
-past the budget of about 150 uA. The row stays in signoff/pending.
+Attempt 3, recorded: the netlist of attempt 2 with the tail doubled to 220 uA
+and the sinks widened to match, run outside the sign-off on the fast corner's noise deck.
+411 e rms, with the pair at 164 e rms and the bias at 122 e rms. The supply
+current would then be about 280 uA at tt (0.92 mW), far past the budget of
+about 150 uA and close to the 1 mW row, and the row is still missed.
+
+The three attempts and the budget show the row out of reach at the fast
+corner while the resistor alone takes 340 e rms. It stays printed as unmet in
+signoff/pending with its best figure, 432 e rms within the current budget.
