@@ -98,7 +98,7 @@ C {lab_pin.sym} 580 100 0 0 {name=l53 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 70 0 1 {name=l54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 130 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {sink replica, 1/30.5 of the sink} 510 150 0 0 0.2 0.2 {}
+T {sink replica, same L as the sinks} 510 150 0 0 0.2 0.2 {}
 T {n cascode bias} 900 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MP4 l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 0 {name=l57 sig_type=std_logic lab=vbp_raw}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 880 -50 0 0 {name=l61 sig_type=std_logic lab=vcn_raw}
 C {lab_pin.sym} 920 -80 0 1 {name=l62 sig_type=std_logic lab=vcn_raw}
 C {lab_pin.sym} 920 -20 0 1 {name=l63 sig_type=std_logic lab=nfoot}
 C {lab_pin.sym} 920 -50 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {core cascode device} 810 0 0 0 0.2 0.2 {}
+T {cascode replica} 810 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 150 0 0 {name=MN5 l=35u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 150 0 0 {name=l65 sig_type=std_logic lab=vcn_raw}
 C {lab_pin.sym} 920 120 0 1 {name=l66 sig_type=std_logic lab=nfoot}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1380 -100 0 0 {name=l77 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1420 -130 0 1 {name=l78 sig_type=std_logic lab=phead}
 C {lab_pin.sym} 1420 -70 0 1 {name=l79 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1420 -100 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {core cascode device} 1310 -50 0 0 0.2 0.2 {}
+T {cascode replica} 1310 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 150 0 0 {name=MN7 l=12u w=0.59u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 150 0 0 {name=l81 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 120 0 1 {name=l82 sig_type=std_logic lab=vcp}
