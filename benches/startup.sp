@@ -13,10 +13,11 @@ rpd pd_source pd 1k
 vrst rst 0 {vddd}
 
 .control
-* Probe the reference branch, the diode that sets vbp
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+
+* Probe the reference branch, the diode that sets vbp
 save @n.xdut.xsplit.xbias.xmp2.nsg13_hv_pmos[ids]
 
 * Ramp the supply with the macro enabled
