@@ -1,5 +1,6 @@
 * mitwell loop stability
 .include spice/mitwell.spice
+.include benches/leaves.inc
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 .param cdet=0 bias_current=0 reset_on=0

@@ -1,5 +1,6 @@
 * mitwell active power
 .include spice/mitwell.spice
+.include benches/leaves.inc
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 .param cdet=5p

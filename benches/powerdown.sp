@@ -1,5 +1,6 @@
 * mitwell power-down current
 .include spice/mitwell.spice
+.include benches/leaves.inc
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 .param cdet=5p

@@ -1,5 +1,6 @@
 * mitwell pulse response
 .include spice/mitwell.spice
+.include benches/leaves.inc
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst mitwell

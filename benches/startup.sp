@@ -1,5 +1,6 @@
 * mitwell start-up of the bias
 .include spice/mitwell.spice
+.include benches/leaves.inc
 .include benches/fixture.inc
 .param cdet=5p supply_start=0 enable=0
 

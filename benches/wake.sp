@@ -1,5 +1,6 @@
 * mitwell wake-up with the sequencer
 .include spice/mitwell.spice
+.include benches/leaves.inc
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 .include benches/seq_cosim.inc
