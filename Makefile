@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := pulse linearity noise loop wake powerdown power startup
 CONFIG := signoff/mitwell.toml
 
-.PHONY: all netlists rtl table test unit plots clean
+.PHONY: all netlists rtl table test unit plots clean crossings FORCE
 
 all: table
 
@@ -48,18 +48,23 @@ test: unit netlists rtl
 clean:
 	rm -rf build
 
-# Redraw the datasheet plots from the last sign-off run
-RUN := build/signoff/mitwell/spec
-CORNERS := tt slow fast
+# Run each block's shortest benches once at the crossing corners
+# This is a record for the datasheet, outside CI. The corners of one bench
+# share its run folder, so they run in turn; run the benches with -j4 or so.
+CROSSINGS := crossings/mitwell-crossings.toml
+CROSSING_CORNERS := slow_cold_3v6 fast_hot_3v0 passives_wcs_ff_cold passives_bcs_ss_hot
+CROSSING_BENCHES := pulse linearity noise loop wake powerdown startup
 
-plots:
-	@mkdir -p build/plots doc/plots
-	tclsh scripts/plot.tcl --title "Output pulse, 0.1 pC into 5 pF" \
-	  --x "time (us)" --y "output change (mV)" --xrange 0 42 --yrange -220 20 \
-	  --log none $(foreach c,$(CORNERS),--series $(c) $(RUN)/pulse/$(c)/pulse.dat time "v(out)" 1e6 1e3 1) \
-	  --out build/plots/pulse.mvg
-	tclsh scripts/plot.tcl --title "Input-referred noise current, 5 pF" \
-	  --x "frequency (Hz)" --y "noise (A per root Hz)" --xrange 1 1e8 --yrange 1e-14 1e-10 \
-	  --log xy $(foreach c,$(CORNERS),--series $(c) $(RUN)/noise/$(c)/noise.dat frequency inoise_total 1 1 0) \
-	  --out build/plots/noise.mvg
-	for plot in pulse noise; do magick mvg:build/plots/$$plot.mvg PNG24:doc/plots/$$plot.png; done
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+	@grep -h '^row ' $^
+
+build/crossings/%.log: $(NETLISTS) build/rtl/mitwell_seq.vvp FORCE
+	@mkdir -p build/crossings
+	@rm -f $@
+	@for corner in $(CROSSING_CORNERS); do \
+	  echo "== $* at $$corner"; \
+	  signoff sim $(CROSSINGS) $* --corner $$corner --samples 0 >> $@ 2>&1 \
+	    || echo "run failed: $* at $$corner" >> $@; \
+	done
+
+FORCE:

@@ -8,10 +8,12 @@ vlogic vddd 0 {vddd}
 
 * References through their own tracks
 vreference reference 0 1.8
-rref reference vref 10
-cref vref 0 100n
-rret reference vret 10
-cret vret 0 100n
+rref reference vref_dec 10
+cref vref_dec 0 100n
+vsense_ref vref_dec vref 0
+rret reference vret_dec 10
+cret vret_dec 0 100n
+vsense_ret vret_dec vret 0
 
 * Detector and next stage
 cdet in 0 {cdet}

@@ -9,15 +9,23 @@ xdut vdd vddd 0 in vref vret out pd rst mitwell
 * Detector current, 10 ns edges and 20 ns top
 idet 0 in pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)
 
-* Logic held active
-vpd pd 0 0
-vrst rst 0 0
+* Logic held active through its drivers
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vrst rst_source 0 0
+rrst rst_source rst 1k
+
+* Start the loop at its rest levels
+* The operating point can fail its gmin and source stepping with mismatch,
+* and the transient fallback then leaves the amplifier recovering for tens
+* of microseconds.
+.nodeset v(in)=1.8 v(xdut.vo)=1.8
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(out)
+save v(out) v(xdut.vo) v(in) v(xdut.xsplit.xcore.fa) v(xdut.xsplit.xcore.fb)
 
 * Run each charge
 compose charges values 0.02p 0.05p 0.1p 0.2p 0.3p 0.4p 0.5p
@@ -27,7 +35,12 @@ while index < length(charges)
   alterparam charge = $&charge
   reset
   tran 1n 3u 0 5n
-  wrdata linearity_{$&index}.dat v(out)
+  let out = v(out)
+  let vo = v(xdut.vo)
+  let input = v(in)
+  let fold_vo = v(xdut.xsplit.xcore.fa)
+  let fold_mirror = v(xdut.xsplit.xcore.fb)
+  wrdata linearity_{$&index}.dat out vo input fold_vo fold_mirror
   let index = index + 1
 end
 .endc

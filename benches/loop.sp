@@ -12,8 +12,10 @@ iinject 0 vo dc 0 ac 0
 
 * Detector bias and logic
 idet 0 in dc {bias_current} ac 0
-vpd pd 0 0
-vrst rst 0 {reset_on * vddd}
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vrst rst_source 0 {reset_on * vddd}
+rrst rst_source rst 1k
 
 .control
 set num_threads=1

@@ -15,10 +15,25 @@ rrst rst_source rst 1k
 
 .control
 set num_threads=1
-save i(vsense) i(vlogic)
+save i(vsense) i(vlogic) i(vsense_ref) i(vsense_ret)
 tran 10n 30u 0 50n
-meas tran supply avg i(vsense) from=25u to=30u
-let ivdd_na = supply * 1e9
+
+* Sum the pin currents
+* In power-down the clamps tie vo, in and out to the reference, so a leak to
+* vss there is fed through vret and vref, not vdd.
+meas tran analog avg i(vsense) from=25u to=30u
+meas tran logic avg i(vlogic) from=25u to=30u
+meas tran reference avg i(vsense_ref) from=25u to=30u
+meas tran return avg i(vsense_ret) from=25u to=30u
+let i_vdd_na = abs(analog) * 1e9
+let i_vddd_na = abs(logic) * 1e9
+let i_vref_na = abs(reference) * 1e9
+let i_vret_na = abs(return) * 1e9
+let ivdd_na = i_vdd_na + i_vddd_na + i_vref_na + i_vret_na
+echo "i_vdd_na = $&i_vdd_na"
+echo "i_vddd_na = $&i_vddd_na"
+echo "i_vref_na = $&i_vref_na"
+echo "i_vret_na = $&i_vret_na"
 echo "ivdd_na = $&ivdd_na"
 .endc
 .end

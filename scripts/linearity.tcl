@@ -3,24 +3,39 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::run {
-    set options [measure::arguments $argv {--start {1 0} --point {2 1}} 0]
+    set options [measure::arguments $argv {--start {1 0} --vref {1 0} --point {2 1}} 0]
     set start [measure::number [measure::option $options --start] --start]
+    set vref [measure::number [measure::option $options --vref] --vref]
     set points [measure::option $options --point]
     if {[llength $points] < 7} {
         measure::fail "[llength $points] points given, need at least 7"
     }
 
-    # Measure each peak
+    # Measure each peak and the swing of the fold nodes
     set charges {}
     set peaks {}
+    set excursions {0.0 0.0}
     foreach point $points {
         lassign $point charge_text path
         set charge [measure::number $charge_text --point]
-        set table [measure::read_table $path time 2]
-        lassign [dict get $table columns] times values
+        if {$charge <= 0.0} {
+            measure::fail "--point charge must be positive"
+        }
+        set table [measure::read_table $path time]
+        set times [lindex [dict get $table columns] 0]
+        lassign [measure::pick $table $path {out vo input fold_vo fold_mirror}]\
+            values vo input fold_vo fold_mirror
+        measure::check_rest $times $vo $start $vref vo
+        measure::check_rest $times $input $start $vref input
         set pulse [measure::pulse_peak $times $values $start]
         lappend charges $charge
         lappend peaks [dict get $pulse peak]
+        set index 0
+        foreach fold [list $fold_vo $fold_mirror] {
+            set excursion [measure::excursion $times $fold $start]
+            lset excursions $index [expr {max([lindex $excursions $index], $excursion)}]
+            incr index
+        }
     }
 
     # Fit the line and report each deviation
@@ -40,5 +55,20 @@ measure::run {
         set worst [expr {max($worst, abs($percent))}]
     }
 
+    # Compare the peak per unit charge
+    set ratios {}
+    foreach charge $charges peak $peaks {
+        lappend ratios [expr {$peak / $charge}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]
+    set spread [expr {100.0 * ([tcl::mathfunc::max {*}$ratios]
+                               - [tcl::mathfunc::min {*}$ratios]) / $mean}]
+    measure::progress [format "peak per unit charge spreads by %.4f%%, fold nodes\
+        swing by %.4g and %.4g mV" $spread [expr {1e3 * [lindex $excursions 0]}]\
+        [expr {1e3 * [lindex $excursions 1]}]]
+
     measure::figure inl_pct $worst
+    measure::figure gain_spread_pct $spread
+    measure::figure fold_vo_excursion_mv [expr {1e3 * [lindex $excursions 0]}]
+    measure::figure fold_mirror_excursion_mv [expr {1e3 * [lindex $excursions 1]}]
 }

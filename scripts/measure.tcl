@@ -197,6 +197,86 @@ proc measure::read_table {path scale {count {}}} {
     return [dict create names $names columns $columns]
 }
 
+# Pick named columns of a table
+proc measure::pick {table path names} {
+    set found {}
+    foreach name $names {
+        set index [lsearch -exact [dict get $table names] $name]
+        if {$index < 1} {
+            fail "$path has no column '$name' (columns: [join [dict get $table names] {, }])"
+        }
+        lappend found [lindex [dict get $table columns] $index]
+    }
+    return $found
+}
+
+# Check that a node rests before an event
+# Over the last microsecond before the event the node must stay within
+# 50 mV of the reference and move by less than 1 mV. An amplifier that is
+# still recovering from a poor operating point fails here, not in the fit.
+proc measure::check_rest {times values start reference name} {
+    set count 0
+    set sum 0.0
+    foreach t $times v $values {
+        if {$t >= $start - 1e-6 && $t < $start} {
+            if {$count == 0} {
+                set low $v
+                set high $v
+            }
+            set low [expr {min($low, $v)}]
+            set high [expr {max($high, $v)}]
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    if {$count < 5} {
+        fail "only $count samples of $name in the microsecond before the\
+              event at $start s, need 5"
+    }
+    set distance [expr {max(abs($low - $reference), abs($high - $reference))}]
+    if {$distance > 0.05} {
+        fail [format "%s is not at rest before the event: it reaches %.4g V,\
+              %.4g mV from the reference %.4g V" $name\
+              [expr {abs($low - $reference) > abs($high - $reference) ? $low : $high}]\
+              [expr {1e3 * $distance}] $reference]
+    }
+    if {$high - $low > 1e-3} {
+        fail [format "%s is still moving before the event: %.4g mV in the\
+              last microsecond" $name [expr {1e3 * ($high - $low)}]]
+    }
+    return [expr {$sum / $count}]
+}
+
+# Find the largest swing of a node from its level before an event
+proc measure::excursion {times values start} {
+    set sum 0.0
+    set count 0
+    foreach t $times v $values {
+        if {$t < $start} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    if {$count < 5} {
+        fail "only $count samples before the start at $start s, need 5\
+              for the rest level"
+    }
+    set rest [expr {$sum / $count}]
+    set largest {}
+    foreach t $times v $values {
+        if {$t >= $start} {
+            set distance [expr {abs($v - $rest)}]
+            if {$largest eq "" || $distance > $largest} {
+                set largest $distance
+            }
+        }
+    }
+    if {$largest eq ""} {
+        fail "no samples after the start at $start s"
+    }
+    return $largest
+}
+
 # Find the peak of a falling pulse
 # The signal is the baseline minus the output, so a positive charge gives a
 # positive peak. A pulse that rises further than it falls is refused.

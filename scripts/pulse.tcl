@@ -3,18 +3,26 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::run {
-    set options [measure::arguments $argv {--start {1 0} --charge {1 0}} 1]
+    set options [measure::arguments $argv {--start {1 0} --charge {1 0} --vref {1 0}} 1]
     set path [lindex [dict get $options files] 0]
     set start [measure::number [measure::option $options --start] --start]
     set charge [measure::number [measure::option $options --charge] --charge]
+    set vref [measure::number [measure::option $options --vref] --vref]
     if {$charge <= 0.0} {
         measure::fail "--charge must be positive"
     }
 
     # Read the waveform
-    set table [measure::read_table $path time 2]
-    lassign [dict get $table columns] times values
+    set table [measure::read_table $path time]
+    set times [lindex [dict get $table columns] 0]
+    lassign [measure::pick $table $path {out vo input}] values vo input
     measure::progress "read [llength $times] samples from $path"
+
+    # Check the amplifier at rest
+    measure::check_rest $times $vo $start $vref vo
+    set offset [expr {[measure::check_rest $times $input $start $vref input] - $vref}]
+    measure::progress [format "vo and input at rest, input offset %.4g mV"\
+        [expr {1e3 * $offset}]]
 
     # Measure the peak
     set pulse [measure::pulse_peak $times $values $start]
@@ -36,4 +44,5 @@ measure::run {
     measure::figure gain_mv_fc [expr {1e3 * $peak / (1e15 * $charge)}]
     measure::figure tau_us [expr {1e6 * [dict get $fit tau]}]
     measure::figure residual_pct [expr {100.0 * [dict get $fit residual] / $peak}]
+    measure::figure input_offset_mv [expr {1e3 * $offset}]
 }

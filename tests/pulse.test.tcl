@@ -3,7 +3,7 @@
 test pulse_exact_exponential {
     write_pulse [scratch p.dat] {{0.18 5e-6}} -offset 0.002
     set figures [expect_figures [run_script pulse [scratch p.dat] --start 1e-6\
-        --charge 1e-13] {gain_mv_fc tau_us residual_pct}]
+        --charge 1e-13 --vref 1.8] {gain_mv_fc tau_us residual_pct input_offset_mv}]
     near [dict get $figures gain_mv_fc] 1.82 1e-6 gain_mv_fc
     near [dict get $figures tau_us] 5.0 1e-4 tau_us
     expect {[dict get $figures residual_pct] < 1e-4} "residual is not near zero"
@@ -12,7 +12,7 @@ test pulse_exact_exponential {
 test pulse_long_time_constant {
     write_pulse [scratch p.dat] {{0.1 10e-6}} -end 56e-6
     set figures [expect_figures [run_script pulse [scratch p.dat] --start 1e-6\
-        --charge 50e-15] {gain_mv_fc tau_us residual_pct}]
+        --charge 50e-15 --vref 1.8] {gain_mv_fc tau_us residual_pct input_offset_mv}]
     near [dict get $figures gain_mv_fc] 2.0 1e-6 gain_mv_fc
     near [dict get $figures tau_us] 10.0 1e-4 tau_us
 }
@@ -82,58 +82,105 @@ proc projected_residual_pct {peak fraction tau tau_fast} {
 
 test pulse_fast_term_residual {
     write_pulse [scratch p.dat] {{0.097 5e-6} {0.003 50e-9}}
-    set figures [expect_figures [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13] {gain_mv_fc tau_us residual_pct}]
+    set figures [expect_figures [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13 --vref 1.8] {gain_mv_fc tau_us residual_pct input_offset_mv}]
     near [dict get $figures tau_us] 5.0 1e-3 tau_us
     near [dict get $figures residual_pct] [projected_residual_pct 0.1 0.03 5e-6 50e-9] 0.005 residual_pct
 }
 
 test pulse_slow_term_residual {
     write_pulse [scratch p.dat] {{0.097 5e-6} {0.003 300e-9}}
-    set figures [expect_figures [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13] {gain_mv_fc tau_us residual_pct}]
+    set figures [expect_figures [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13 --vref 1.8] {gain_mv_fc tau_us residual_pct input_offset_mv}]
     near [dict get $figures residual_pct] [projected_residual_pct 0.1 0.03 5e-6 300e-9] 0.005 residual_pct
 }
 
 test pulse_rising_fails {
     write_pulse [scratch p.dat] {{0.18 5e-6}} -sign -1.0
-    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13]\
+    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13 --vref 1.8]\
         "no falling pulse"
 }
 
 test pulse_short_record_fails {
     write_pulse [scratch p.dat] {{0.18 5e-6}} -end 20e-6
-    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13]\
+    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13 --vref 1.8]\
         "data end"
 }
 
 test pulse_short_baseline_fails {
     write_pulse [scratch p.dat] {{0.18 5e-6}} -start 40e-9 -step 10e-9
-    expect_failure [run_script pulse [scratch p.dat] --start 40e-9 --charge 1e-13]\
+    expect_failure [run_script pulse [scratch p.dat] --start 40e-9 --charge 1e-13 --vref 1.8]\
         "need 5"
 }
 
 test pulse_negative_charge_fails {
     write_pulse [scratch p.dat] {{0.18 5e-6}}
-    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge -1e-13]\
+    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge -1e-13 --vref 1.8]\
         "charge"
 }
 
 test pulse_case_file {
     set figures [expect_figures [run_script pulse [case pulse.dat] --start 1e-6\
-        --charge 1e-13] {gain_mv_fc tau_us residual_pct}]
+        --charge 1e-13 --vref 1.8] {gain_mv_fc tau_us residual_pct input_offset_mv}]
     near [dict get $figures tau_us] 1.0 1e-4 tau_us
 }
 
 test pulse_missing_file_fails {
-    expect_failure [run_script pulse [scratch absent.dat] --start 1e-6 --charge 1e-13]\
+    expect_failure [run_script pulse [scratch absent.dat] --start 1e-6 --charge 1e-13 --vref 1.8]\
         "no such file"
 }
 
 test pulse_nonnumeric_fails {
-    expect_failure [run_script pulse [case pulse_nonnumeric.dat] --start 1e-6\
-        --charge 1e-13] "line 12: not a number"
+    expect_failure [run_script pulse [case pulse_rest_nonnumeric.dat] --start 1e-6\
+        --charge 1e-13 --vref 1.8] "line 12: not a number"
 }
 
 test pulse_truncated_fails {
-    expect_failure [run_script pulse [case pulse_truncated.dat] --start 1e-6\
-        --charge 1e-13] "line 42: expected 2 fields, found 1"
+    expect_failure [run_script pulse [case pulse_rest_truncated.dat] --start 1e-6\
+        --charge 1e-13 --vref 1.8] "line 42: expected 4 fields, found 3"
+}
+
+test pulse_input_offset {
+    foreach offset {0.003 -0.004} {
+        write_pulse [scratch p.dat] {{0.18 5e-6}} -input [expr {1.8 + $offset}]
+        set figures [expect_figures [run_script pulse [scratch p.dat] --start 1e-6\
+            --charge 1e-13 --vref 1.8] {gain_mv_fc tau_us residual_pct input_offset_mv}]
+        near [dict get $figures input_offset_mv] [expr {1e3 * $offset}] 1e-4 input_offset_mv
+    }
+}
+
+test pulse_vo_moving_fails {
+    write_pulse [scratch p.dat] {{0.18 5e-6}} -slope 2e3
+    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13\
+        --vref 1.8] "vo is still moving"
+}
+
+test pulse_vo_slow_drift_passes {
+    write_pulse [scratch p.dat] {{0.18 5e-6}} -slope 5e2
+    expect_figures [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13\
+        --vref 1.8] {gain_mv_fc tau_us residual_pct input_offset_mv}
+}
+
+test pulse_input_away_fails {
+    foreach level {0.85 2.4} {
+        write_pulse [scratch p.dat] {{0.18 5e-6}} -input $level
+        expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13\
+            --vref 1.8] "input is not at rest"
+    }
+}
+
+test pulse_vo_at_rail_fails {
+    write_pulse [scratch p.dat] {{0.18 5e-6}} -vo 3.3
+    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13\
+        --vref 1.8] "vo is not at rest"
+}
+
+test pulse_missing_column_fails {
+    write_table [scratch p.dat] {time out input} {{0 1e-9} {0.9 0.9} {1.8 1.8}}
+    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13\
+        --vref 1.8] "no column 'vo'"
+}
+
+test pulse_missing_vref_fails {
+    write_pulse [scratch p.dat] {{0.18 5e-6}}
+    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13]\
+        "missing option --vref"
 }

@@ -133,13 +133,21 @@ proc time_axis {step end} {
 
 # Write a falling pulse
 # The signal is a sum of exponentials from the start plus an offset, and
-# the output is the baseline minus sign times the signal.
+# the output is the baseline minus sign times the signal. The amplifier's
+# vo and input rest at their levels, vo moving at a constant slope if one is
+# given, and the fold nodes follow the signal with the gains in -fold.
 proc write_pulse {path terms args} {
     set options [dict merge {-start 1e-6 -end 30e-6 -step 10e-9 -offset 0.0
-                             -baseline 0.9 -sign 1.0} $args]
+                             -baseline 0.9 -sign 1.0 -vo 1.8 -input 1.8
+                             -slope 0.0 -fold {0.0 0.0}} $args]
     dict with options {}
+    lassign ${-fold} fold_vo_gain fold_mirror_gain
     set times [time_axis ${-step} ${-end}]
     set values {}
+    set vo {}
+    set input {}
+    set fold_vo {}
+    set fold_mirror {}
     foreach t $times {
         set signal 0.0
         if {$t >= ${-start}} {
@@ -150,8 +158,13 @@ proc write_pulse {path terms args} {
             }
         }
         lappend values [expr {${-baseline} - ${-sign} * $signal}]
+        lappend vo [expr {${-vo} + ${-slope} * $t}]
+        lappend input ${-input}
+        lappend fold_vo [expr {0.5 + $fold_vo_gain * $signal}]
+        lappend fold_mirror [expr {0.6 + $fold_mirror_gain * $signal}]
     }
-    write_table $path {time v(out)} [list $times $values]
+    write_table $path {time out vo input fold_vo fold_mirror}\
+        [list $times $values $vo $input $fold_vo $fold_mirror]
 }
 
 # Load the tests
