@@ -51,7 +51,7 @@ clean:
 # Run each block's shortest benches once at the crossing corners
 # This is a record for the datasheet, outside CI. The corners of one bench
 # share its run folder, so they run in turn; run the benches with -j4 or so.
-CROSSINGS := crossings/mitwell-crossings.toml
+CROSSINGS := records/mitwell-records.toml
 CROSSING_CORNERS := slow_cold_3v6 fast_hot_3v0 passives_wcs_ff_cold passives_bcs_ss_hot
 CROSSING_BENCHES := pulse linearity noise loop wake powerdown startup
 
@@ -68,3 +68,19 @@ build/crossings/%.log: $(NETLISTS) build/rtl/mitwell_seq.vvp FORCE
 	done
 
 FORCE:
+
+# Redraw the datasheet plots from the last sign-off run
+RUN := build/signoff/mitwell/spec
+CORNERS := tt slow fast
+
+plots:
+	@mkdir -p build/plots doc/plots
+	tclsh scripts/plot.tcl --title "Output pulse, 0.1 pC into 5 pF" \
+	  --x "time (us)" --y "output change (mV)" --xrange 0 60 --yrange -220 20 \
+	  --log none $(foreach c,$(CORNERS),--series $(c) $(RUN)/pulse/$(c)/pulse.dat time out 1e6 1e3 1) \
+	  --out build/plots/pulse.mvg
+	tclsh scripts/plot.tcl --title "Input-referred noise current, 5 pF" \
+	  --x "frequency (Hz)" --y "noise (A per root Hz)" --xrange 1 1e8 --yrange 1e-14 1e-10 \
+	  --log xy $(foreach c,$(CORNERS),--series $(c) $(RUN)/noise/$(c)/noise.dat frequency inoise_total 1 1 0) \
+	  --out build/plots/noise.mvg
+	for plot in pulse noise; do magick mvg:build/plots/$$plot.mvg PNG24:doc/plots/$$plot.png; done
