@@ -3,12 +3,14 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 CELLS := bias core fbnet buffer rstsw lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := pulse linearity noise loop wake powerdown power startup
 CONFIG := signoff/mitwell.toml
 
-.PHONY: all netlists rtl table test unit plots clean crossings FORCE
+.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings FORCE
 
 all: table
 
@@ -32,6 +34,26 @@ build/rtl/mitwell_seq.vvp: rtl/mitwell_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# Draw the feedback network
+# Magic runs inside build/layout, so its scratch files stay there.
+layout: build/layout/fbnet.gds
+
+build/layout/fbnet.gds: layout/fbnet.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/fbnet.tcl < /dev/null > fbnet.log 2>&1
+	@test -s $@ || { tail -20 build/layout/fbnet.log; echo "no $@"; exit 1; }
+	@grep -E '^(well|fbnet)' build/layout/fbnet.log
+
+# Render the layout for the documents
+layout-plot: doc/plots/fbnet_layout.png
+
+doc/plots/fbnet_layout.png: build/layout/fbnet.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd layers=$(LAYERS) \
+	  -rd png=build/layout/fbnet.png -rd width=360 -rd height=780
+	magick build/layout/fbnet.png -colors 32 PNG8:$@
+
 # Run every bench at the typical corner and print the table
 table: netlists rtl
 	@for bench in $(BENCHES); do \
@@ -43,7 +65,7 @@ table: netlists rtl
 unit:
 	tclsh tests/run.tcl
 
-test: unit netlists rtl
+test: unit netlists rtl layout
 
 clean:
 	rm -rf build
