@@ -56,9 +56,36 @@ power-down row runs at 85 C and 3.6 V with each process corner in its column.
 The ENC row is missed at the fast corner, where the feedback resistor alone
 gives 340 e rms. The rows of the real-number model, the distributed-line
 comparison, the sequencer's own testbench and its OpenROAD flow are not built
-yet. Both stand in `signoff/pending`, with the drawn feedback network and the
-layout and logic faults. The datasheet (`doc/datasheet.md`) has the printed
-figures, the operating point and the plots.
+yet. Both stand in `signoff/pending`, with the logic fault. The datasheet
+(`doc/datasheet.md`) has the printed figures, the operating point and the
+plots.
+
+## Feedback network layout
+
+The feedback network is drawn by `layout/fbnet.tcl` from the kit's own Magic
+device generators. The eight n-wells stand in a row, each under its four rhigh
+pieces, with an n-tap strip along its left edge. The sixteen divider units and
+a dummy at each end lie below at half the well pitch, so each odd node of the
+divider is tapped straight up to the strip of its well. Cf sits above the left
+end of the row, its top plate dropping onto the first piece, and `vo` returns
+to the bottom plate on Metal5. A substrate ring (`vss`) surrounds the cell.
+
+![fbnet layout](doc/plots/fbnet_layout.png)
+
+`signoff run signoff/fbnet.toml` checks the drawn network alone and simulates
+the pulse testbench with it extracted and the other blocks as schematics.
+
+| check | result | tt | slow | fast |
+|---|---|---|---|---|
+| DRC, kit deck | no violation | | | |
+| LVS | 49 devices and 5 ports match | | | |
+| residual of the one-exponential fit (at most 1%) | pass | 0.061% | 0.082% | 0.038% |
+| residual with the well straps on `vret` (planted fault) | caught | 2.74% | 3.13% | 2.06% |
+
+The cell is 75.7 by 164.9 um (12474 um2). The kit's Magic deck extracts no
+n-well junction capacitance, so the drawn wells are given here for an
+estimate. Every well w1 to w8 is one rectangle of 6.40 by 98.80 um, with an
+area of 632.32 um2 and a perimeter of 210.40 um.
 
 ## Ports
 
@@ -86,10 +113,13 @@ is on the list in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics, compiles the sequencer, runs every testbench at tt and prints its figures |
-| `make test` | runs the unit tests of the measurement scripts and builds the netlists and the sequencer; CI calls it |
+| `make test` | runs the unit tests of the measurement scripts and builds the netlists, the sequencer and the layout; CI calls it |
+| `make layout` | draws the feedback network into `build/layout/fbnet.gds` and prints its wells and area |
+| `make layout-plot` | renders the layout into `doc/plots/fbnet_layout.png` with KLayout |
 | `make plots` | redraws `doc/plots/*.png` from the last sign-off run |
 | `signoff run signoff/mitwell.toml` | every testbench at every corner, the mismatch samples and the two planted faults |
-| `.ci/run` | installs what is missing, then `make test` and the sign-off |
+| `signoff run signoff/fbnet.toml` | DRC, LVS and extraction of the drawn feedback network, its residual row at every corner and its planted fault |
+| `.ci/run` | installs what is missing, then `make test` and both sign-off runs |
 
 A whole sign-off run takes about 3 minutes on 8 cores.
 
@@ -98,6 +128,7 @@ A whole sign-off run takes about 3 minutes on 8 cores.
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics: bias, core, fbnet, buffer, rstsw, lshift |
+| `layout/` | Magic script of the feedback network and the script that renders it |
 | `spice/mitwell.spice` | the macro above the leaves, with the estimated wire loads |
 | `rtl/mitwell_seq.sv` | wake-up sequencer |
 | `benches/` | ngspice testbenches and the sequencer's d_cosim wrapper |

@@ -105,7 +105,9 @@ gate oxide. No row depends on it.
 
 ## Limits of this release
 
-The feedback network is not drawn yet, so no figure comes from an extracted
-layout. The real-number model, the distributed-line comparison, the sequencer's
+The feedback network is drawn and passes its own sign-off
+(`signoff/fbnet.toml`), but the figures here still come from its schematic,
+because `signoff/mitwell.toml` does not take the layout yet. The real-number
+model, the distributed-line comparison, the sequencer's
 own testbench and its OpenROAD flow are not built. `signoff/pending` lists
 them.
