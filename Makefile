@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := pulse linearity noise loop wake powerdown power startup
 CONFIG := signoff/mitwell.toml
 
-.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings FORCE
+.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells FORCE
 
 all: table
 
@@ -88,6 +88,16 @@ build/crossings/%.log: $(NETLISTS) build/rtl/mitwell_seq.vvp FORCE
 	  signoff sim $(CROSSINGS) $* --corner $$corner --samples 0 >> $@ 2>&1 \
 	    || echo "run failed: $* at $$corner" >> $@; \
 	done
+
+# Run the pulse with and without the n-well junctions, on the schematic
+wells: $(NETLISTS) FORCE
+	@mkdir -p build/records
+	@for bench in pulse pulse_wells; do \
+	  for corner in tt slow fast; do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --schematic --samples 0 \
+	      | grep "^$$bench $$corner:"; \
+	  done; \
+	done | tee build/records/wells.log
 
 FORCE:
 

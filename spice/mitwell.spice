@@ -19,12 +19,14 @@ xfbnet in voload out vret vss fbnet
 xbuffer vdd vss voload out vbp buffer
 xrstsw in voload vret rsth rsthb pdh pdhb vdd vss rstsw
 
-* Estimated wire loads
-* The input track is kept short and shielded. Every other track is taken
-* at about 0.1 fF/um over substrate.
-xwin in vss cparasitic c=15f
-xwvo voload vss cparasitic c=40f
-xwout out vss cparasitic c=60f
+* Estimated wire loads between the blocks
+* The feedback network's own wiring comes from its extraction, so these are
+* only the tracks that reach it: about 50 um of shielded input track, 200 um
+* of vo to the network and the buffer, and 400 um of out to the divider end
+* and the port. Every other track is taken at about 0.1 fF/um over substrate.
+xwin in vss cparasitic c=10f
+xwvo voload vss cparasitic c=20f
+xwout out vss cparasitic c=40f
 xwvbp vbp vss cparasitic c=60f
 xwvbn vbn vss cparasitic c=30f
 xwvcn vcn vss cparasitic c=20f
