@@ -464,6 +464,302 @@ proc measure::enc {frequencies densities tau} {
     return [expr {sqrt($integral) / $electron}]
 }
 
+# Integrate a positive function piece by piece as a power law
+# Each piece between two points is taken as y = a f^k, which is exact for
+# white, 1/f and f^2 densities and for the slopes of a shaper. A piece with
+# an end at or below zero falls back to a trapezoid.
+proc measure::power_integral {xs ys} {
+    set integral 0.0
+    set previous {}
+    foreach x $xs y $ys {
+        if {$previous ne ""} {
+            lassign $previous x0 y0
+            if {$x > $x0} {
+                if {$x0 > 0.0 && $y0 > 0.0 && $y > 0.0} {
+                    set span [expr {log($x / $x0)}]
+                    set exponent [expr {log($y / $y0) + $span}]
+                    if {abs($exponent) < 1e-4} {
+                        set growth [expr {1.0 + $exponent * (0.5 + $exponent
+                                          * (1.0 / 6.0 + $exponent / 24.0))}]
+                    } else {
+                        set growth [expr {(exp($exponent) - 1.0) / $exponent}]
+                    }
+                    set piece [expr {$y0 * $x0 * $span * $growth}]
+                } else {
+                    set piece [expr {0.5 * ($x - $x0) * ($y + $y0)}]
+                }
+                set integral [expr {$integral + $piece}]
+            }
+        }
+        set previous [list $x $y]
+    }
+    return $integral
+}
+
+# Find the decay of a charge-sensitive transfer
+# A polynomial c0 + c1 s + c2 s^2 is fitted to 1/H below the band edge, with
+# relative weights, and its root nearest the origin is the decay rate. The
+# second order keeps the closed-loop rise out of the decay (a first-order
+# fit reads their sum). An ideal integrator gives a rate near zero.
+proc measure::decay_rate {frequencies reals imaginaries band} {
+    set a 0.0
+    set b 0.0
+    set d 0.0
+    set u 0.0
+    set v 0.0
+    set xx 0.0
+    set xy 0.0
+    set points {}
+    foreach f $frequencies re $reals im $imaginaries {
+        if {$f > $band} {
+            break
+        }
+        set square [expr {$re * $re + $im * $im}]
+        if {!($f > 0.0 && $square > 0.0)} {
+            continue
+        }
+        set x [expr {$f / $band}]
+        set yr [expr {$re / $square}]
+        set yi [expr {-$im / $square}]
+        set a [expr {$a + $square}]
+        set b [expr {$b + $square * $x * $x}]
+        set d [expr {$d + $square * $x ** 4}]
+        set u [expr {$u + $square * $yr}]
+        set v [expr {$v + $square * $x * $x * $yr}]
+        set xx [expr {$xx + $square * $x * $x}]
+        set xy [expr {$xy + $square * $x * $yi}]
+        lappend points $x $yr $yi
+    }
+    set count [expr {[llength $points] / 3}]
+    if {$count < 10} {
+        fail [format "only %d transfer points at or below %.4g Hz, need 10 for\
+            the decay" $count $band]
+    }
+
+    # Solve the real and the imaginary part apart
+    set determinant [expr {$a * $d - $b * $b}]
+    if {!($determinant > 0.0) || !($xx > 0.0)} {
+        fail "the transfer below [format %.4g $band] Hz does not fix a decay"
+    }
+    set c0 [expr {($u * $d - $b * $v) / $determinant}]
+    set c2 [expr {($b * $u - $a * $v) / $determinant}]
+    set c1 [expr {$xy / $xx}]
+    if {$c1 == 0.0} {
+        fail "the transfer below [format %.4g $band] Hz has no first-order term"
+    }
+
+    # Measure the fit
+    set residual 0.0
+    foreach {x yr yi} $points {
+        set error [expr {hypot($c0 - $c2 * $x * $x - $yr, $c1 * $x - $yi)
+                         / hypot($yr, $yi)}]
+        set residual [expr {max($residual, $error)}]
+    }
+
+    # Take the root nearest the origin
+    if {$c2 == 0.0} {
+        set root [expr {-$c0 / $c1}]
+    } else {
+        set discriminant [expr {$c1 * $c1 - 4.0 * $c0 * $c2}]
+        if {$discriminant < 0.0} {
+            fail [format "the transfer below %.4g Hz has no real decay (complex\
+                poles)" $band]
+        }
+        set q [expr {-0.5 * ($c1 + ($c1 < 0.0 ? -1.0 : 1.0) * sqrt($discriminant))}]
+        set root [expr {$q / $c2}]
+        if {$q != 0.0 && abs($c0 / $q) < abs($root)} {
+            set root [expr {$c0 / $q}]
+        }
+    }
+    set rate [expr {-2.0 * acos(-1.0) * $band * $root}]
+    return [dict create rate $rate residual $residual points $count]
+}
+
+# Evaluate a pole-zero-cancelled CR-RC shaper
+# The zero at -rate cancels the decay of the charge-sensitive transfer, so
+# with an ideal integrator or a single decay ahead of it the chain's
+# impulse response is t/tau exp(-t/tau) per unit charge over C.
+proc measure::shaper {f rate tau} {
+    set w [expr {2.0 * acos(-1.0) * $f * $tau}]
+    set numerator_re [expr {$rate * $tau}]
+    set numerator_im $w
+    set denominator_re [expr {1.0 - $w * $w}]
+    set denominator_im [expr {2.0 * $w}]
+    set square [expr {$denominator_re ** 2 + $denominator_im ** 2}]
+    return [list [expr {($numerator_re * $denominator_re
+                         + $numerator_im * $denominator_im) / $square}]\
+                 [expr {($numerator_im * $denominator_re
+                         - $numerator_re * $denominator_im) / $square}]]
+}
+
+proc measure::shaper_power {f rate tau} {
+    set w [expr {2.0 * acos(-1.0) * $f}]
+    return [expr {$tau * $tau * ($w * $w + $rate * $rate)
+                  / (1.0 + ($w * $tau) ** 2) ** 2}]
+}
+
+# Sample the chain's transfer for the Fourier integral
+# The macro's transfer is interpolated as a power law in magnitude and a
+# phase linear in log f between its points, each interval cut in the given
+# count of pieces, and the shaper is evaluated exactly. Returns a flat list
+# of pieces: start, width, and the chain's value at both ends. The piece
+# from zero to the first point holds the first value.
+proc measure::chain_pieces {frequencies reals imaginaries rate tau count} {
+    set points {}
+    set previous {}
+    foreach f $frequencies re $reals im $imaginaries {
+        set square [expr {$re * $re + $im * $im}]
+        if {!($square > 0.0)} {
+            fail [format "the transfer is zero at %.4g Hz" $f]
+        }
+        if {$previous eq ""} {
+            lappend points 0.0 $re $im $f $re $im
+        } else {
+            lassign $previous f0 re0 im0 square0
+            if {$f > $f0} {
+                set ratio_re [expr {($re * $re0 + $im * $im0) / $square0}]
+                set ratio_im [expr {($im * $re0 - $re * $im0) / $square0}]
+                set turn [expr {atan2($ratio_im, $ratio_re)}]
+                if {abs($turn) > 0.5 * acos(-1.0)} {
+                    fail [format "the transfer turns by %.0f degrees between\
+                        %.4g and %.4g Hz, too far to interpolate"\
+                        [expr {$turn * 180.0 / acos(-1.0)}] $f0 $f]
+                }
+                set growth [expr {0.5 * log($square / $square0)}]
+                set span [expr {log($f / $f0)}]
+                for {set i 1} {$i <= $count} {incr i} {
+                    set part [expr {double($i) / $count}]
+                    set scale [expr {exp($part * $growth)}]
+                    set angle [expr {$part * $turn}]
+                    lappend points [expr {$i == $count ? $f : $f0 * exp($part * $span)}]\
+                        [expr {$scale * ($re0 * cos($angle) - $im0 * sin($angle))}]\
+                        [expr {$scale * ($re0 * sin($angle) + $im0 * cos($angle))}]
+                }
+            }
+        }
+        set previous [list $f $re $im $square]
+    }
+
+    # Apply the shaper
+    set values {}
+    set first 1
+    foreach {f re im} $points {
+        lassign [shaper [expr {$first ? [lindex $points 3] : $f}] $rate $tau] sr si
+        lappend values $f [expr {$re * $sr - $im * $si}] [expr {$re * $si + $im * $sr}]
+        set first 0
+    }
+
+    # Pair the values into pieces
+    set pieces {}
+    set previous {}
+    foreach {f re im} $values {
+        if {$previous ne ""} {
+            lassign $previous f0 re0 im0
+            lappend pieces $f0 [expr {$f - $f0}] $re0 $im0 $re $im
+        }
+        set previous [list $f $re $im]
+    }
+    return $pieces
+}
+
+# Weights of a linear piece under exp(j theta u), u from 0 to 1
+# Returns the real and imaginary parts of the integrals of (1 - u) and u.
+proc measure::filon_weights {theta} {
+    if {abs($theta) < 0.5} {
+        set ar 0.0
+        set ai 0.0
+        set br 0.0
+        set bi 0.0
+        set term 1.0
+        for {set n 0} {$n <= 9} {incr n} {
+            set a [expr {$term / (($n + 1.0) * ($n + 2.0))}]
+            set b [expr {$term / ($n + 2.0)}]
+            switch [expr {$n % 4}] {
+                0 {set ar [expr {$ar + $a}]; set br [expr {$br + $b}]}
+                1 {set ai [expr {$ai + $a}]; set bi [expr {$bi + $b}]}
+                2 {set ar [expr {$ar - $a}]; set br [expr {$br - $b}]}
+                3 {set ai [expr {$ai - $a}]; set bi [expr {$bi - $b}]}
+            }
+            set term [expr {$term * $theta / ($n + 1.0)}]
+        }
+        return [list $ar $ai $br $bi]
+    }
+    set c [expr {cos($theta)}]
+    set s [expr {sin($theta)}]
+    set whole_re [expr {$s / $theta}]
+    set whole_im [expr {(1.0 - $c) / $theta}]
+    set br [expr {($s - (1.0 - $c) / $theta) / $theta}]
+    set bi [expr {($s / $theta - $c) / $theta}]
+    return [list [expr {$whole_re - $br}] [expr {$whole_im - $bi}] $br $bi]
+}
+
+# Evaluate the chain's impulse response at one time
+# The inverse Fourier integral of a real response is twice the real part of
+# the integral over positive frequencies, and each linear piece is
+# integrated exactly against the oscillation.
+proc measure::impulse {pieces t} {
+    set k [expr {2.0 * acos(-1.0) * $t}]
+    set sum 0.0
+    foreach {start width ar ai br bi} $pieces {
+        lassign [filon_weights [expr {$k * $width}]] war wai wbr wbi
+        set xr [expr {$ar * $war - $ai * $wai + $br * $wbr - $bi * $wbi}]
+        set xi [expr {$ar * $wai + $ai * $war + $br * $wbi + $bi * $wbr}]
+        set phase [expr {$k * $start}]
+        set sum [expr {$sum + $width * ($xr * cos($phase) - $xi * sin($phase))}]
+    }
+    return [expr {2.0 * $sum}]
+}
+
+# Find the largest excursion of the chain's impulse response
+# A scan in steps of a tenth of tau up to ten tau finds the largest
+# magnitude, and a golden-section search refines it.
+proc measure::chain_peak {pieces tau} {
+    set step [expr {0.1 * $tau}]
+    set best_index 0
+    set best 0.0
+    for {set i 1} {$i <= 100} {incr i} {
+        set value [impulse $pieces [expr {$i * $step}]]
+        if {abs($value) > abs($best)} {
+            set best $value
+            set best_index $i
+        }
+    }
+    if {!($best != 0.0)} {
+        fail "the chain's impulse response is zero"
+    }
+    if {$best_index == 100} {
+        fail [format "the chain's response still grows at %.4g us" [expr {1e6 * 10.0 * $tau}]]
+    }
+    set sign [expr {$best < 0.0 ? -1.0 : 1.0}]
+
+    # Refine by golden section
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {($best_index - 1) * $step}]
+    set b [expr {($best_index + 1) * $step}]
+    set c [expr {$b - $ratio * ($b - $a)}]
+    set d [expr {$a + $ratio * ($b - $a)}]
+    set fc [expr {$sign * [impulse $pieces $c]}]
+    set fd [expr {$sign * [impulse $pieces $d]}]
+    for {set i 0} {$i < 40} {incr i} {
+        if {$fc > $fd} {
+            set b $d
+            set d $c
+            set fd $fc
+            set c [expr {$b - $ratio * ($b - $a)}]
+            set fc [expr {$sign * [impulse $pieces $c]}]
+        } else {
+            set a $c
+            set c $d
+            set fc $fd
+            set d [expr {$a + $ratio * ($b - $a)}]
+            set fd [expr {$sign * [impulse $pieces $d]}]
+        }
+    }
+    set time [expr {0.5 * ($a + $b)}]
+    set value [impulse $pieces $time]
+    return [dict create peak [expr {abs($value)}] value $value time $time]
+}
+
 # Find the last excursion out of a band
 # Returns the time at which the waveform last leaves the band around its
 # final value, interpolated to the band edge, or an empty string when that
