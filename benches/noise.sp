@@ -12,9 +12,11 @@ xdut vdd vddd 0 in vref vret out pd rst mitwell
 * Detector current as the noise input
 idet 0 in dc 0 ac 1
 
-* Logic held active
-vpd pd 0 0
-vrst rst 0 0
+* Logic held active through its drivers
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vrst rst_source 0 0
+rrst rst_source rst 1k
 
 .control
 set num_threads=1
