@@ -4,7 +4,6 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 CELLS := bias core fbnet buffer rstsw lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := pulse linearity noise loop wake powerdown power startup
@@ -49,10 +48,8 @@ build/layout/fbnet.gds: layout/fbnet.tcl
 # Render the layout for the documents
 layout-plot: doc/plots/fbnet_layout.png
 
-doc/plots/fbnet_layout.png: build/layout/fbnet.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd gds=$< -rd layers=$(LAYERS) \
-	  -rd png=build/layout/fbnet.png -rd width=360 -rd height=780
-	magick build/layout/fbnet.png -colors 32 PNG8:$@
+doc/plots/fbnet_layout.png: build/layout/fbnet.gds layout/plot.tcl
+	tclsh layout/plot.tcl
 
 # Run every bench at the typical corner and print the table
 table: netlists rtl

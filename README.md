@@ -115,7 +115,7 @@ is on the list in `signoff/pending`.
 | `make` | netlists the schematics, compiles the sequencer, runs every testbench at tt and prints its figures |
 | `make test` | runs the unit tests of the measurement scripts and builds the netlists, the sequencer and the layout; CI calls it |
 | `make layout` | draws the feedback network into `build/layout/fbnet.gds` and prints its wells and area |
-| `make layout-plot` | renders the layout into `doc/plots/fbnet_layout.png` with KLayout |
+| `make layout-plot` | renders the layout into `doc/plots/fbnet_layout.png` with ImageMagick |
 | `make plots` | redraws `doc/plots/*.png` from the last sign-off run |
 | `signoff run signoff/mitwell.toml` | every testbench at every corner, the mismatch samples and the two planted faults |
 | `signoff run signoff/fbnet.toml` | DRC, LVS and extraction of the drawn feedback network, its residual row at every corner and its planted fault |
