@@ -9,13 +9,15 @@ vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst mitwell
 xseq clk rst_n en pd rst ready vddd 0 seq_cosim
 
-* Clock, reset and enable from the bench, 2 ns edges through 100 ohm
-vclk clk_source 0 pulse(0 {vddd} 0 2n 2n 48n 100n)
-rclk clk_source clk 100
+* Clock, reset and enable from the bench, 2 ns edges through 1 kohm
+* The clock rises 50 ns into each 100 ns period, so en and rst_n change
+* half a period away from a clock edge.
+vclk clk_source 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)
+rclk clk_source clk 1k
 vrst_n rst_n_source 0 pwl(0 0 1u 0 1.002u {vddd})
-rrst_n rst_n_source rst_n 100
+rrst_n rst_n_source rst_n 1k
 ven en_source 0 pwl(0 0 5u 0 5.002u {vddd})
-ren en_source en 100
+ren en_source en 1k
 
 .control
 set num_threads=1
@@ -28,6 +30,6 @@ tran 10n 150u 0 20n
 meas tran pd_low when v(pd) = 0.6 fall=1
 meas tran rst_low when v(rst) = 0.6 fall=1
 meas tran ready_high when v(ready) = 0.6 rise=1
-wrdata wake.dat v(out)
+wrdata wake.dat v(out) v(ready)
 .endc
 .end

@@ -15,7 +15,7 @@ module mitwell_seq (
   // (edge 1). The synchroniser takes edges 1 and 2, so the count reaches n
   // at edge n + 2 and each threshold sits two below its target edge.
   localparam int unsigned RST_EDGE   = 150;
-  localparam int unsigned READY_EDGE = 400;
+  localparam int unsigned READY_EDGE = 500;
   localparam int unsigned SYNC_EDGES = 2;
   localparam int unsigned RST_COUNT   = RST_EDGE - SYNC_EDGES;
   localparam int unsigned READY_COUNT = READY_EDGE - SYNC_EDGES;

@@ -491,3 +491,49 @@ proc measure::last_excursion {times values final band after} {
     }
     return $t
 }
+
+# Find where a logic signal rises
+# Returns the first time after the given time at which the waveform rises
+# through the level, interpolated, or an empty string when it never does.
+proc measure::rising_edge {times values level after} {
+    set previous {}
+    foreach t $times v $values {
+        if {$t >= $after && $previous ne ""} {
+            lassign $previous t0 v0
+            if {$v0 < $level && $v >= $level} {
+                return [expr {$t0 + ($t - $t0) * ($level - $v0) / ($v - $v0)}]
+            }
+        }
+        set previous [list $t $v]
+    }
+    return {}
+}
+
+# Interpolate a waveform at one time inside it
+proc measure::value_at {times values time} {
+    set previous {}
+    foreach t $times v $values {
+        if {$t >= $time} {
+            if {$previous eq "" || $t == $time} {
+                return $v
+            }
+            lassign $previous t0 v0
+            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous [list $t $v]
+    }
+    fail "time $time s is after the data end"
+}
+
+# Find the largest distance from a level
+# Covers the waveform from the given time to its end, starting with its
+# value interpolated at that time.
+proc measure::largest_distance {times values reference from} {
+    set worst [expr {abs([value_at $times $values $from] - $reference)}]
+    foreach t $times v $values {
+        if {$t >= $from} {
+            set worst [expr {max($worst, abs($v - $reference))}]
+        }
+    }
+    return $worst
+}

@@ -34,8 +34,8 @@ proc scratch {name} {
 
 # Run one measurement script
 # Returns its status, output, error text and figures. Lines that look like
-# a figure but are not one, or that mention an error on success, are listed
-# as problems.
+# a figure but are not one, or other lines that mention an error on success,
+# are listed as problems.
 proc run_script {name args} {
     set out [scratch stdout.txt]
     set err [scratch stderr.txt]
@@ -57,6 +57,7 @@ proc run_script {name args} {
     foreach line [split [dict get $result stdout] "\n"] {
         if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> figure value]} {
             dict set result figures $figure $value
+            continue
         } elseif {[string match *=* $line]} {
             dict lappend result problems "stray '=' in: $line"
         }
@@ -152,6 +153,50 @@ proc write_pulse {path terms args} {
         lappend values [expr {${-baseline} - ${-sign} * $signal}]
     }
     write_table $path {time v(out)} [list $times $values]
+}
+
+# Write a wake record
+# The output rests until enable, then sits at the final level plus the
+# exponential terms {start amplitude tau} and the one-sample spikes
+# {time amplitude}. ready rises from 0 to vddd over 20 ns from its rise
+# time (or falls there with -fall 1), and an empty rise time keeps it low.
+proc write_wake {path args} {
+    set options [dict merge {-end 40e-6 -step 10e-9 -enable 5e-6 -rest 0.5
+                             -final 1.2 -terms {} -spikes {} -ready 25e-6
+                             -vddd 1.2 -fall 0} $args]
+    dict with options {}
+    set times [time_axis ${-step} ${-end}]
+    set outputs {}
+    set readies {}
+    foreach t $times {
+        if {$t < ${-enable}} {
+            set v ${-rest}
+        } else {
+            set v ${-final}
+            foreach term ${-terms} {
+                lassign $term start amplitude tau
+                if {$t >= $start} {
+                    set v [expr {$v + $amplitude * exp(-($t - $start) / $tau)}]
+                }
+            }
+        }
+        foreach spike ${-spikes} {
+            lassign $spike time amplitude
+            if {abs($t - $time) < 0.5 * ${-step}} {
+                set v [expr {$v + $amplitude}]
+            }
+        }
+        lappend outputs $v
+        set high 0.0
+        if {${-ready} ne ""} {
+            set high [expr {min(max(($t - ${-ready}) / 20e-9, 0.0), 1.0)}]
+        }
+        if {${-fall}} {
+            set high [expr {1.0 - $high}]
+        }
+        lappend readies [expr {${-vddd} * $high}]
+    }
+    write_table $path {time v(out) v(ready)} [list $times $outputs $readies]
 }
 
 # Load the tests
