@@ -11,7 +11,8 @@ xdut vdd vddd 0 in vref vret out pd rst mitwell
 vsupply vsupply 0 pwl(0 {supply_start * vdd} 2u {supply_start * vdd} 3u {vdd})
 vpd pd_source 0 pwl(0 {enable * vddd} 2u {enable * vddd} 2.01u 0)
 rpd pd_source pd 1k
-vrst rst 0 {vddd}
+vrst rst_source 0 {vddd}
+rrst rst_source rst 1k
 
 .control
 set num_threads=1
@@ -27,9 +28,11 @@ let reference = @n.xdut.xsplit.xbias.xmp2.nsg13_hv_pmos[ids]
 wrdata startup_ramp.dat reference
 
 * Enable with the supply up
+* Save the probe again, or the second record holds only its last value
 alterparam enable = 1
 alterparam supply_start = 1
 reset
+save @n.xdut.xsplit.xbias.xmp2.nsg13_hv_pmos[ids]
 tran 10n 40u 0 20n
 let reference = @n.xdut.xsplit.xbias.xmp2.nsg13_hv_pmos[ids]
 wrdata startup_enable.dat reference

@@ -188,8 +188,58 @@ C {lab_pin.sym} 2600 50 0 1 {name=l115 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2600 110 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {2.4 pF, fold node noise via the pair gds} 2630 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -500 0 0 {name=MS8 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 -500 0 0 {name=l117 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2380 -500 0 0 {name=l117 sig_type=std_logic lab=release}
 C {lab_pin.sym} 2420 -530 0 1 {name=l118 sig_type=std_logic lab=vbp_raw}
 C {lab_pin.sym} 2420 -470 0 1 {name=l119 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2420 -500 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {shorts the vbp filter until the loop runs, so the start does not stall on its capacitor} 2450 -560 0 0 0.2 0.2 {}
+T {shorts the vbp filter until the loop has settled, so vbp leaves the start at its running level} 2450 -560 0 0 0.2 0.2 {}
+T {filter bypass hold} -900 450 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -800 550 0 0 {name=MS11 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -820 550 0 0 {name=l121 sig_type=std_logic lab=kick}
+C {lab_pin.sym} -780 520 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -780 580 0 1 {name=l123 sig_type=std_logic lab=hold_feed}
+C {lab_pin.sym} -780 550 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {feeds hold once the kick stops} -890 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 550 0 0 {name=MS9 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -620 550 0 0 {name=l125 sig_type=std_logic lab=vbp_raw}
+C {lab_pin.sym} -580 520 0 1 {name=l126 sig_type=std_logic lab=hold_feed}
+C {lab_pin.sym} -580 580 0 1 {name=l127 sig_type=std_logic lab=hold}
+C {lab_pin.sym} -580 550 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {MP2 / 10, hold tracks the loop} -690 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -580 750 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -580 720 0 1 {name=l129 sig_type=std_logic lab=hold}
+C {lab_pin.sym} -580 780 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {0.6 pF, hold of about 2.5 us at ss} -690 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 750 0 0 {name=MS10 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -420 750 0 0 {name=l131 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -380 720 0 1 {name=l132 sig_type=std_logic lab=hold}
+C {lab_pin.sym} -380 780 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 750 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {clears hold in power-down} -490 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 550 0 0 {name=MS12 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 550 0 0 {name=l135 sig_type=std_logic lab=hold}
+C {lab_pin.sym} -180 520 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 580 0 1 {name=l137 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} -180 550 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 750 0 0 {name=MS13 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 750 0 0 {name=l139 sig_type=std_logic lab=hold}
+C {lab_pin.sym} -180 720 0 1 {name=l140 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} -180 780 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 750 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {squares the hold ramp} -290 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 550 0 0 {name=MS14 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 550 0 0 {name=l143 sig_type=std_logic lab=vbp_raw}
+C {lab_pin.sym} 20 520 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 580 0 1 {name=l145 sig_type=std_logic lab=release}
+C {lab_pin.sym} 20 550 0 1 {name=l146 sig_type=std_logic lab=vdd}
+T {MP2 / 10, slow release ramp} -90 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=MS15 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 750 0 0 {name=l147 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 20 720 0 1 {name=l148 sig_type=std_logic lab=release}
+C {lab_pin.sym} 20 780 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 750 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 220 750 0 0 {name=C5 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 220 720 0 1 {name=l151 sig_type=std_logic lab=release}
+C {lab_pin.sym} 220 780 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {54 fF, MS8 opens over 0.5 us} 130 800 0 0 0.2 0.2 {}
+T {and the loop absorbs its charge} 130 825 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ figure names another run.
 
 The macro is used with `pd` and `rst` driven by the wake-up sequencer. After
 `en` rises the sequencer lowers `pd` within three clock cycles, releases the
-reset 150 cycles (15 us) later and raises `ready` at 400 cycles (40 us). The
+reset 150 cycles (15 us) later and raises `ready` at 500 cycles (50 us). The
 output is then within 2 mV of its baseline. A positive charge into `in` makes
 `out` fall, and the step decays back with Rf Cf.
 
@@ -100,8 +100,9 @@ gate oxide. No row depends on it.
 | block | devices | worst gate voltage |
 |---|---|---|
 | lshift | output inverters and the cross-coupled pair | 3.6 V gate to source |
-| rstsw | all four switch devices | 3.6 V gate to body |
-| bias | power-down clamps MC1 to MC5, start-up logic MS3 to MS7 | 3.6 V gate to source |
+| rstsw | all four switch devices and both dummies | 3.6 V gate to body |
+| bias | power-down clamps MC1 to MC5, start-up logic MS3 to MS7, hold logic MS10 to MS13 and MS15 | 3.6 V gate to source |
+| bias | filter bypass MS8 | 3.6 V gate to body |
 
 ## Limits of this release
 

@@ -11,7 +11,9 @@ the loop fell back to zero current. A bleed on the sense node restarted the
 kick but left the sense node at mid-rail, and sensing the filtered node kept the
 kick on for 10 us at the slow corner.
 
-Fix: a PMOS across the filter resistor, gated by the sense node, shorts the
-filter until the loop runs. The reference is within 2 % after 4.0 us (tt),
-9.0 us (slow) and 3.1 us (fast), and the settle measure takes an output that
-never leaves its power-down level as not woken.
+Fix: a PMOS across the filter resistor (MS8) shorts the filter until the loop
+runs, and the settle measure takes an output that never leaves its power-down
+level as not woken. MS8 was first gated by the sense node and opened with the
+kick. It now has a hold of its own, described in `startup-filter-tail.md`, and
+the reference is within 2 % after 3.2 us (tt), 3.9 us (slow) and 2.5 us
+(fast).
