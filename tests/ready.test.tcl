@@ -80,7 +80,7 @@ test ready_short_record_fails {
 }
 
 test ready_missing_column_fails {
-    write_pulse [scratch w.dat] {{0.1 2e-6}} -end 60e-6
+    write_table [scratch w.dat] {time v(out)} {{0 1e-6 2e-6} {2.4 2.4 2.4}}
     expect_failure [ready_error [scratch w.dat]] "has 2 columns"
 }
 
