@@ -92,3 +92,9 @@ C {sg13g2_pr/cap_cmim.sym} 1700 100 0 0 {name=C3 model=cap_cmim w=50u l=50u m=1 
 C {lab_pin.sym} 1700 70 0 1 {name=l49 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1700 130 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {bias bypass} 1730 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=M12 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 300 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 270 0 1 {name=l52 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 920 330 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 300 0 1 {name=l54 sig_type=std_logic lab=cs}
+T {fold clamp, well on cs lifts |Vt| so it is off at rest} 940 290 0 0 0.2 0.2 {}
