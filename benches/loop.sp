@@ -17,6 +17,9 @@ rpd pd_source pd 1k
 vrst rst_source 0 {reset_on * vddd}
 rrst rst_source rst 1k
 
+* Start the loop at its rest levels
+.nodeset v(in)=1.8 v(vo)=1.8
+
 .control
 set num_threads=1
 

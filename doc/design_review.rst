@@ -100,3 +100,136 @@ stands in ``signoff/pending``.
      - Minor
      - None needed for the rows. The datasheet lists the devices.
      - Datasheet, section on gate stress.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was then reviewed the same way, with its waveforms and
+short trial runs, and the plan for the parts still to build was checked
+against it. A separate reading of the plan gave three more cases (cases 1 to
+3 below), which are merged into R14, R16 and R17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - At the slow corner the reset release stepped ``out`` by about 60 mV,
+       which decays with Rf Cf (7.6 us there). ``ready`` rose at 400 cycles
+       while ``out`` was still 2.75 mV from its baseline (case 1).
+     - Serious
+     - ``ready`` rises at 500 cycles. Half-size dummies driven in antiphase
+       on ``in`` cancel the gate's release charge, and the step falls to
+       about 3 mV.
+     - Rows ready_error and ready_error_mismatch (``wake.ready_error_mv``,
+       at most 2 mV), settle and settle_mismatch.
+   * - R15
+     - The input-referred noise weighted by an ideal CR-RC does not converge.
+       At the fast corner it read 423 e to 10 MHz and 432 e to 100 MHz.
+     - Serious
+     - ENC is the output noise through a pole-zero-cancelled 1 us CR-RC, over
+       the same chain's peak per electron from an ``.ac`` of the transfer.
+       The old figure is printed as ``enc_input_referred_e``.
+     - Row enc. Unit tests in ``tests/noise.test.tcl`` (ideal integrator
+       gives 1/e, closed-form white and f² noise). A recorded run to 1 GHz
+       (``doc/notes/enc-chain.md``).
+   * - R16
+     - The power-down figure read vdd alone, but a leak to vss from the
+       clamped nodes is fed by vret (case 3).
+     - Minor
+     - The figure is the sum of the magnitudes of the currents into vdd,
+       vddd, vref and vret, and each part is printed.
+     - Row powerdown (``i_vdd_na``, ``i_vddd_na``, ``i_vref_na``,
+       ``i_vret_na``).
+   * - R17
+     - Large charges turn off the mirror-side cascode, the fold node ``fb``
+       rises almost to the common source, and the slow recovery overshoots
+       (case 2). At one crossing the 0.4 pC point sat 0.22 % above the line,
+       less than 1.5 times inside the limit.
+     - Minor
+     - M12 clamps ``fb`` about 0.8 V above rest, with its well on the common
+       source so that it is off at rest (``doc/notes/fold-clamp.md``).
+     - Row linearity at every corner. The linearity testbench prints
+       ``fold_vo_excursion_mv``, ``fold_mirror_excursion_mv`` and
+       ``gain_spread_pct``. Crossings table in the datasheet.
+   * - R18
+     - Six testbenches held ``pd`` and ``rst`` with ideal sources.
+     - Minor
+     - Every logic input goes through 1 kohm, with real edges where it moves.
+     - Every testbench.
+   * - R19
+     - Start-up took 9.0 us at the slow corner against 10 us. The filter
+       bypass opened at the loop's overshoot, and the error drained through
+       the vbp filter.
+     - Minor
+     - The bypass is held by its own timer until the loop has settled, then
+       released slowly.
+     - Rows startup and startup_mismatch.
+   * - R20
+     - A configuration of kind analog fails every row whose testbench holds a
+       listed cell with no layout.
+     - Serious
+     - ``signoff/fbnet.toml`` lists fbnet alone, and every testbench includes
+       ``benches/leaves.inc``, the netlists of all six leaves.
+     - ``fbnet:spec:residual``.
+   * - R21
+     - With the well straps on ``vret`` the fit at the slow corner ends past
+       the 42 us record, so the fault would give no value.
+     - Serious
+     - The pulse record runs to 60 us.
+     - Fault ``well_straps_on_vret`` of ``signoff/fbnet.toml``.
+   * - R22
+     - The noise testbench named devices inside fbnet, which are renumbered
+       once it is extracted, so ngspice would stop.
+     - Serious
+     - No testbench names a device or inner node of the drawn network. Rf's
+       share is the total less the named blocks.
+     - Row enc on the extracted network.
+   * - R23
+     - The extracted netlist holds neither R nor the stray as a value, so a
+       closed form built from it is wrong.
+     - Serious
+     - The distributed-line testbench takes R, the stray and Cf from short DC
+       and AC runs of the extracted network, and checks itself on a run with
+       every well on ``vret``.
+     - Row distributed_line, pending until the testbench is built.
+   * - R24
+     - A reset test that counts unknowns only after the release passes a
+       sequencer whose output register has no reset.
+     - Serious
+     - rst_n is driven from unknown to 0 after time zero, and each output is
+       counted on its own from 1 ns after it falls.
+     - Row logic_reset, pending until the test is built.
+   * - R25
+     - The crossings of passives against transistors cannot be written as
+       ``at`` conditions, and extra corners in the sign-off configuration
+       would run every row there.
+     - Minor
+     - The crossings run once from ``records/mitwell-records.toml``
+       (``make crossings``).
+     - Crossings table in the datasheet.
+   * - R26
+     - The simplified flat-tip response of the unsegmented line keeps its
+       slow pole at exactly 1/(Rf Cf) and misses its time constant by about
+       10 %.
+     - Serious
+     - The comparison uses the two-pole, one-zero transfer, inverted by
+       partial fractions.
+     - The wells-on-vret row of the distributed-line testbench, pending.
+   * - R27
+     - With mismatch at the slow corner the pulse testbench's operating point
+       failed, and the amplifier was still recovering when the charge
+       arrived.
+     - Serious
+     - The pulse and linearity testbenches set nodesets at the rest levels,
+       and their measurements fail unless ``vo`` and ``in`` rest within
+       50 mV of vref and move by under 1 mV in the microsecond before the
+       charge.
+     - Unit tests in ``tests/pulse.test.tcl`` and
+       ``tests/linearity.test.tcl``. A recorded pulse run at the slow corner
+       over five mismatch samples (datasheet).
