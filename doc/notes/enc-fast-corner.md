@@ -25,3 +25,11 @@ about 150 uA and close to the 1 mW row, and the row is still missed.
 The three attempts and the budget show the row out of reach at the fast
 corner while the resistor alone takes 340 e rms. It stays printed as unmet in
 signoff/pending with its best figure, 432 e rms within the current budget.
+
+The three attempts used the input-referred weighting, which counted the
+follower's noise above the amplifier's bandwidth in full. With ENC taken
+through the shaped chain (`enc-chain.md`) and the feedback network extracted,
+the row reads 343, 298 and 419 e rms at tt, slow and fast in the sign-off run
+named in the README, and 420 and 421 e rms at the two hot crossings. The
+feedback network alone is still 340 e rms at the fast corner, so the
+conclusion stands and the best figure is now 419 e rms.
