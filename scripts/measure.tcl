@@ -247,8 +247,8 @@ proc measure::check_rest {times values start reference name} {
     return [expr {$sum / $count}]
 }
 
-# Find the largest swing of a node from its level before an event
-proc measure::excursion {times values start} {
+# Average the samples before an event
+proc measure::mean_before {times values start what} {
     set sum 0.0
     set count 0
     foreach t $times v $values {
@@ -259,9 +259,14 @@ proc measure::excursion {times values start} {
     }
     if {$count < 5} {
         fail "only $count samples before the start at $start s, need 5\
-              for the rest level"
+              for $what"
     }
-    set rest [expr {$sum / $count}]
+    return [expr {$sum / $count}]
+}
+
+# Find the largest swing of a node from its level before an event
+proc measure::excursion {times values start} {
+    set rest [mean_before $times $values $start "the rest level"]
     set largest {}
     foreach t $times v $values {
         if {$t >= $start} {
@@ -281,19 +286,7 @@ proc measure::excursion {times values start} {
 # The signal is the baseline minus the output, so a positive charge gives a
 # positive peak. A pulse that rises further than it falls is refused.
 proc measure::pulse_peak {times values start} {
-    set sum 0.0
-    set count 0
-    foreach t $times v $values {
-        if {$t < $start} {
-            set sum [expr {$sum + $v}]
-            incr count
-        }
-    }
-    if {$count < 5} {
-        fail "only $count samples before the start at $start s, need 5\
-              for the baseline"
-    }
-    set baseline [expr {$sum / $count}]
+    set baseline [mean_before $times $values $start "the baseline"]
 
     # Search the signal after the start
     set peak {}
