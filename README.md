@@ -28,37 +28,50 @@ bias has settled.
 
 ## Results
 
-Every figure below comes from the schematic: all six leaf blocks as
-transistors, with the estimated wire loads of `spice/mitwell.spice` and no
-drawn layout yet. The run is `signoff run signoff/mitwell.toml` of
-2026-12-22 (`make test` and then the sign-off, as `.ci/run` calls them).
+Every figure below simulates the feedback network as extracted from its
+layout (`layout/fbnet.tcl`, capacitance only), with the other five leaves as
+transistor schematics and the estimated loads of the tracks between blocks in
+`spice/mitwell.spice`. The run is `signoff run signoff/mitwell.toml` of
+2026-12-22, as `.ci/run` calls it on a clean clone. It ends `SIGNOFF OPEN`.
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.883 | 1.730 | 2.046 | mV/fC |
-| discharge time constant (judged at tt) | 4.5 to 5.5 | 4.947 | 7.59 | 2.90 | us |
-| residual of the one-exponential fit | at most 1 | 0.030 | 0.047 | 0.020 | % of peak |
-| residual over 5 mismatch samples at tt | at most 1 | 0.034 | | | % of peak |
-| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.163 | 0.139 | 0.174 | % of full scale |
-| ENC at 5 pF, 1 us CR-RC | at most 400 | 358 | 317 | **432, open** | e rms |
-| ENC stretch (tt, gates nothing) | 300 | 358 | | | e rms |
-| phase margin at 0 pF | at least 60 | 70.5 | 71.4 | 69.4 | deg |
+| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.878 | 1.725 | 2.039 | mV/fC |
+| discharge time constant (judged at tt) | 4.5 to 5.5 | 4.957 | 7.60 | 2.91 | us |
+| residual of the one-exponential fit | at most 1 | 0.063 | 0.084 | 0.041 | % of peak |
+| residual over 5 mismatch samples at tt | at most 1 | 0.073 | | | % of peak |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.049 | 0.049 | 0.091 | % of full scale |
+| ENC at 5 pF, 1 us CR-RC | at most 400 | 343 | 298 | **419, open** | e rms |
+| ENC stretch (tt, gates nothing) | 300 | 343 | | | e rms |
+| phase margin at 0 pF | at least 60 | 71.1 | 72.0 | 70.0 | deg |
 | phase margin at 20 pF | at least 60 | 86.2 | 86.9 | 84.7 | deg |
-| settling after enable, 2 mV band | at most 50 | 32.4 | 42.5 | 25.9 | us |
-| power-down supply current, 85 C and 3.6 V | at most 100 | 0.57 | 0.24 | 1.73 | nA |
+| settling after enable, 2 mV band | at most 50 | 15.6 | 15.1 | 16.6 | us |
+| power-down current, 85 C and 3.6 V | at most 100 | 7.0 | 4.9 | 18.8 | nA |
 | active power (tt) | at most 1 | 0.548 | | | mW |
-| reference start-up | at most 10 | 4.0 | 9.0 | 3.1 | us |
+| reference start-up | at most 10 | 3.1 | 3.9 | 2.5 | us |
+
+The project's own rows of the same run:
+
+| row | limit | tt | slow | fast | unit |
+|---|---|---|---|---|---|
+| distance of `out` from its baseline after `ready` | at most 2 | 0.003 | 0.008 | 0.00003 | mV |
+| the same over 5 mismatch samples at tt | at most 2 | 0.003 | | | mV |
+| start-up over 5 mismatch samples at tt | at most 10 | 3.2 | | | us |
+| settling over 5 mismatch samples at tt | at most 50 | 16.6 | | | us |
 
 The corners are tt (3.3 V, 27 C), slow (ss, rhigh and MIM at wcs, 3.0 V,
 -20 C, vddd 1.08 V) and fast (ff, bcs, 3.6 V, 85 C, vddd 1.32 V). The
-power-down row runs at 85 C and 3.6 V with each process corner in its column.
+power-down row runs at 85 C and 3.6 V with each process corner in its column,
+and sums the currents into vdd, vddd, vref and vret. A mismatch row gives its
+worst sample.
 
-The ENC row is missed at the fast corner, where the feedback resistor alone
-gives 340 e rms. The rows of the real-number model, the distributed-line
-comparison, the sequencer's own testbench and its OpenROAD flow are not built
-yet. Both stand in `signoff/pending`, with the logic fault. The datasheet
-(`doc/datasheet.md`) has the printed figures, the operating point and the
-plots.
+The ENC row is missed at the fast corner, where the feedback network alone
+gives 340 e rms. It stands in `signoff/pending` after three recorded attempts
+(`doc/notes/enc-fast-corner.md`). The rows of the real-number model, the
+distributed-line comparison, the sequencer's own testbench and its OpenROAD
+flow are not built yet, and stand there with the logic fault and the layout
+fault's entry on the distributed line. The datasheet (`doc/datasheet.md`) has
+the other printed figures, the crossings and the plots.
 
 ## Feedback network layout
 
@@ -72,20 +85,26 @@ to the bottom plate on Metal5. A substrate ring (`vss`) surrounds the cell.
 
 ![fbnet layout](doc/plots/fbnet_layout.png)
 
+The picture shows the n-wells (light green), the resistor bodies (red), the
+n-tap strips and the ring (dark green), Metal1 (blue), Metal5 and TopMetal1
+(yellow and orange) and Cf (purple).
+
 `signoff run signoff/fbnet.toml` checks the drawn network alone and simulates
-the pulse testbench with it extracted and the other blocks as schematics.
+the pulse testbench with it extracted and the other blocks as schematics. The
+run of 2026-12-22 on the same clean clone ends `SIGNOFF PASS`.
 
 | check | result | tt | slow | fast |
 |---|---|---|---|---|
 | DRC, kit deck | no violation | | | |
 | LVS | 49 devices and 5 ports match | | | |
-| residual of the one-exponential fit (at most 1%) | pass | 0.061% | 0.082% | 0.038% |
-| residual with the well straps on `vret` (planted fault) | caught | 2.74% | 3.13% | 2.06% |
+| residual of the one-exponential fit (at most 1%) | pass | 0.063% | 0.084% | 0.037% |
+| residual with the well straps on `vret` (planted fault) | caught | | 3.14% | |
 
-The cell is 75.7 by 164.9 um (12474 um2). The kit's Magic deck extracts no
-n-well junction capacitance, so the drawn wells are given here for an
-estimate. Every well w1 to w8 is one rectangle of 6.40 by 98.80 um, with an
-area of 632.32 um2 and a perimeter of 210.40 um.
+The cell is 75.7 by 164.9 um (12474 um2), with 492 fF of extracted wiring.
+Every well w1 to w8 is one rectangle of 6.40 by 98.80 um (632.32 um2, 210.40 um
+of perimeter). The kit's Magic deck extracts no n-well junction capacitance,
+so its effect was run once with the kit's junction model on each well
+(datasheet, section on the feedback network).
 
 ## Ports
 
@@ -104,7 +123,8 @@ area of 632.32 um2 and a perimeter of 210.40 um.
 ## Using the project
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
-with its OSDI models, xschem, Icarus Verilog, tclsh 8.6 and ImageMagick for
+with its OSDI models, xschem, Icarus Verilog, Magic, Netgen and KLayout (for
+the layout and its checks), tclsh 8.6 and ImageMagick for
 the plots. The checks are made by the sign-off command `signoff`, which this
 project needs and does not contain. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -120,8 +140,11 @@ is on the list in `signoff/pending`.
 | `signoff run signoff/mitwell.toml` | every testbench at every corner, the mismatch samples and the two planted faults |
 | `signoff run signoff/fbnet.toml` | DRC, LVS and extraction of the drawn feedback network, its residual row at every corner and its planted fault |
 | `.ci/run` | installs what is missing, then `make test` and both sign-off runs |
+| `make -j4 crossings` | runs the testbenches once at the four crossing corners of `records/mitwell-records.toml`, outside CI |
+| `make wells` | runs the pulse testbench on the schematic with and without the kit's n-well junction on each well |
 
-A whole sign-off run takes about 3 minutes on 8 cores.
+`signoff run signoff/mitwell.toml` takes about 5 minutes on 8 cores and
+`signoff/fbnet.toml` under 1 minute. The crossings take about 9 minutes.
 
 ## Layout of the project
 
@@ -129,10 +152,11 @@ A whole sign-off run takes about 3 minutes on 8 cores.
 |---|---|
 | `xschem/` | leaf schematics: bias, core, fbnet, buffer, rstsw, lshift |
 | `layout/` | Magic script of the feedback network and the script that renders it |
-| `spice/mitwell.spice` | the macro above the leaves, with the estimated wire loads |
+| `spice/mitwell.spice` | the macro above the leaves, with the estimated loads of the tracks between blocks |
 | `rtl/mitwell_seq.sv` | wake-up sequencer |
 | `benches/` | ngspice testbenches and the sequencer's d_cosim wrapper |
 | `scripts/` | Tcl measurements (fit, linearity, ENC, settling, start-up) and the plot script |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `signoff/` | sign-off configurations, the locked limits and the open items |
+| `records/` | the configuration of the runs recorded outside CI (crossings, well load, operating point) |
 | `doc/` | datasheet, design review, design notes and plots |

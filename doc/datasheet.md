@@ -2,44 +2,86 @@
 
 mitwell converts a detector charge into a voltage step at `out` that decays
 as a single exponential. The charge gain is about 1.9 mV/fC and the decay time
-constant 5 us at the typical corner. All figures here come from the schematic
-with estimated wire loads, in the sign-off run named in the README, unless a
-figure names another run.
+constant 5 us at the typical corner. Unless a figure names another run, it
+comes from the sign-off run named in the README, which simulates the feedback
+network extracted from its layout with the other blocks as transistor
+schematics.
 
 ## Normal operation
 
-The macro is used with `pd` and `rst` driven by the wake-up sequencer. After
-`en` rises the sequencer lowers `pd` within three clock cycles, releases the
-reset 150 cycles (15 us) later and raises `ready` at 500 cycles (50 us). The
-output is then within 2 mV of its baseline. A positive charge into `in` makes
-`out` fall, and the step decays back with Rf Cf.
+You drive `pd` and `rst` from the wake-up sequencer. After `en` rises the
+sequencer lowers `pd` within three clock cycles, releases the reset 150
+cycles (15 us) later and raises `ready` at 500 cycles (50 us). The output
+reaches its baseline within 2 mV some 15 to 17 us after enable, well before
+`ready`. A positive charge into `in` makes `out` fall, and the step
+decays back with Rf Cf.
 
 ![Output pulse](plots/pulse.png)
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.883 | 1.730 | 2.046 | mV/fC |
-| decay time constant | 4.95 | 7.59 | 2.90 | us |
+| charge gain, 0.1 pC into 5 pF | 1.878 | 1.725 | 2.039 | mV/fC |
+| decay time constant | 4.96 | 7.60 | 2.91 | us |
+| residual of the one-exponential fit | 0.063 | 0.084 | 0.041 | % of peak |
 | follower gain | 0.985 | 0.985 | 0.986 | |
-| out at rest | 2.45 | 2.54 | 2.35 | V |
-| supply current, active | 166 | 128 | 214 | uA |
+| input offset from vref | 0.02 | 0.00 | 0.15 | mV |
+| settling after enable | 15.6 | 15.1 | 16.6 | us |
+| distance from the baseline once `ready` is high | 0.003 | 0.008 | 0.00003 | mV |
+| reference start-up | 3.1 | 3.9 | 2.5 | us |
 
 The time constant follows the kit's rhigh corners and its temperature
-coefficient, so it is only held to the specification at tt.
+coefficient, so it is only held to the specification at tt. Over five
+mismatch samples at tt the input offset spans -0.75 to +1.84 mV, the residual
+0.060 to 0.073 %, start-up 3.1 to 3.2 us and settling 15.2 to 16.6 us.
+
+The pulse testbench starts from nodesets at the rest levels, and its
+measurement refuses a record in which `vo` or `in` is not at rest before the
+charge. At the slow corner over five mismatch samples
+(`signoff sim signoff/mitwell.toml pulse --corner slow --samples 5`, extracted
+network) every sample ran, with a residual of 0.080 to 0.098 % and an input
+offset of -0.70 to +1.53 mV.
+
+The reset gate carries half-size dummies on `in`, driven in antiphase, which
+cancel its channel charge when the reset is released. The output step at
+release is a few mV, so the output settles within about 16 us of enable.
 
 ## Operating point
+
+These figures come from `benches/operating.sp` in `records/mitwell-records.toml`
+(`signoff sim records/mitwell-records.toml operating --corner C`), run on the
+same sources.
 
 | node | tt | slow | fast | unit |
 |---|---|---|---|---|
 | in, vo at rest | 1.80 | 1.80 | 1.80 | V |
+| out at rest | 2.45 | 2.54 | 2.35 | V |
 | common source of the input pair | 2.37 | 2.48 | 2.25 | V |
 | fold nodes | 0.56 | 0.52 | 0.56 | V |
 | sink current | 69 | 53 | 88 | uA |
 | input pair current, each side | 55 | 42 | 73 | uA |
+| folded branch current | 14 | 12 | 15 | uA |
+| supply current, active | 166 | 128 | 214 | uA |
 
 The bias is a beta multiplier, so the currents rise with temperature. The input
 pair runs near weak inversion, where that keeps its transconductance close to
-constant.
+constant. Active power at tt is 0.548 mW.
+
+## Linearity
+
+The peak output is measured at seven charges from 0.02 to 0.5 pC and compared
+with a fitted line.
+
+| figure | tt | slow | fast | unit |
+|---|---|---|---|---|
+| largest deviation from the line | 0.049 | 0.049 | 0.091 | % of full scale |
+| spread of the peak per unit charge | 0.21 | 0.25 | 0.21 | % |
+| swing of the output-side fold node | 86 | 80 | 93 | mV |
+| swing of the mirror-side fold node | 831 | 952 | 734 | mV |
+
+A large charge turns off the mirror-side cascode. A clamp (M12 in the core)
+then holds the mirror-side fold node within about 1 V of its rest level, so
+the mirror recovers quickly and the output does not overshoot. The clamp's
+n-well sits on the common source, which keeps it off at rest.
 
 ## Stability
 
@@ -48,49 +90,128 @@ current injection (loop testbench).
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| phase margin at 0 pF | 70.5 | 71.4 | 69.4 | deg |
+| phase margin at 0 pF | 71.1 | 72.0 | 70.0 | deg |
 | phase margin at 5 pF | 83.9 | 84.4 | 83.1 | deg |
 | phase margin at 20 pF | 86.2 | 86.9 | 84.7 | deg |
-| crossover at 5 pF | 2.22 | 2.05 | 2.18 | MHz |
+| crossover at 5 pF | 2.20 | 2.03 | 2.16 | MHz |
 | reset mode, margin at 5 pF | 58.2 | 59.5 | 55.7 | deg |
 | reset mode, margin at 20 pF | 72.5 | 73.0 | 71.3 | deg |
 | open-loop gain at vo = 0.65 V | 54.7 | 68.4 | 43.1 | dB |
 
 The open-loop gain at the bottom of the swing is below the 70 dB that the plan
 set for it, because the NMOS cascodes leave saturation there. The linearity row
-is still met at every corner (0.17 % at the fast corner against 0.3 %).
+is still met at every corner.
 
 ## Noise
 
-ENC is the input-referred noise current of `.noise`, weighted by an ideal 1 us
-CR-RC after a perfect integrator, from 1 Hz to 100 MHz. Above the amplifier's
-bandwidth this weighting counts the follower's noise in full, so the estimate
-is on the safe side.
+ENC is computed for the chain that you build behind the macro: the output
+noise at `out` from `.noise`, through a 1 us CR-RC shaper whose zero cancels
+the macro's own decay, over the peak of the same chain for one electron. The
+peak comes from an `.ac` of the transfer in the same testbench, because it
+needs the phase. The figure does not depend on where the sweep ends
+(`doc/notes/enc-chain.md`).
 
 ![Input-referred noise](plots/noise.png)
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| feedback resistor | 259 | 208 | 340 |
-| input pair | 193 | 186 | 203 |
-| bias, switches and level shifters | 81 | 68 | 105 |
-| follower | 85 | 94 | 89 |
-| current sinks | 80 | 77 | 83 |
-| cascode mirror | 52 | 50 | 56 |
-| tail, cascodes, divider and reference sources | 32 | 30 | 41 |
-| total | 358 | 317 | 432 |
+| feedback network (Rf, divider, Cf) | 259 | 209 | 340 |
+| input pair | 185 | 177 | 194 |
+| current sinks | 77 | 73 | 79 |
+| bias, vbp (reference core, start-up and filter) | 54 | 40 | 81 |
+| cascode mirror | 49 | 48 | 53 |
+| bias, vcn | 44 | 41 | 49 |
+| bias, vbn | 41 | 36 | 43 |
+| follower | 30 | 32 | 31 |
+| folded cascodes | 13 | 11 | 25 |
+| tail source | 18 | 16 | 19 |
+| switches and level shifters | 1 | 1 | 10 |
+| reference sources | 7 | 7 | 8 |
+| total | 343 | 298 | 419 |
 
-All values are e rms at 5 pF. The total misses the specification's 400 e rms
-at the fast corner, where the resistor's own noise, hot and at its low
-resistance corner, takes 340 e rms. See `doc/notes/enc-fast-corner.md`.
+All values are e rms at 5 pF. The feedback network's share is the total less
+every named block, because its extracted netlist is flat. The total misses
+the specification's 400 e rms at the fast corner, where the resistor's own
+noise, hot and at its low resistance corner, takes 340 e rms. See
+`doc/notes/enc-fast-corner.md`. The old figure, the input-referred noise
+under an ideal CR-RC weighting, is printed beside it as
+`enc_input_referred_e` (361, 320 and 435 e rms).
 
 ## Power-down
 
 With `pd` high the bias outputs are clamped, the start-up circuit is held off,
 the reset gate is closed and a second gate ties `vo` to `vret`. `in`, `vo` and
-`out` then rest at the reference and the supply current is 0.57 nA (tt),
-0.24 nA (ss) and 1.73 nA (ff) at 85 C and 3.6 V, taken from a transient after
-the level shifters have switched.
+`out` then rest at the reference. The currents are taken from a transient
+after the level shifters have switched, at 85 C and 3.6 V.
+
+| pin | tt | slow | fast | unit |
+|---|---|---|---|---|
+| vdd | 0.75 | 0.42 | 1.99 | nA |
+| vddd | 1.82 | 0.17 | 12.18 | nA |
+| vref | 2.13 | 2.10 | 2.14 | nA |
+| vret | 2.32 | 2.20 | 2.54 | nA |
+| sum of magnitudes | 7.0 | 4.9 | 18.8 | nA |
+
+## Feedback network
+
+The drawn network passes DRC and LVS in `signoff run signoff/fbnet.toml`, and
+its extraction is what every figure here simulates. With the well straps tied
+to the `vret` end of the divider (the planted layout fault), the wells stand
+still, the resistor acts as one unsegmented line, and the residual rises to
+1.9 to 3.1 % of peak.
+
+The kit's Magic deck extracts no n-well junction capacitance. `make wells`
+ran the pulse testbench once on the schematic with the kit's n-well junction
+model (ddnwpsub, 6.4 by 98.8 um as drawn) on each well, and once without.
+
+| figure | tt | slow | fast | unit |
+|---|---|---|---|---|
+| residual, no junctions | 0.030 | 0.046 | 0.020 | % of peak |
+| residual, with the junctions | 0.183 | 0.152 | 0.192 | % of peak |
+| time constant, no junctions | 4.948 | 7.586 | 2.900 | us |
+| time constant, with the junctions | 4.945 | 7.583 | 2.900 | us |
+
+The junctions move the time constant by less than 0.1 % and leave a term of
+about 0.1 % of peak that decays within a few microseconds, well inside the
+1 % limit.
+
+## Crossings
+
+`make -j4 crossings` ran each testbench once at four corners that the
+specification's ranges allow, on the same sources as the sign-off run
+(2026-12-22, extracted feedback network). The power-down row keeps its own
+conditions (85 C and 3.6 V) at every corner, so only the process and the
+passives change there.
+
+| corner | process | passives | vdd | temp |
+|---|---|---|---|---|
+| slow_cold_3v6 | ss | wcs | 3.6 V | -20 C |
+| fast_hot_3v0 | ff | bcs | 3.0 V | 85 C |
+| passives_wcs_ff_cold | ff | wcs | 3.3 V | -20 C |
+| passives_bcs_ss_hot | ss | bcs | 3.3 V | 85 C |
+
+| figure | limit | slow_cold_3v6 | fast_hot_3v0 | passives_wcs_ff_cold | passives_bcs_ss_hot | unit |
+|---|---|---|---|---|---|---|
+| charge gain | 1.6 to 2.4 | 1.729 | 2.034 | 1.729 | 2.039 | mV/fC |
+| decay time constant (judged at tt only) | | 7.60 | 2.90 | 7.61 | 2.90 | us |
+| residual | at most 1 | 0.079 | 0.044 | 0.085 | 0.034 | % of peak |
+| linearity | at most 0.3 | 0.044 | 0.084 | 0.030 | 0.143 | % of full scale |
+| ENC | at most 400 | 295 | **420, missed** | 295 | **421, missed** | e rms |
+| phase margin at 0 pF | at least 60 | 71.8 | 70.3 | 72.0 | 69.9 | deg |
+| phase margin at 20 pF | at least 60 | 87.0 | 84.6 | 87.0 | 84.6 | deg |
+| reset mode, margin at 5 pF | | 60.2 | 55.6 | 60.3 | 55.2 | deg |
+| open-loop gain at vo = 0.65 V | | 66.4 | 44.4 | 71.1 | 36.9 | dB |
+| settling after enable | at most 50 | 19.4 | 15.1 | 21.7 | 15.1 | us |
+| distance from the baseline once `ready` is high | at most 2 | 0.042 | 0.00001 | 0.060 | 0.00001 | mV |
+| power-down current | at most 100 | 4.9 | 18.8 | 17.8 | 4.9 | nA |
+| reference start-up | at most 10 | 3.7 | 1.3 | 3.4 | 1.4 | us |
+
+Every block works at every crossing. ENC is missed at the two hot corners for
+the reason given under Noise, and these cases stand with the ENC row in
+`signoff/pending`. The first run of the crossings found the linearity at
+passives_bcs_ss_hot at 0.218 %, less than 1.5 times inside the limit, which
+led to the fold-node clamp (`doc/notes/fold-clamp.md`). The figures above are
+from the run after it.
 
 ## Gate stress
 
@@ -106,9 +227,6 @@ gate oxide. No row depends on it.
 
 ## Limits of this release
 
-The feedback network is drawn and passes its own sign-off
-(`signoff/fbnet.toml`), but the figures here still come from its schematic,
-because `signoff/mitwell.toml` does not take the layout yet. The real-number
-model, the distributed-line comparison, the sequencer's
-own testbench and its OpenROAD flow are not built. `signoff/pending` lists
-them.
+The real-number model, the distributed-line comparison, the sequencer's own
+testbench and its OpenROAD flow are not built. `signoff/pending` lists them
+with the ENC row at the fast corner.
