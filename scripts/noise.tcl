@@ -2,15 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# Find a named column
-proc column {table name path} {
-    set index [lsearch -exact [dict get $table names] $name]
-    if {$index < 0} {
-        measure::fail "$path has no column $name"
-    }
-    return $index
-}
-
 measure::run {
     set options [measure::arguments $argv {--tau {1 0} --transfer {1 0}} 1]
     set path [lindex [dict get $options files] 0]
@@ -27,16 +18,14 @@ measure::run {
     set names [dict get $table names]
     set columns [dict get $table columns]
     set frequencies [lindex $columns 0]
-    set output [lindex $columns [column $table onoise_total $path]]
-    set input [lindex $columns [column $table inoise_total $path]]
+    lassign [measure::pick $table $path {onoise_total inoise_total}] output input
     measure::progress "read [llength $frequencies] frequencies and\
         [expr {[llength $names] - 3}] groups from $path"
 
     # Read the transfer
     set transfer [measure::read_table $transfer_path frequency 3]
     set transfer_frequencies [lindex [dict get $transfer columns] 0]
-    set reals [lindex [dict get $transfer columns] [column $transfer transfer_re $transfer_path]]
-    set imaginaries [lindex [dict get $transfer columns] [column $transfer transfer_im $transfer_path]]
+    lassign [measure::pick $transfer $transfer_path {transfer_re transfer_im}] reals imaginaries
     measure::progress "read [llength $transfer_frequencies] transfer points from $transfer_path"
 
     # Check both spans around the shaper's band

@@ -216,7 +216,7 @@ test noise_missing_total_fails {
     set channel [open [scratch c_noise.dat] w]
     puts -nonewline $channel [string map {onoise_total output} $text]
     close $channel
-    expect_failure [run_chain c] "no column onoise_total"
+    expect_failure [run_chain c] "no column 'onoise_total'"
 }
 
 # Scale the transfer over part of the sweep
