@@ -408,29 +408,39 @@ proc measure::best_tau {xs ys weights guess} {
     }
 
     # Refine by golden section
+    set cost [list apply {{xs ys weights u} {
+        lindex [measure::linear_fit $xs $ys $weights [expr {exp($u)}]] 0
+    }} $xs $ys $weights]
+    set u [golden_minimum $cost [expr {$centre - $span + ($best_index - 1) * $step}]\
+        [expr {$centre - $span + ($best_index + 1) * $step}] 50]
+    return [expr {exp($u)}]
+}
+
+# Search the minimum of a function on an interval by golden section
+# The function is a command prefix called with one argument, and the search
+# takes a fixed count of steps. Returns the middle of the last interval.
+proc measure::golden_minimum {cost a b steps} {
     set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    set a [expr {$centre - $span + ($best_index - 1) * $step}]
-    set b [expr {$centre - $span + ($best_index + 1) * $step}]
     set c [expr {$b - $ratio * ($b - $a)}]
     set d [expr {$a + $ratio * ($b - $a)}]
-    set fc [lindex [linear_fit $xs $ys $weights [expr {exp($c)}]] 0]
-    set fd [lindex [linear_fit $xs $ys $weights [expr {exp($d)}]] 0]
-    for {set i 0} {$i < 50} {incr i} {
+    set fc [{*}$cost $c]
+    set fd [{*}$cost $d]
+    for {set i 0} {$i < $steps} {incr i} {
         if {$fc < $fd} {
             set b $d
             set d $c
             set fd $fc
             set c [expr {$b - $ratio * ($b - $a)}]
-            set fc [lindex [linear_fit $xs $ys $weights [expr {exp($c)}]] 0]
+            set fc [{*}$cost $c]
         } else {
             set a $c
             set c $d
             set fc $fd
             set d [expr {$a + $ratio * ($b - $a)}]
-            set fd [lindex [linear_fit $xs $ys $weights [expr {exp($d)}]] 0]
+            set fd [{*}$cost $d]
         }
     }
-    return [expr {exp(0.5 * ($a + $b))}]
+    return [expr {0.5 * ($a + $b)}]
 }
 
 # Fit one exponential with an offset after the peak
@@ -806,29 +816,11 @@ proc measure::chain_peak {pieces tau} {
     set sign [expr {$best < 0.0 ? -1.0 : 1.0}]
 
     # Refine by golden section
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    set a [expr {($best_index - 1) * $step}]
-    set b [expr {($best_index + 1) * $step}]
-    set c [expr {$b - $ratio * ($b - $a)}]
-    set d [expr {$a + $ratio * ($b - $a)}]
-    set fc [expr {$sign * [impulse $pieces $c]}]
-    set fd [expr {$sign * [impulse $pieces $d]}]
-    for {set i 0} {$i < 40} {incr i} {
-        if {$fc > $fd} {
-            set b $d
-            set d $c
-            set fd $fc
-            set c [expr {$b - $ratio * ($b - $a)}]
-            set fc [expr {$sign * [impulse $pieces $c]}]
-        } else {
-            set a $c
-            set c $d
-            set fc $fd
-            set d [expr {$a + $ratio * ($b - $a)}]
-            set fd [expr {$sign * [impulse $pieces $d]}]
-        }
-    }
-    set time [expr {0.5 * ($a + $b)}]
+    set cost [list apply {{pieces sign t} {
+        expr {-$sign * [measure::impulse $pieces $t]}
+    }} $pieces $sign]
+    set time [golden_minimum $cost [expr {($best_index - 1) * $step}]\
+        [expr {($best_index + 1) * $step}] 40]
     set value [impulse $pieces $time]
     return [dict create peak [expr {abs($value)}] value $value time $time]
 }
