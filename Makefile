@@ -95,6 +95,7 @@ wells: $(NETLISTS) FORCE
 	      | grep "^$$bench $$corner:"; \
 	  done; \
 	done | tee build/records/wells.log
+	@test $$(grep -c . build/records/wells.log) -eq 6 || { echo "a wells run printed no figures"; exit 1; }
 
 FORCE:
 
