@@ -27,11 +27,16 @@ build/xschem/%.spice: xschem/%.sch | $(HOME)/.xschem
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # Compile the sequencer for d_cosim
-rtl: build/rtl/mitwell_seq.vvp
+rtl: build/rtl/mitwell_seq.vvp build/rtl/model_pulse.vvp
 
 build/rtl/mitwell_seq.vvp: rtl/mitwell_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Compile the model with its default parameters
+build/rtl/model_pulse.vvp: rtl/mitwell_model.sv benches/model_pulse.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 # Draw the feedback network
 # Magic runs inside build/layout, so its scratch files stay there.

@@ -1,0 +1,31 @@
+* mitwell model, follower with its load
+* vo is stepped over the swing of a 0.1 pC pulse, so a_buf is the chord
+* that the peak sees.
+
+* Follower with its bias, the divider and the next stage
+vsupply vdd 0 {vdd}
+vpdh pdh 0 0
+vpdhb pdhb 0 {vdd}
+xbias vdd 0 pdh pdhb vbp vbn vcn vcp bias
+xbuffer vdd 0 vo out vbp buffer
+xnet in vo out vret 0 fbnet
+xwout out 0 cparasitic c=40f
+cload out 0 2p
+
+* Held nodes
+vin in 0 1.8
+vvo vo 0 1.8
+vreturn vret 0 1.8
+
+.control
+set num_threads=1
+
+* Step vo down by 0.2 V
+dc vvo 1.6 1.8 0.2
+let level = v(out)
+let gain = (level[1] - level[0]) / 0.2
+let offset = level[1] - 1.8
+echo "a_buf = $&gain"
+echo "offset = $&offset"
+.endc
+.end
