@@ -105,17 +105,43 @@ wells: $(NETLISTS) FORCE
 FORCE:
 
 # Redraw the datasheet plots from the last sign-off run
+# Each plot names the run by the date of its report.
 RUN := build/signoff/mitwell/spec
 CORNERS := tt slow fast
+RUN_DATE = $(shell date -r build/signoff/mitwell/report.json +%Y-%m-%d)
+NOTE = signoff run signoff/mitwell.toml of $(RUN_DATE), transistors with the extracted feedback network
+PLOT = tclsh scripts/plot.tcl --note "$(NOTE)"
+PLOTS := pulse linearity noise loop loop_phase wake wake_logic
 
 plots:
+	@test -f build/signoff/mitwell/report.json || { echo "no sign-off run to plot"; exit 1; }
 	@mkdir -p build/plots doc/plots
-	tclsh scripts/plot.tcl --title "Output pulse, 0.1 pC into 5 pF" \
+	$(PLOT) --title "Output pulse, 0.1 pC into 5 pF" \
 	  --x "time (us)" --y "output change (mV)" --xrange 0 60 --yrange -220 20 \
 	  --log none $(foreach c,$(CORNERS),--series $(c) $(RUN)/pulse/$(c)/pulse.dat time out 1e6 1e3 1) \
 	  --out build/plots/pulse.mvg
-	tclsh scripts/plot.tcl --title "Input-referred noise current, 5 pF" \
-	  --x "frequency (Hz)" --y "noise (A per root Hz)" --xrange 1 1e8 --yrange 1e-14 1e-10 \
-	  --log xy $(foreach c,$(CORNERS),--series $(c) $(RUN)/noise/$(c)/noise.dat frequency inoise_total 1 1 0) \
+	$(PLOT) --title "Deviation of the peak from the fitted line" \
+	  --x "input charge (pC)" --y "deviation (% of full scale)" --xrange 0 0.5 --yrange -0.3 0.3 \
+	  --log none $(foreach c,$(CORNERS),--series $(c) $(RUN)/linearity/$(c)/linearity_points.dat charge deviation_pct 1e12 1 0) \
+	  --out build/plots/linearity.mvg
+	$(PLOT) --title "Output noise through the 1 us CR-RC chain, 5 pF" \
+	  --x "frequency (Hz)" --y "ENC density (e per root Hz)" --xrange 1 1e8 --yrange 1e-5 100 \
+	  --log xy $(foreach c,$(CORNERS),--series $(c) $(RUN)/noise/$(c)/weighted.dat frequency shaped_e 1 1 0) \
 	  --out build/plots/noise.mvg
-	for plot in pulse noise; do magick mvg:build/plots/$$plot.mvg PNG24:doc/plots/$$plot.png; done
+	$(PLOT) --title "Loop gain at vo" \
+	  --x "frequency (Hz)" --y "loop gain (dB)" --xrange 1e2 1e9 --yrange -40 100 \
+	  --log x $(foreach c,$(CORNERS),$(foreach d,0 20,--series "$(c) $(d) pF" $(RUN)/loop/$(c)/loop_$(d)pf.dat frequency loop_db 1 1 0)) \
+	  --out build/plots/loop.mvg
+	$(PLOT) --title "Loop phase at vo" \
+	  --x "frequency (Hz)" --y "phase (deg)" --xrange 1e2 1e9 --yrange -360 0 \
+	  --log x $(foreach c,$(CORNERS),$(foreach d,0 20,--series "$(c) $(d) pF" $(RUN)/loop/$(c)/loop_$(d)pf.dat frequency loop_phase 1 1 0)) \
+	  --out build/plots/loop_phase.mvg
+	$(PLOT) --title "Wake-up, sequencer acting" \
+	  --x "time (us)" --y "out (V)" --xrange 0 150 --yrange 1.7 2.8 \
+	  --log none $(foreach c,$(CORNERS),--series $(c) $(RUN)/wake/$(c)/wake.dat time 'v(out)' 1e6 1 0) \
+	  --out build/plots/wake.mvg
+	$(PLOT) --title "Sequencer outputs at tt" \
+	  --x "time (us)" --y "level (V)" --xrange 0 60 --yrange -0.1 1.4 \
+	  --log none $(foreach s,pd rst ready,--series $(s) $(RUN)/wake/tt/wake_logic.dat time 'v($(s))' 1e6 1 0) \
+	  --out build/plots/wake_logic.mvg
+	for plot in $(PLOTS); do magick mvg:build/plots/$$plot.mvg PNG24:doc/plots/$$plot.png; done

@@ -22,6 +22,8 @@ rrst rst_source rst 1k
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 
 * Run each detector capacitance, amplifying and in reset
 * Voltage and current injection are combined (Middlebrook), so the loop
@@ -59,6 +61,7 @@ while run < length(capacitances)
   let margin = 180 + phase_at_crossover
   let crossover_mhz = crossover / 1e6
   if resets[run] = 0
+    wrdata loop_{$&label}pf.dat loop_db loop_phase
     echo "pm_{$&label}pf_deg = $&margin"
     echo "crossover_{$&label}pf_mhz = $&crossover_mhz"
   else

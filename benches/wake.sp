@@ -31,5 +31,8 @@ meas tran pd_low when v(pd) = 0.6 fall=1
 meas tran rst_low when v(rst) = 0.6 fall=1
 meas tran ready_high when v(ready) = 0.6 rise=1
 wrdata wake.dat v(out) v(ready)
+
+* Keep the logic for the datasheet
+wrdata wake_logic.dat v(pd) v(rst) v(ready)
 .endc
 .end

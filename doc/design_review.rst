@@ -47,7 +47,9 @@ stands in ``signoff/pending``.
      - Serious
      - The model integrates with the amplifier's rise and measures its own
        peak as the pulse testbench does.
-     - Row model_gain, pending until the model is built.
+     - Row model_gain, and the project's row model_gain_range, which the
+       follower-well fault fails. A unit test holds the model's peak to the
+       node equations' own (``tests/model.test.tcl``).
    * - R5
      - One rhigh piece drawn off its well grounds 10 fF mid-line and moves
        nothing in the fit window, so no row fails.

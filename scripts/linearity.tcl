@@ -3,7 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::run {
-    set options [measure::arguments $argv {--start {1 0} --vref {1 0} --point {2 1}} 0]
+    set options [measure::arguments $argv {--start {1 0} --vref {1 0} --point {2 1}\
+        --table {1 0}} 0]
     set start [measure::number [measure::option $options --start] --start]
     set vref [measure::number [measure::option $options --vref] --vref]
     set points [measure::option $options --point]
@@ -45,14 +46,26 @@ measure::run {
         [expr {$slope * 1e3 / 1e15}] [expr {1e3 * $offset}]]
     set worst 0.0
     set number 0
+    set rows {}
     foreach charge $charges peak $peaks {
         incr number
         set deviation [expr {$peak - ($slope * $charge + $offset)}]
         set percent [expr {100.0 * $deviation / $largest}]
+        lappend rows [format " %.8e  %.8e  %.8e" $charge $peak $percent]
         measure::progress [format "point %d: %.6g fC, peak %.6g mV,\
             deviation %+.4f%% of the largest peak" $number\
             [expr {1e15 * $charge}] [expr {1e3 * $peak}] $percent]
         set worst [expr {max($worst, abs($percent))}]
+    }
+
+    # Write the points for the datasheet
+    if {[dict exists $options --table]} {
+        set table_path [lindex [dict get $options --table] 0]
+        set channel [open $table_path w]
+        puts $channel " charge  peak  deviation_pct"
+        puts $channel [join [lsort -real -index 0 $rows] "\n"]
+        close $channel
+        measure::progress "wrote the points to $table_path"
     }
 
     # Compare the peak per unit charge

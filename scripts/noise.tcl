@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::run {
-    set options [measure::arguments $argv {--tau {1 0} --transfer {1 0}} 1]
+    set options [measure::arguments $argv {--tau {1 0} --transfer {1 0} --spectrum {1 0}} 1]
     set path [lindex [dict get $options files] 0]
     set transfer_path [lindex [measure::option $options --transfer] 0]
     set tau [measure::number [measure::option $options --tau] --tau]
@@ -117,6 +117,21 @@ measure::run {
         lappend powers [expr {$density * $density * $weight}]
     }
     set total [expr {sqrt([measure::power_integral $frequencies $powers]) / $volts_per_electron}]
+
+    # Write the weighted spectrum for the datasheet
+    # shaped_e is the shaped output noise in electrons per root hertz, so its
+    # square integrates to the square of enc_e.
+    if {[dict exists $options --spectrum]} {
+        set spectrum_path [lindex [dict get $options --spectrum] 0]
+        set channel [open $spectrum_path w]
+        puts $channel " frequency  onoise  shaped_e"
+        foreach f $frequencies density $output weight $weights {
+            puts $channel [format " %.8e  %.8e  %.8e" $f $density\
+                [expr {$density * sqrt($weight) / $volts_per_electron}]]
+        }
+        close $channel
+        measure::progress "wrote the weighted spectrum to $spectrum_path"
+    }
     set referred [measure::enc $frequencies $input $tau]
 
     measure::figure enc_e $total

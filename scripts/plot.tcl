@@ -41,7 +41,8 @@ proc axis_ticks {low high log} {
 
 measure::run {
     set options [measure::arguments $argv {--title {1 0} --x {1 0} --y {1 0}\
-        --xrange {2 0} --yrange {2 0} --log {1 0} --series {7 1} --out {1 0}} 0]
+        --xrange {2 0} --yrange {2 0} --log {1 0} --series {7 1} --out {1 0}\
+        --note {1 0}} 0]
     set title [lindex [measure::option $options --title] 0]
     lassign [measure::option $options --xrange] x_low x_high
     lassign [measure::option $options --yrange] y_low y_high
@@ -52,7 +53,7 @@ measure::run {
     set height 320
     set left 70
     set top 40
-    set colours {#1f5fa8 #c0392b #2e8b57 #8e44ad}
+    set colours {#1f5fa8 #c0392b #2e8b57 #8e44ad #d68910 #17a589}
 
     # Draw the frame and the ticks
     set total_width [expr {$width + 170}]
@@ -112,6 +113,12 @@ measure::run {
             "text [expr {$left + $width + 32}],[expr {$key_y + 4}] '$label'"
         incr number
         measure::progress "plotted $label from $path ([llength $points] points)"
+    }
+
+    # Name the run under the axes
+    if {[dict exists $options --note]} {
+        lappend mvg "stroke none" "fill '#555555'" "font-size 10" "text-anchor start"\
+            "text 8,[expr {$total_height - 8}] '[lindex [dict get $options --note] 0]'"
     }
 
     # Write the picture

@@ -148,3 +148,40 @@ test linearity_missing_fold_column_fails {
     expect_failure [run_script linearity --start 1e-6 --vref 1.8 {*}$arguments]\
         "no column 'fold_mirror'"
 }
+
+test linearity_table {
+    # The table holds each point in charge order with its signed deviation
+    # Equal bumps at both ends leave a bow: the ends above the line, the
+    # middle below it.
+    set deviations {0.6e-3 0 0 0 0 0 0.6e-3}
+    set arguments [linearity_points $deviations]
+    set reversed {}
+    foreach {option charge path} $arguments {
+        set reversed [linsert $reversed 0 $option $charge $path]
+    }
+    set figures [expect_figures [run_script linearity --start 1e-6 --vref 1.8\
+        --table [scratch points.dat] {*}$reversed] {inl_pct gain_spread_pct\
+        fold_vo_excursion_mv fold_mirror_excursion_mv}]
+    set table [read_points [scratch points.dat]]
+    expect {[llength $table] == 7} "the table has [llength $table] rows"
+    lassign [lindex $table 0] charge peak first
+    lassign [lindex $table end] charge_last peak_last last
+    near $charge 10e-15 1e-6 "first charge"
+    near $peak 18e-3 0.05 "first peak"
+    set middle [lindex $table 3 2]
+    expect {$first > 0.0 && $middle < 0.0} "deviations $first and $middle have the wrong signs"
+    near $first [dict get $figures inl_pct] 1e-4 "first deviation"
+    near $middle [expr {-0.4 * [dict get $figures inl_pct]}] 1e-3 "middle deviation"
+}
+
+# Read a table's rows after its header
+proc read_points {path} {
+    set channel [open $path r]
+    set lines [lrange [split [string trim [read $channel]] "\n"] 1 end]
+    close $channel
+    set rows {}
+    foreach line $lines {
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    return $rows
+}

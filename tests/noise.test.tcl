@@ -386,3 +386,24 @@ test noise_transfer_truncated_fails {
     expect_failure [run_script noise [case noise.dat] --tau 1e-6\
         --transfer [case transfer_truncated.dat]] "line 40: expected 3 fields, found 2"
 }
+
+test noise_weighted_spectrum {
+    # The square of the weighted spectrum integrates to the square of enc_e
+    set figures [expect_figures [run_script noise [case noise.dat] --tau 1e-6\
+        --transfer [case transfer.dat] --spectrum [scratch spectrum.dat]]\
+        {enc_e enc_input_referred_e peak_mv_fc decay_us enc_white_e enc_feedback_network_e}]
+    set channel [open [scratch spectrum.dat] r]
+    set lines [lrange [split [string trim [read $channel]] "\n"] 1 end]
+    close $channel
+    set total 0.0
+    set previous {}
+    foreach line $lines {
+        lassign [regexp -all -inline {\S+} $line] f onoise shaped
+        if {$previous ne ""} {
+            lassign $previous f0 s0
+            set total [expr {$total + 0.5 * ($s0 * $s0 + $shaped * $shaped) * ($f - $f0)}]
+        }
+        set previous [list $f $shaped]
+    }
+    near [expr {sqrt($total)}] [dict get $figures enc_e] 0.02 "integrated spectrum"
+}
