@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := pulse linearity noise loop wake powerdown power startup
 CONFIG := signoff/mitwell.toml
 
-.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells FORCE
+.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells flow FORCE
 
 all: table
 
@@ -50,6 +50,10 @@ layout-plot: doc/plots/fbnet_layout.png
 
 doc/plots/fbnet_layout.png: build/layout/fbnet.gds layout/plot.tcl
 	tclsh layout/plot.tcl
+
+# Run the sequencer's OpenROAD flow into build/flow and print its figures
+flow: build/xschem/lshift.spice
+	tclsh scripts/flow.tcl
 
 # Run every bench at the typical corner and print the table
 table: netlists rtl

@@ -68,9 +68,9 @@ worst sample.
 The ENC row is missed at the fast corner, where the feedback network alone
 gives 340 e rms. It stands in `signoff/pending` after three recorded attempts
 (`doc/notes/enc-fast-corner.md`). The rows of the real-number model, the
-distributed-line comparison, the sequencer's own testbench and its OpenROAD
-flow are not built yet, and stand there with the logic fault and the layout
-fault's entry on the distributed line. The datasheet (`doc/datasheet.md`) has
+distributed-line comparison and the sequencer's own testbench are not built
+yet, and stand there with the logic fault and the layout fault's entry on the
+distributed line. The datasheet (`doc/datasheet.md`) has
 the other printed figures, the crossings and the plots.
 
 ## Feedback network layout
@@ -106,6 +106,43 @@ of perimeter). The kit's Magic deck extracts no n-well junction capacitance,
 so its effect was run once with the kit's junction model on each well
 (datasheet, section on the feedback network).
 
+## Sequencer flow
+
+`scripts/flow.tcl` runs the kit's stock OpenROAD flow scripts (platform
+ihp-sg13g2) on the sequencer with the design configuration `flow/config.mk`
+and the constraints `flow/constraint.sdc`. The clock is 10 MHz. The flow
+repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+of the kit's standard cells, and the constraints derate every cell and net by
+5%, early and late. The die is 140 by 140 um, because the kit's power ring
+needs a core of 100 um, and the logic fills only a few percent of it.
+
+Before the flow, the script simulates one level shifter in ngspice and takes
+the charge that its input draws over an edge, divided by the swing, as the
+load on `pd` and `rst`. The inputs and `ready` are budgeted a fifth of the
+period outside the macro, as the digital control's registers on the same
+clock need. After the flow, the routed design is timed with its extracted
+parasitics once at each corner, with that corner's Liberty alone.
+
+| figure | limit | value | unit |
+|---|---|---|---|
+| `lshift_input_ff`, level-shifter input | | 3.746 | fF |
+| `route_violations`, final detailed route | at most 0 | 0 | |
+| `setup_slack_slow_ns` | at least 0 | 79.06 | ns |
+| `hold_slack_slow_ns` | at least 0 | 0.238 | ns |
+| `setup_slack_fast_ns` | at least 0 | 79.55 | ns |
+| `hold_slack_fast_ns` | at least 0 | 0.103 | ns |
+
+These are the figures of `signoff sim signoff/mitwell.toml flow --corner tt`
+of 2026-12-22, where signoff supplies the level shifter's netlist and the
+typical models. The bench runs at tt alone, because the flow sets its own
+corners. The whole run took 58 s, of which the flow took about 55 s on 2
+cores. The setup slack is large because the period is 100 ns, and the fast
+hold slack is the 0.1 ns margin to which the flow repairs hold.
+
+`make flow` runs the same script by hand into `build/flow`, with the kit's
+typical models and the schematic of the level shifter in place of signoff's
+(3.750 fF).
+
 ## Ports
 
 | port | direction | level | description |
@@ -124,8 +161,9 @@ so its effect was run once with the kit's junction model on each well
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
 with its OSDI models, xschem, Icarus Verilog, Magic, Netgen and KLayout (for
-the layout and its checks), tclsh 8.6 and ImageMagick for
-the plots. The checks are made by the sign-off command `signoff`, which this
+the layout and its checks), OpenROAD, Yosys and the OpenROAD flow scripts
+under `$FLOW_HOME` (default `/opt/orfs/flow`, for the sequencer's flow),
+tclsh 8.6 with tcllib, and ImageMagick for the plots. The checks are made by the sign-off command `signoff`, which this
 project needs and does not contain. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the list in `signoff/pending`.
@@ -142,6 +180,7 @@ is on the list in `signoff/pending`.
 | `.ci/run` | installs what is missing, then `make test` and both sign-off runs |
 | `make -j4 crossings` | runs the testbenches once at the four crossing corners of `records/mitwell-records.toml`, outside CI |
 | `make wells` | runs the pulse testbench on the schematic with and without the kit's n-well junction on each well |
+| `make flow` | runs the sequencer's OpenROAD flow into `build/flow` and prints its route and slack figures |
 
 `signoff run signoff/mitwell.toml` takes about 5 minutes on 8 cores and
 `signoff/fbnet.toml` under 1 minute. The crossings take about 9 minutes.
@@ -154,6 +193,7 @@ is on the list in `signoff/pending`.
 | `layout/` | Magic script of the feedback network and the script that renders it |
 | `spice/mitwell.spice` | the macro above the leaves, with the estimated loads of the tracks between blocks |
 | `rtl/mitwell_seq.sv` | wake-up sequencer |
+| `flow/` | configuration, constraints and hooks of the sequencer's OpenROAD flow |
 | `benches/` | ngspice testbenches and the sequencer's d_cosim wrapper |
 | `scripts/` | Tcl measurements (fit, linearity, ENC, settling, start-up) and the plot script |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
