@@ -11,9 +11,10 @@ module mitwell_seq (
   output logic ready
 );
 
-  // Event edges counted from the first clock edge that samples en high
-  // (edge 1). The synchroniser takes edges 1 and 2, so the count reaches n
-  // at edge n + 2 and each threshold sits two below its target edge.
+  // Each event comes its number of cycles after the first clock edge that
+  // samples en high. The count starts behind the synchroniser's two stages
+  // and the output register adds one edge, so each threshold on the count
+  // sits two below its number of cycles.
   localparam int unsigned RST_EDGE   = 150;
   localparam int unsigned READY_EDGE = 500;
   localparam int unsigned SYNC_EDGES = 2;
