@@ -84,28 +84,6 @@ proc diffline::simulate {folder text outputs} {
     }
 }
 
-# Measure the charge and its centroid
-# The current is linear between its samples, so both integrals are exact.
-proc diffline::charge {times current} {
-    set charge 0.0
-    set moment 0.0
-    set previous {}
-    foreach t $times i $current {
-        if {$previous ne ""} {
-            lassign $previous t0 i0
-            set width [expr {$t - $t0}]
-            set charge [expr {$charge + 0.5 * $width * ($i0 + $i)}]
-            set moment [expr {$moment + $width * ($i0 * (2.0 * $t0 + $t)
-                                                  + $i * ($t0 + 2.0 * $t)) / 6.0}]
-        }
-        set previous [list $t $i]
-    }
-    if {!($charge > 0.0)} {
-        measure::fail "the detector delivers no positive charge"
-    }
-    return [list $charge [expr {$moment / $charge}]]
-}
-
 # Read one discharge and find its window
 proc diffline::discharge {folder} {
     variable vref
@@ -129,7 +107,7 @@ proc diffline::discharge {folder} {
     if {$start eq "" || $start == [lindex $times end]} {
         measure::fail "no detector current in $path"
     }
-    lassign [charge $times $detector] charge centroid
+    lassign [line::charge $times $detector] charge centroid
 
     # Check the amplifier at rest
     measure::check_rest $times $vo $start $vref vo

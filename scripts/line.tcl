@@ -42,7 +42,7 @@ proc line::check {resistance stray feedback} {
 # the asymptote 2 theta exp(-theta), to avoid overflow in sinh.
 proc line::excess {resistance stray omega} {
     set x [expr {sqrt(0.5 * $omega * $resistance * $stray)}]
-    if {$x < 1e-3} {
+    if {$x < 1e-2} {
         set x2 [expr {$x * $x}]
         set ratio [list [expr {-28.0 * $x2 * $x2 / 360.0}] [expr {-2.0 * $x2 / 6.0}]]
     } elseif {$x > 40.0} {
@@ -194,6 +194,28 @@ proc line::inverse_fourier {frequencies reals imaginaries times} {
     return $responses
 }
 
+# Measure a charge and its centroid
+# The current is linear between its samples, so both integrals are exact.
+proc line::charge {times current} {
+    set charge 0.0
+    set moment 0.0
+    set previous {}
+    foreach t $times i $current {
+        if {$previous ne ""} {
+            lassign $previous t0 i0
+            set width [expr {$t - $t0}]
+            set charge [expr {$charge + 0.5 * $width * ($i0 + $i)}]
+            set moment [expr {$moment + $width * ($i0 * (2.0 * $t0 + $t)
+                                                  + $i * ($t0 + 2.0 * $t)) / 6.0}]
+        }
+        set previous [list $t $i]
+    }
+    if {!($charge > 0.0)} {
+        measure::fail "the detector delivers no positive charge"
+    }
+    return [list $charge [expr {$moment / $charge}]]
+}
+
 # Interpolate a waveform at rising times
 # Both time lists rise, so one pass serves them all. A time outside the
 # waveform fails.
@@ -288,11 +310,11 @@ proc line::network {line_path divider_path admittance_path step} {
                                     / (2.0 * $pi * [lindex $frequencies $index])}]
     }
     lassign $capacitances low next before high
-    if {abs($next - $low) > 1e-4 * abs($low)} {
+    if {abs($next - $low) > 1e-5 * abs($low)} {
         measure::fail [format "the admittance has not reached its low-frequency\
             limit at %.4g Hz" [lindex $frequencies 0]]
     }
-    if {abs($high - $before) > 1e-3 * abs($high)} {
+    if {abs($high - $before) > 1e-4 * abs($high)} {
         measure::fail [format "the admittance has not reached its high-frequency\
             limit at %.4g Hz" [lindex $frequencies end]]
     }
