@@ -329,8 +329,8 @@ proc line::network {line_path divider_path admittance_path step} {
 # Rewrite one subcircuit of a netlist
 # Continuation lines are joined first. The command is called with the
 # words of each instance line inside the subcircuit and its port list, and
-# returns the line to keep, or an empty string to drop it. Returns the new
-# text and the count of lines that the command changed.
+# returns the line to keep (an empty string drops it) and whether the line
+# was one of its targets. Returns the new text and the count of targets.
 proc line::rewrite {text cell command} {
     set lines {}
     foreach line [split $text "\n"] {
@@ -342,7 +342,7 @@ proc line::rewrite {text cell command} {
     }
     set inside 0
     set found 0
-    set changed 0
+    set targets 0
     set result {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
@@ -358,10 +358,8 @@ proc line::rewrite {text cell command} {
             set inside 0
         }
         if {$inside && $first ne "" && ![string match {[*.]*} $first]} {
-            set kept [{*}$command $words $ports]
-            if {$kept ne [join $words " "]} {
-                incr changed
-            }
+            lassign [{*}$command $words $ports] kept target
+            incr targets $target
             if {$kept ne ""} {
                 lappend result $kept
             }
@@ -372,7 +370,7 @@ proc line::rewrite {text cell command} {
     if {!$found} {
         measure::fail "the netlist has no subcircuit $cell"
     }
-    return [list [join $result "\n"] $changed]
+    return [list [join $result "\n"] $targets]
 }
 
 # Tie the third terminal of every instance of a device to one port
@@ -389,26 +387,26 @@ proc line::tie_bodies {text cell device net} {
         }
         if {![string match -nocase x* [lindex $words 0]]
                 || ![string equal -nocase [lindex $words $end-1] $device]} {
-            return [join $words " "]
+            return [list [join $words " "] 0]
         }
         set nodes [lrange $words 1 $end-2]
         if {[llength $nodes] != 3} {
             measure::fail "[lindex $words 0] has [llength $nodes] terminals, expected 3"
         }
-        return [join [lreplace $words 3 3 $net] " "]
+        return [list [join [lreplace $words 3 3 $net] " "] 1]
     }} $device $net]
-    lassign [rewrite $text $cell $command] result changed
-    if {$changed == 0} {
+    lassign [rewrite $text $cell $command] result count
+    if {$count == 0} {
         measure::fail "the subcircuit $cell has no $device instance"
     }
-    return [list $result $changed]
+    return [list $result $count]
 }
 
 # Replace the body of a subcircuit
 proc line::replace_body {text cell body} {
-    set command [list apply {{words ports} {return ""}}]
-    lassign [rewrite $text $cell $command] result changed
-    if {$changed == 0} {
+    set command [list apply {{words ports} {return [list "" 1]}}]
+    lassign [rewrite $text $cell $command] result count
+    if {$count == 0} {
         measure::fail "the subcircuit $cell is empty"
     }
     set lines [split $result "\n"]

@@ -330,6 +330,11 @@ test line_tie_bodies {
     } {
         expect {$line in [split $text "\n"]} "missing line: $line"
     }
+
+    # Count bodies that are on vret already
+    lassign [line::tie_bodies $text fbnet rhigh vret] again count
+    expect {$count == 3} "$count bodies found on the second pass, expected 3"
+    expect {$again eq $text} "the second pass changed the netlist"
 }
 
 test line_tie_bodies_refusals {
