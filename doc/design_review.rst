@@ -197,7 +197,8 @@ against it. A separate reading of the plan gave three more cases (cases 1 to
      - The distributed-line testbench takes R, the stray and Cf from short DC
        and AC runs of the extracted network, and checks itself on a run with
        every well on ``vret``.
-     - Row distributed_line, pending until the testbench is built.
+     - Row distributed_line, and row line_closed_form on the wells-on-``vret``
+       run.
    * - R24
      - A reset test that counts unknowns only after the release passes a
        sequencer whose output register has no reset.
@@ -218,9 +219,11 @@ against it. A separate reading of the plan gave three more cases (cases 1 to
        slow pole at exactly 1/(Rf Cf) and misses its time constant by about
        10 %.
      - Serious
-     - The comparison uses the two-pole, one-zero transfer, inverted by
-       partial fractions.
-     - The wells-on-vret row of the distributed-line testbench, pending.
+     - The two-pole, one-zero transfer still missed the line by about 1 % of
+       peak, and the macro's amplifier added as much again. The comparison
+       uses the line's exact admittance inside the loop of a reference run
+       of the macro with an ideal R and Cf (``doc/notes/diffline-closed-form.md``).
+     - Row line_closed_form of the distributed-line testbench.
    * - R27
      - With mismatch at the slow corner the pulse testbench's operating point
        failed, and the amplifier was still recovering when the charge

@@ -68,10 +68,18 @@ worst sample.
 The ENC row is missed at the fast corner, where the feedback network alone
 gives 340 e rms. It stands in `signoff/pending` after three recorded attempts
 (`doc/notes/enc-fast-corner.md`). The rows of the real-number model, the
-distributed-line comparison, the sequencer's own testbench and its OpenROAD
-flow are not built yet, and stand there with the logic fault and the layout
-fault's entry on the distributed line. The datasheet (`doc/datasheet.md`) has
-the other printed figures, the crossings and the plots.
+sequencer's own testbench and its OpenROAD flow are not built yet, and stand
+there with the logic fault. The datasheet (`doc/datasheet.md`) has the other
+printed figures, the crossings and the plots.
+
+The distributed-line comparison came later and was run on its own, one corner
+at a time, with `signoff sim signoff/mitwell.toml diffline --corner C` on the
+extracted network. Its planted fault was checked once at tt.
+
+| row | limit | tt | slow | fast | unit |
+|---|---|---|---|---|---|
+| difference of the extracted discharge from one unsegmented line | at least 1 | 3.40 | 3.12 | 3.89 | % of peak |
+| every well on `vret` against the same closed form (own row) | at most 0.5 | 0.186 | 0.160 | 0.228 | % of peak |
 
 ## Feedback network layout
 
@@ -137,7 +145,7 @@ is on the list in `signoff/pending`.
 | `make layout` | draws the feedback network into `build/layout/fbnet.gds` and prints its wells and area |
 | `make layout-plot` | renders the layout into `doc/plots/fbnet_layout.png` with ImageMagick |
 | `make plots` | redraws `doc/plots/*.png` from the last sign-off run |
-| `signoff run signoff/mitwell.toml` | every testbench at every corner, the mismatch samples and the two planted faults |
+| `signoff run signoff/mitwell.toml` | every testbench at every corner, the mismatch samples and the three planted faults |
 | `signoff run signoff/fbnet.toml` | DRC, LVS and extraction of the drawn feedback network, its residual row at every corner and its planted fault |
 | `.ci/run` | installs what is missing, then `make test` and both sign-off runs |
 | `make -j4 crossings` | runs the testbenches once at the four crossing corners of `records/mitwell-records.toml`, outside CI |
@@ -155,7 +163,7 @@ is on the list in `signoff/pending`.
 | `spice/mitwell.spice` | the macro above the leaves, with the estimated loads of the tracks between blocks |
 | `rtl/mitwell_seq.sv` | wake-up sequencer |
 | `benches/` | ngspice testbenches and the sequencer's d_cosim wrapper |
-| `scripts/` | Tcl measurements (fit, linearity, ENC, settling, start-up) and the plot script |
+| `scripts/` | Tcl measurements (fit, linearity, ENC, settling, start-up), the distributed-line comparison and the plot script |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `records/` | the configuration of the runs recorded outside CI (crossings, well load, operating point) |

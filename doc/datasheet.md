@@ -175,6 +175,76 @@ The junctions move the time constant by less than 0.1 % and leave a term of
 about 0.1 % of peak that decays within a few microseconds, well inside the
 1 % limit.
 
+## Distributed-line comparison
+
+The `diffline` testbench shows what the segmented wells buy. It compares the
+discharge of the macro with the extracted network against the closed form of
+one unsegmented resistor of the same R and stray, over the pulse testbench's
+fit window (from 0.3 us after the peak over five fitted time constants). It
+also runs the same pieces with every rhigh body tied to `vret`, which is the
+unsegmented line, and holds that run to the closed form. This second figure
+checks R, the stray and the closed form, because a minimum on the first one
+alone would pass with a wrong R.
+
+You run it one corner at a time:
+
+    signoff sim signoff/mitwell.toml diffline --corner tt
+
+| figure | limit | tt | slow | fast | unit |
+|---|---|---|---|---|---|
+| R (`r_mohm`) | | 9.999 | 13.905 | 6.554 | Mohm |
+| stray (`stray_pf`) | | 0.3074 | 0.3073 | 0.3073 | pF |
+| Cf (`cf_pf`) | | 0.5014 | 0.5510 | 0.4518 | pF |
+| slow time constant of the line, ideal amplifier (`line_tau_us`) | | 4.457 | 6.894 | 2.592 | us |
+| the same in the two-pole form (`two_pole_tau_us`) | | 4.434 | 6.867 | 2.575 | us |
+| extracted network against the line (`difference_pct`, row distributed_line) | at least 1 | 3.40 | 3.12 | 3.89 | % of peak |
+| wells on `vret` against the line (`closed_form_gap_pct`, row line_closed_form) | at most 0.5 | 0.186 | 0.160 | 0.228 | % of peak |
+| wells on `vret` against the two-pole form (`two_pole_gap_pct`) | | 1.13 | 1.02 | 1.18 | % of peak |
+
+A corner takes 32 to 49 s of CPU on one thread. With the planted layout fault
+(the well straps on the `vret` end of the divider) the extracted discharge
+follows the line, and at tt `difference_pct` falls to 0.131 %, so the row
+fails as it must.
+
+### How the figures are taken
+
+R, the stray and Cf come from the extracted network alone at the corner of
+the run, because its netlist holds neither R nor the stray as a value. R is
+the slope of the current into `in` as `vo` steps 10 mV either side of it.
+With `out` and `vret` both held, every well is an AC ground, and the transfer
+admittance from `vo` to `in` is jwCf + (1/R) theta/sinh(theta), with
+theta = sqrt(jwRC). Its imaginary part over w is Cf - C/6 at 10 Hz and Cf at
+10 MHz. The stray comes out at 0.307 pF at every corner.
+
+The closed form is the charge amplifier of the first reference's Section III
+with the line's exact admittance. The macro's own amplifier is not ideal,
+though. Its finite gain-bandwidth shortens every decay by about 1 % and
+slows the line's fast terms, which on their own would leave about 0.8 % of
+peak between the wells-on-`vret` run and the ideal-amplifier closed form.
+The testbench therefore runs a reference discharge of the macro with `fbnet`
+replaced by an ideal R and Cf of the measured values (and a resistor for the
+divider), and takes its transfers Hvo and Hout from the detector current to
+`vo` and `out` by `.ac`. The line adds its excess admittance
+dY = (1/R) (theta/sinh(theta) - 1) to the feedback, so `out` moves by
+Hout Hvo dY / (1 - Hvo dY) more than in the reference. That change, turned
+into time by an inverse Fourier integral with the charge at its centroid
+(2.02 us), is taken from the reference discharge to give the line's
+discharge in the macro.
+
+One least-squares scale factor over the window takes that prediction onto
+each run, with the baseline from the rest level before the charge. The
+follower's gain and the loop's static error then drop out, and the scale
+factor stays within 0.2 % of 1 for the wells-on-`vret` run. Each gap is the
+largest distance between the run and the scaled prediction over the window,
+in % of the run's own peak.
+
+The two-pole form (the zero at 6/(RC) and the poles
+-3/(RC) [1 +- sqrt(1 - 2C/(3Cf))]) truncates the line's admittance to
+1/(R (1 + sRC/6)). Its slow pole is within 0.7 % of the line's, but its
+single fast pole stands for a series of faster ones, and it misses the line
+by about 1 % of peak early in the window. It is printed for reference and
+holds no row. See `doc/notes/diffline-closed-form.md`.
+
 ## Crossings
 
 `make -j4 crossings` ran each testbench once at four corners that the
@@ -227,6 +297,6 @@ gate oxide. No row depends on it.
 
 ## Limits of this release
 
-The real-number model, the distributed-line comparison, the sequencer's own
-testbench and its OpenROAD flow are not built. `signoff/pending` lists them
-with the ENC row at the fast corner.
+The real-number model, the sequencer's own testbench and its OpenROAD flow
+are not built. `signoff/pending` lists them with the ENC row at the fast
+corner.
