@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] line.tcl]
 namespace eval diffline {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable vref 1.8
-    variable step 0.02
     variable grid 50e-9
 }
 
@@ -201,7 +200,7 @@ measure::run {
         {network_line.dat network_divider.dat network_admittance.dat}
     set values [line::network [file join $network network_line.dat]\
         [file join $network network_divider.dat]\
-        [file join $network network_admittance.dat] $diffline::step]
+        [file join $network network_admittance.dat]]
     dict with values {}
     measure::progress [format "network: R %.6g Mohm, stray %.6g pF, Cf %.6g pF,\
         divider %.6g kohm" [expr {1e-6 * $resistance}] [expr {1e12 * $stray}]\

@@ -62,9 +62,9 @@ proc line::excess {resistance stray omega} {
 # The two-pole form keeps the line's admittance to its first order, as
 # 1/(R (1 + s R C / 6)), which is the truncation behind its zero at 6/(RC).
 proc line::two_pole_excess {resistance stray omega} {
-    set wt [expr {$omega * $resistance * $stray / 6.0}]
-    set denominator [expr {$resistance * (1.0 + $wt * $wt)}]
-    return [list [expr {-$wt * $wt / $denominator}] [expr {-$wt / $denominator}]]
+    set omega_tau [expr {$omega * $resistance * $stray / 6.0}]
+    set denominator [expr {$resistance * (1.0 + $omega_tau * $omega_tau)}]
+    return [list [expr {-$omega_tau * $omega_tau / $denominator}] [expr {-$omega_tau / $denominator}]]
 }
 
 # Find the poles and residues of the two-pole form
@@ -275,25 +275,28 @@ proc line::compare {times signal prediction t1 t2} {
     return [dict create scale $scale gap $gap samples $inside]
 }
 
+# Take a resistance from a current at two voltages
+proc line::step_resistance {path} {
+    set table [measure::read_table $path v-sweep 2]
+    lassign [dict get $table columns] sweep current
+    if {[llength $current] != 2} {
+        measure::fail "$path has [llength $current] rows, expected 2"
+    }
+    set change [expr {[lindex $current 1] - [lindex $current 0]}]
+    if {$change == 0.0} {
+        measure::fail "$path shows no change of current"
+    }
+    return [expr {([lindex $sweep 1] - [lindex $sweep 0]) / $change}]
+}
+
 # Read R, the stray and Cf from the runs of the network alone
 # The first table holds the current into in with vo a step either side of
 # in, the second the current with out a step either side of vret, and the
 # third the transfer admittance from vo to in, with out and vret at AC
 # ground. Its lowest frequency gives Cf - C/6 and its highest Cf.
-proc line::network {line_path divider_path admittance_path step} {
-    set table [measure::read_table $line_path v-sweep 2]
-    lassign [dict get $table columns] sweep current
-    if {[llength $current] != 2} {
-        measure::fail "$line_path has [llength $current] rows, expected 2"
-    }
-    set resistance [expr {$step / ([lindex $current 1] - [lindex $current 0])}]
-
-    set table [measure::read_table $divider_path v-sweep 2]
-    lassign [dict get $table columns] sweep current
-    if {[llength $current] != 2} {
-        measure::fail "$divider_path has [llength $current] rows, expected 2"
-    }
-    set divider [expr {$step / ([lindex $current 1] - [lindex $current 0])}]
+proc line::network {line_path divider_path admittance_path} {
+    set resistance [step_resistance $line_path]
+    set divider [step_resistance $divider_path]
 
     set table [measure::read_table $admittance_path frequency]
     lassign [measure::pick $table $admittance_path {admittance_re admittance_im}] reals imaginaries

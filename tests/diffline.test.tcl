@@ -44,7 +44,7 @@ proc write_network {resistance stray feedback divider args} {
 }
 
 proc read_network {} {
-    line::network [scratch line.dat] [scratch divider.dat] [scratch admittance.dat] 0.02
+    line::network [scratch line.dat] [scratch divider.dat] [scratch admittance.dat]
 }
 
 test line_two_pole_hand_case {
@@ -298,6 +298,8 @@ test line_network_short_sweep_fails {
 test line_network_reversed_current_fails {
     write_network 10e6 0.3e-12 0.5e-12 300e3 -step -0.02
     expect_refusal read_network "gives no line"
+    write_table [scratch line.dat] {v-sweep line_current} {{1.79 1.81} {1e-9 1e-9}}
+    expect_refusal read_network "no change of current"
 }
 
 # A netlist with the network and another block
