@@ -141,7 +141,7 @@ plots:
 	  --log x $(foreach c,$(CORNERS),$(foreach d,0 20,--series "$(c) $(d) pF" $(RUN)/loop/$(c)/loop_$(d)pf.dat frequency loop_phase 1 1 0)) \
 	  --out build/plots/loop_phase.mvg
 	$(PLOT) --title "Wake-up, sequencer acting" \
-	  --x "time (us)" --y "out (V)" --xrange 0 150 --yrange 1.7 2.8 \
+	  --x "time (us)" --y "out (V)" --xrange 0 40 --yrange 1.7 2.7 \
 	  --log none $(foreach c,$(CORNERS),--series $(c) $(RUN)/wake/$(c)/wake.dat time 'v(out)' 1e6 1 0) \
 	  --out build/plots/wake.mvg
 	$(PLOT) --title "Sequencer outputs at tt" \

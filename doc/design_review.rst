@@ -5,8 +5,7 @@ Before any design work the plan was checked against the specification alone,
 by working concrete cases through it: headroom, range, stability and start-up
 at the worst corner, the logic's sequences and the run times. Only faults
 with a failing case were kept. The table gives each one, its fix, and the
-testbench or run that now covers it. Where that run is not built yet, the item
-stands in ``signoff/pending``.
+testbench or run that now covers it. Every one of them is built.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +54,9 @@ stands in ``signoff/pending``.
        nothing in the fit window, so no row fails.
      - Serious
      - The layout fault ties the well straps to the vret end of the divider.
-     - Layout fault on the drawn feedback network, pending until it is drawn.
+     - The layout fault's entries in both configurations: residual in
+       ``signoff/fbnet.toml`` (1.9 to 3.1 %) and distributed_line in
+       ``signoff/mitwell.toml`` (0.12 to 0.13 %).
    * - R6
      - A fault that doubles Cf in fbnet is never simulated once fbnet is drawn.
      - Serious
@@ -95,8 +96,8 @@ stands in ``signoff/pending``.
        extracted run sees the wells' load on the divider.
      - Minor
      - The effect is shown once with an estimated well load.
-     - A recorded run of the pulse testbench, pending until the feedback
-       network is drawn.
+     - ``make wells``, a recorded run of the pulse testbench with the kit's
+       n-well junction on each well (datasheet, Feedback network).
    * - R13
      - At 3.6 V some hv gates see more than the kit's 3.3 V rating.
      - Minor
@@ -207,7 +208,8 @@ against it. A separate reading of the plan gave three more cases (cases 1 to
      - Serious
      - rst_n is driven from unknown to 0 after time zero, and each output is
        counted on its own from 1 ns after it falls.
-     - Row logic_reset, pending until the test is built.
+     - Row logic_reset, and the planted output register without a reset
+       (720 unknown samples).
    * - R25
      - The crossings of passives against transistors cannot be written as
        ``at`` conditions, and extra corners in the sign-off configuration

@@ -39,6 +39,22 @@ proc axis_ticks {low high log} {
     return $ticks
 }
 
+# Write a tick value
+# Decades are written as powers of ten, and a zero that rounding left
+# slightly negative loses its sign.
+proc tick_label {value log} {
+    if {$log} {
+        set exponent [expr {int(round(log10($value)))}]
+        if {$exponent < -2 || $exponent > 3} {
+            return "1e$exponent"
+        }
+    }
+    if {abs($value) < 1e-12} {
+        return 0
+    }
+    return [format %g $value]
+}
+
 measure::run {
     set options [measure::arguments $argv {--title {1 0} --x {1 0} --y {1 0}\
         --xrange {2 0} --yrange {2 0} --log {1 0} --series {7 1} --out {1 0}\
@@ -57,7 +73,7 @@ measure::run {
 
     # Draw the frame and the ticks
     set total_width [expr {$width + 170}]
-    set total_height [expr {$height + 90}]
+    set total_height [expr {$height + ([dict exists $options --note] ? 106 : 90)}]
     set mvg [list "viewbox 0 0 $total_width $total_height" "fill white"\
         "rectangle 0,0 $total_width,$total_height" "font 'DejaVu-Sans'"\
         "font-size 12" "stroke-width 1"]
@@ -65,13 +81,13 @@ measure::run {
         set x [expr {$left + [axis_position $tick $x_low $x_high $x_log $width]}]
         lappend mvg "stroke '#dddddd'" "line $x,$top $x,[expr {$top + $height}]"
         lappend mvg "stroke none" "fill black" "text-anchor middle"\
-            "text $x,[expr {$top + $height + 16}] '[format %g $tick]'"
+            "text $x,[expr {$top + $height + 16}] '[tick_label $tick $x_log]'"
     }
     foreach tick [axis_ticks $y_low $y_high $y_log] {
         set y [expr {$top + $height - [axis_position $tick $y_low $y_high $y_log $height]}]
         lappend mvg "stroke '#dddddd'" "line $left,$y [expr {$left + $width}],$y"
         lappend mvg "stroke none" "fill black" "text-anchor end"\
-            "text [expr {$left - 6}],[expr {$y + 4}] '[format %g $tick]'"
+            "text [expr {$left - 6}],[expr {$y + 4}] '[tick_label $tick $y_log]'"
     }
     lappend mvg "fill none" "stroke black" "rectangle $left,$top [expr {$left + $width}],[expr {$top + $height}]"
     lappend mvg "stroke none" "fill black" "text-anchor middle" "font-size 14"\

@@ -28,11 +28,14 @@ bias has settled.
 
 ## Results
 
-Every figure below simulates the feedback network as extracted from its
-layout (`layout/fbnet.tcl`, capacitance only), with the other five leaves as
-transistor schematics and the estimated loads of the tracks between blocks in
-`spice/mitwell.spice`. The run is `signoff run signoff/mitwell.toml` of
-2026-12-22, as `.ci/run` calls it on a clean clone. It ends `SIGNOFF OPEN`.
+Every analog figure below simulates the feedback network as extracted from
+its layout (`layout/fbnet.tcl`, capacitance only), with the other five leaves
+as transistor schematics and the estimated loads of the tracks between blocks
+in `spice/mitwell.spice`. The model's figures come from the real-number model
+in Icarus, with its parameters from block decks at the same corner, and the
+logic's from the sequencer's RTL in Icarus and the OpenROAD flow. The run is
+`signoff run signoff/mitwell.toml` of 2026-12-23, as `.ci/run` calls it. It
+ends `SIGNOFF OPEN`, with the ENC row at the fast corner as its one open item.
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
@@ -49,6 +52,13 @@ transistor schematics and the estimated loads of the tracks between blocks in
 | power-down current, 85 C and 3.6 V | at most 100 | 7.0 | 4.9 | 18.8 | nA |
 | active power (tt) | at most 1 | 0.548 | | | mW |
 | reference start-up | at most 10 | 3.1 | 3.9 | 2.5 | us |
+| model's charge gain against the transistors | at most 3 | 0.41 | 0.29 | 0.79 | % |
+| extracted discharge against one unsegmented line | at least 1 | 3.40 | 3.12 | 3.89 | % of peak |
+| failed checks of the sequencer's testbench (model and RTL) | 0 | 0 | | | |
+| unknown sequencer outputs in the reset test | 0 | 0 | | | |
+| violations after detailed routing of the sequencer | 0 | 0 | | | |
+| worst setup and hold slack, slow Liberty, 5% derate | at least 0 | 79.06, 0.238 | | | ns |
+| worst setup and hold slack, fast Liberty, 5% derate | at least 0 | 79.55, 0.103 | | | ns |
 
 The project's own rows of the same run:
 
@@ -58,27 +68,35 @@ The project's own rows of the same run:
 | the same over 5 mismatch samples at tt | at most 2 | 0.003 | | | mV |
 | start-up over 5 mismatch samples at tt | at most 10 | 3.2 | | | us |
 | settling over 5 mismatch samples at tt | at most 50 | 16.6 | | | us |
+| model's charge gain | 1.6 to 2.4 | 1.870 | 1.720 | 2.023 | mV/fC |
+| every rhigh body on `vret` against the closed-form line | at most 0.5 | 0.186 | 0.160 | 0.228 | % of peak |
 
 The corners are tt (3.3 V, 27 C), slow (ss, rhigh and MIM at wcs, 3.0 V,
 -20 C, vddd 1.08 V) and fast (ff, bcs, 3.6 V, 85 C, vddd 1.32 V). The
 power-down row runs at 85 C and 3.6 V with each process corner in its column,
 and sums the currents into vdd, vddd, vref and vret. A mismatch row gives its
-worst sample.
+worst sample. The logic rows run once, and the flow times its own slow and
+fast corners.
+
+The same run plants six faults and catches each one:
+
+| fault | row that fails | figure |
+|---|---|---|
+| start-up device left open in the bias | startup | 38 us at every corner |
+| follower's n-well on `vdd` | gain | 1.22 to 1.52 mV/fC |
+| the same fault, seen by the model | model's charge gain (own row) | 1.21 to 1.50 mV/fC |
+| well straps tied to the `vret` end of the divider | distributed line | 0.12 to 0.13 % |
+| sequencer releases the reset one cycle after enable | sequencer testbench | 397 failed checks |
+| sequencer's output register without a reset | reset test | 720 unknown samples |
+
+`signoff run signoff/fbnet.toml` catches the well-strap fault on the residual
+too (see below).
 
 The ENC row is missed at the fast corner, where the feedback network alone
 gives 340 e rms. It stands in `signoff/pending` after three recorded attempts
-(`doc/notes/enc-fast-corner.md`). The rows of the real-number model, the
-distributed-line comparison and the sequencer's own testbench are built.
-The datasheet (`doc/datasheet.md`) has the other printed figures, the crossings and the plots.
-
-The distributed-line comparison came later and was run on its own, one corner
-at a time, with `signoff sim signoff/mitwell.toml diffline --corner C` on the
-extracted network. Its planted fault was checked once at tt.
-
-| row | limit | tt | slow | fast | unit |
-|---|---|---|---|---|---|
-| difference of the extracted discharge from one unsegmented line | at least 1 | 3.40 | 3.12 | 3.89 | % of peak |
-| every well on `vret` against the same closed form (own row) | at most 0.5 | 0.186 | 0.160 | 0.228 | % of peak |
+(`doc/notes/enc-fast-corner.md`). The datasheet (`doc/datasheet.md`) has the
+other printed figures, the model's parameters, the distributed-line
+comparison, the sequencer, the crossings and the plots.
 
 ## Feedback network layout
 
@@ -98,7 +116,7 @@ n-tap strips and the ring (dark green), Metal1 (blue), Metal5 and TopMetal1
 
 `signoff run signoff/fbnet.toml` checks the drawn network alone and simulates
 the pulse testbench with it extracted and the other blocks as schematics. The
-run of 2026-12-22 on the same clean clone ends `SIGNOFF PASS`.
+run of 2026-12-23 ends `SIGNOFF PASS`.
 
 | check | result | tt | slow | fast |
 |---|---|---|---|---|
@@ -116,39 +134,16 @@ so its effect was run once with the kit's junction model on each well
 ## Sequencer flow
 
 `scripts/flow.tcl` runs the kit's stock OpenROAD flow scripts (platform
-ihp-sg13g2) on the sequencer with the design configuration `flow/config.mk`
-and the constraints `flow/constraint.sdc`. The clock is 10 MHz. The flow
-repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-of the kit's standard cells, and the constraints derate every cell and net by
-5%, early and late. The die is 140 by 140 um, because the kit's power ring
-needs a core of 100 um, and the logic fills only a few percent of it.
-
-Before the flow, the script simulates one level shifter in ngspice and takes
-the charge that its input draws over an edge, divided by the swing, as the
-load on `pd` and `rst`. The inputs and `ready` are budgeted a fifth of the
-period outside the macro, as the digital control's registers on the same
-clock need. After the flow, the routed design is timed with its extracted
-parasitics once at each corner, with that corner's Liberty alone.
-
-| figure | limit | value | unit |
-|---|---|---|---|
-| `lshift_input_ff`, level-shifter input | | 3.746 | fF |
-| `route_violations`, final detailed route | at most 0 | 0 | |
-| `setup_slack_slow_ns` | at least 0 | 79.06 | ns |
-| `hold_slack_slow_ns` | at least 0 | 0.238 | ns |
-| `setup_slack_fast_ns` | at least 0 | 79.55 | ns |
-| `hold_slack_fast_ns` | at least 0 | 0.103 | ns |
-
-These are the figures of `signoff sim signoff/mitwell.toml flow --corner tt`
-of 2026-12-22, where signoff supplies the level shifter's netlist and the
-typical models. The bench runs at tt alone, because the flow sets its own
-corners. The whole run took 58 s, of which the flow took about 55 s on 2
-cores. The setup slack is large because the period is 100 ns, and the fast
-hold slack is the 0.1 ns margin to which the flow repairs hold.
-
-`make flow` runs the same script by hand into `build/flow`, with the kit's
-typical models and the schematic of the level shifter in place of signoff's
-(3.750 fF).
+ihp-sg13g2) on the sequencer with `flow/config.mk` and `flow/constraint.sdc`:
+a 10 MHz clock, repair at the slow and fast Liberty of the kit's standard
+cells, and a 5% derate. It loads `pd` and `rst` with the input capacitance of
+one level shifter, which it simulates first (3.75 fF at tt), and times the
+routed design with its extracted parasitics at each corner, with that
+corner's Liberty alone. In the sign-off run the flow and its timing took 61 s
+on 2 cores. The die is 140 by 140 um, because the kit's power ring needs a
+core of 100 um. `make flow` runs the same script by hand into `build/flow`,
+with the kit's typical models and the level shifter's schematic. The
+datasheet gives the figures.
 
 ## Ports
 
@@ -182,15 +177,16 @@ is on the list in `signoff/pending`.
 | `make layout` | draws the feedback network into `build/layout/fbnet.gds` and prints its wells and area |
 | `make layout-plot` | renders the layout into `doc/plots/fbnet_layout.png` with ImageMagick |
 | `make plots` | redraws `doc/plots/*.png` from the last sign-off run |
-| `signoff run signoff/mitwell.toml` | every testbench at every corner, the mismatch samples and the three planted faults |
+| `signoff run signoff/mitwell.toml` | every testbench at every corner, the mismatch samples, the model, the distributed-line comparison, the sequencer's testbench and flow, and the six planted faults |
 | `signoff run signoff/fbnet.toml` | DRC, LVS and extraction of the drawn feedback network, its residual row at every corner and its planted fault |
 | `.ci/run` | installs what is missing, then `make test` and both sign-off runs |
 | `make -j4 crossings` | runs the testbenches once at the four crossing corners of `records/mitwell-records.toml`, outside CI |
 | `make wells` | runs the pulse testbench on the schematic with and without the kit's n-well junction on each well |
 | `make flow` | runs the sequencer's OpenROAD flow into `build/flow` and prints its route and slack figures |
 
-`signoff run signoff/mitwell.toml` takes about 5 minutes on 8 cores and
-`signoff/fbnet.toml` under 1 minute. The crossings take about 9 minutes.
+`signoff run signoff/mitwell.toml` took 6.5 minutes on 8 cores (29 CPU
+minutes), of which the faults took 2 minutes, and `signoff/fbnet.toml` under
+1 minute. The crossings take about 9 minutes.
 
 ## Layout of the project
 
@@ -199,10 +195,10 @@ is on the list in `signoff/pending`.
 | `xschem/` | leaf schematics: bias, core, fbnet, buffer, rstsw, lshift |
 | `layout/` | Magic script of the feedback network and the script that renders it |
 | `spice/mitwell.spice` | the macro above the leaves, with the estimated loads of the tracks between blocks |
-| `rtl/mitwell_seq.sv` | wake-up sequencer |
+| `rtl/` | wake-up sequencer and the real-number model |
 | `flow/` | configuration, constraints and hooks of the sequencer's OpenROAD flow |
-| `benches/` | ngspice testbenches and the sequencer's d_cosim wrapper |
-| `scripts/` | Tcl measurements (fit, linearity, ENC, settling, start-up), the distributed-line comparison and the plot script |
+| `benches/` | ngspice testbenches, the model's block decks, the sequencer's d_cosim wrapper and its SystemVerilog testbenches |
+| `scripts/` | Tcl measurements (fit, linearity, ENC, settling, start-up), the model, distributed-line, logic and flow benches, and the plot script |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `records/` | the configuration of the runs recorded outside CI (crossings, well load, operating point) |

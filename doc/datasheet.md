@@ -3,9 +3,11 @@
 mitwell converts a detector charge into a voltage step at `out` that decays
 as a single exponential. The charge gain is about 1.9 mV/fC and the decay time
 constant 5 us at the typical corner. Unless a figure names another run, it
-comes from the sign-off run named in the README, which simulates the feedback
-network extracted from its layout with the other blocks as transistor
-schematics.
+comes from `signoff run signoff/mitwell.toml` of 2026-12-23, the run that the
+README's table gives. That run simulates the feedback network extracted from
+its layout (capacitance only) with the other five blocks as transistor
+schematics, and each plot below names it too. Figures of the real-number
+model say so.
 
 ## Normal operation
 
@@ -45,6 +47,67 @@ The reset gate carries half-size dummies on `in`, driven in antiphase, which
 cancel its channel charge when the reset is released. The output step at
 release is a few mV, so the output settles within about 16 us of enable.
 
+![Wake-up of out](plots/wake.png)
+
+![Sequencer outputs](plots/wake_logic.png)
+
+The wake testbench starts powered down, so `out` first falls to `vret` while
+the level shifters settle from the operating point. `en` rises at 5 us, `pd`
+falls three cycles later and the reset is released at 20 us. `ready` rises at
+55 us.
+
+## Ports
+
+| port | direction | level | description |
+|---|---|---|---|
+| vdd | supply | 3.3 V (3.0 to 3.6 V) | analog supply |
+| vddd | supply | 1.2 V (1.08 to 1.32 V) | logic supply of the level-shifter inputs |
+| vss | ground | 0 V | substrate and ground |
+| in | input | rests at vref | detector input, takes positive charge |
+| vref | input | 1.80 V | amplifier reference, draws no DC current |
+| vret | input | 1.80 V | divider return, on its own track from the same reference |
+| out | output | rests at 2.35 to 2.54 V | buffer output, falls by 1.7 to 2.0 mV/fC, drives 2 pF |
+| pd | input | 1.2 V logic | high powers the macro down |
+| rst | input | 1.2 V logic | high closes the reset switch |
+
+Connect `vref` and `vret` to the same reference on separate tracks, because
+`vret` carries the divider's current (a few uA) and `vref` none. The
+sequencer's ports are listed under Sequencer.
+
+## Results by corner
+
+Every row below holds at tt (3.3 V, 27 C), slow (ss, rhigh and MIM at wcs,
+3.0 V, -20 C, vddd 1.08 V) and fast (ff, bcs, 3.6 V, 85 C, vddd 1.32 V)
+unless it names fewer corners. The source column says what was simulated:
+"extracted" is the transistor schematics with the extracted feedback network,
+"model" the real-number model in Icarus with parameters from the block decks
+at that corner, and "logic" the sequencer's RTL in Icarus.
+
+| row | limit | tt | slow | fast | unit | source |
+|---|---|---|---|---|---|---|
+| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.878 | 1.725 | 2.039 | mV/fC | extracted |
+| decay time constant (judged at tt) | 4.5 to 5.5 | 4.957 | 7.60 | 2.91 | us | extracted |
+| residual of the one-exponential fit | at most 1 | 0.063 | 0.084 | 0.041 | % of peak | extracted |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.049 | 0.049 | 0.091 | % of full scale | extracted |
+| ENC at 5 pF, 1 us CR-RC | at most 400 | 343 | 298 | **419, missed** | e rms | extracted, .noise |
+| phase margin at 0 pF | at least 60 | 71.1 | 72.0 | 70.0 | deg | extracted |
+| phase margin at 20 pF | at least 60 | 86.2 | 86.9 | 84.7 | deg | extracted |
+| settling after enable | at most 50 | 15.6 | 15.1 | 16.6 | us | extracted, sequencer co-simulated |
+| power-down current, 85 C and 3.6 V | at most 100 | 7.0 | 4.9 | 18.8 | nA | extracted |
+| active power (tt) | at most 1 | 0.548 | | | mW | extracted |
+| reference start-up | at most 10 | 3.1 | 3.9 | 2.5 | us | extracted |
+| model against transistors, charge gain | at most 3 | 0.41 | 0.29 | 0.79 | % | model and extracted |
+| extracted discharge against one unsegmented line | at least 1 | 3.40 | 3.12 | 3.89 | % of peak | extracted |
+| sequencer testbench, failed checks | 0 | 0 | | | | logic and model |
+| reset test, unknown outputs | 0 | 0 | | | | logic |
+| routed sequencer, violations and worst slack | see Sequencer | | | | | OpenROAD |
+
+The ENC row at the fast corner is open, because the feedback network's own
+noise takes 340 e rms there (see Noise). The rows of the project's own, which
+hold the model's gain to the gain row's limits, the wells-on-`vret` run to the
+closed form, and the distance from the baseline after `ready`, are given in
+their sections.
+
 ## Operating point
 
 These figures come from `benches/operating.sp` in `records/mitwell-records.toml`
@@ -71,6 +134,8 @@ constant. Active power at tt is 0.548 mW.
 The peak output is measured at seven charges from 0.02 to 0.5 pC and compared
 with a fitted line.
 
+![Linearity](plots/linearity.png)
+
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
 | largest deviation from the line | 0.049 | 0.049 | 0.091 | % of full scale |
@@ -87,6 +152,10 @@ n-well sits on the common source, which keeps it off at rest.
 
 The loop is opened at the core output and measured with combined voltage and
 current injection (loop testbench).
+
+![Loop gain](plots/loop.png)
+
+![Loop phase](plots/loop_phase.png)
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
@@ -111,7 +180,13 @@ peak comes from an `.ac` of the transfer in the same testbench, because it
 needs the phase. The figure does not depend on where the sweep ends
 (`doc/notes/enc-chain.md`).
 
-![Input-referred noise](plots/noise.png)
+The plot shows the output noise density through the chain's weighting,
+divided by the chain's peak per electron, so the square of each curve
+integrates to the square of ENC. About 95 % of the noise power lies between
+1 kHz and 1 MHz at tt and at fast. Below 100 Hz the flicker noise of the bias
+rises, but the band below 1 kHz carries only 1 % of the power.
+
+![Weighted output noise](plots/noise.png)
 
 | source | tt | slow | fast |
 |---|---|---|---|
@@ -151,6 +226,51 @@ after the level shifters have switched, at 85 C and 3.6 V.
 | vref | 2.13 | 2.10 | 2.14 | nA |
 | vret | 2.32 | 2.20 | 2.54 | nA |
 | sum of magnitudes | 7.0 | 4.9 | 18.8 | nA |
+
+## Real-number model
+
+`rtl/mitwell_model.sv` is a SystemVerilog model with the macro's ports, for
+system simulations where the transistors would be too slow. `in` is the
+detector current as a real number. The model solves the two node equations
+of the amplifier, at `in` and at `vo`, with the feedback network between
+them, and steps them by the trapezoidal rule every nanosecond:
+
+    (C_DET + C_IN) d(x_in)/dt = i_in - CF d(x_in - x_vo)/dt - (x_in - x_vo)/RF
+    C_LOAD d(x_vo)/dt         = -GM x_in - GO x_vo - CF d(x_vo - x_in)/dt - (x_vo - x_in)/RF
+
+where x_in and x_vo are the excursions of `in` and `vo` from `vref`. `out` is
+vref + OFFSET + A_BUF x_vo. In reset both excursions are held at zero, and in
+power-down `out` equals `vret`. The closed-loop rise (a time constant of
+about 70 ns at 5 pF and tt) puts the peak 4 to 7 % under A_BUF Q/CF, so the
+model's gain is taken from the peak of its own pulse, as the pulse testbench
+measures the macro.
+
+The model bench (`scripts/model.tcl`) takes every parameter from short
+decks of the blocks at the corner of the run: RF and CF from the extracted
+network with the open reset gate, GM, GO, C_IN and C_LOAD from the core with
+its bias and the follower as load, and A_BUF and OFFSET from the follower
+with the divider and the 2 pF next stage over the swing of a 0.1 pC pulse.
+It then runs the model's 0.1 pC pulse in Icarus and the macro's pulse
+testbench in ngspice, and measures both with the pulse measurement.
+
+| parameter or figure | tt | slow | fast | unit |
+|---|---|---|---|---|
+| RF | 9.999 | 13.905 | 6.554 | Mohm |
+| CF, with the open reset gate | 0.5014 | 0.5510 | 0.4518 | pF |
+| GM | 1.126 | 1.035 | 1.113 | mS |
+| GO | 0.074 | 0.039 | 0.232 | uS |
+| C_IN | 1.113 | 1.069 | 1.168 | pF |
+| C_LOAD | 5.49 | 6.03 | 4.95 | pF |
+| A_BUF | 0.9860 | 0.9850 | 0.9863 | |
+| OFFSET | 0.653 | 0.744 | 0.547 | V |
+| charge gain of the model | 1.870 | 1.720 | 2.023 | mV/fC |
+| charge gain of the transistors | 1.878 | 1.725 | 2.039 | mV/fC |
+| difference (row model_gain, at most 3) | 0.41 | 0.29 | 0.79 | % |
+
+A row of the project's own holds the model's gain to the gain row's limits
+(1.6 to 2.4 mV/fC). With the follower's n-well tied to `vdd` (a planted
+fault) A_BUF falls to about 0.72 and the model's gain to 1.21 to 1.50 mV/fC,
+so that row fails at every corner, as the transistors' gain row does.
 
 ## Sequencer
 
@@ -199,11 +319,37 @@ or floating values on each output every nanosecond and on every change.
 | failed checks of the logic testbench | 0 of 3893 | 0 |
 | unknown output samples in the reset test | 0 of 3070 | 0 |
 
-These figures were printed by
-`signoff sim signoff/mitwell.toml logic --corner tt`. With the reset released
-one cycle after the synchronised enable (a planted fault), 397 checks fail.
-With the output register clocked without a reset (the other planted fault),
-each output is unknown in 240 samples, 720 in all.
+These figures come from the sign-off run, where the logic bench takes the
+model's parameters from the block decks at tt. With the reset released one
+cycle after the synchronised enable (a planted fault), 397 checks fail. With
+the output register clocked without a reset (the other planted fault), each
+output is unknown in 240 samples, 720 in all. Both faults are caught in the
+same run.
+
+### Flow
+
+The sequencer goes through the kit's stock OpenROAD flow scripts (platform
+ihp-sg13g2) by `scripts/flow.tcl`, with `flow/config.mk` and
+`flow/constraint.sdc`. The clock is 10 MHz. The flow repairs timing at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit's standard
+cells, and the constraints derate every cell and net by 5 %, early and late.
+Before the flow, the script simulates one level shifter in ngspice at tt and
+takes the charge that its input draws over an edge, divided by the swing, as
+the load on `pd` and `rst`. The routed design is then timed with its
+extracted parasitics at each corner, with that corner's Liberty alone.
+
+| figure | limit | value | unit |
+|---|---|---|---|
+| level-shifter input capacitance | | 3.75 | fF |
+| violations after detailed routing | 0 | 0 | |
+| worst setup slack, slow | at least 0 | 79.06 | ns |
+| worst hold slack, slow | at least 0 | 0.238 | ns |
+| worst setup slack, fast | at least 0 | 79.55 | ns |
+| worst hold slack, fast | at least 0 | 0.103 | ns |
+
+The setup slack is large because the period is 100 ns. The fast hold slack is
+the 0.1 ns margin to which the flow repairs hold. The flow and its timing took
+61 s in the sign-off run, on 2 cores.
 
 ## Feedback network
 
@@ -239,9 +385,9 @@ unsegmented line, and holds that run to the closed form. This second figure
 checks R, the stray and the closed form, because a minimum on the first one
 alone would pass with a wrong R.
 
-You run it one corner at a time:
-
-    signoff sim signoff/mitwell.toml diffline --corner tt
+The figures below come from the sign-off run. While you work on the network,
+you can run one corner with
+`signoff sim signoff/mitwell.toml diffline --corner tt`.
 
 | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
@@ -256,8 +402,8 @@ You run it one corner at a time:
 
 A corner takes 32 to 49 s of CPU on one thread. With the planted layout fault
 (the well straps on the `vret` end of the divider) the extracted discharge
-follows the line, and at tt `difference_pct` falls to 0.131 %, so the row
-fails as it must.
+follows the line, and `difference_pct` falls to 0.12 to 0.13 % at the three
+corners of the sign-off run, so the row fails as it must.
 
 ### How the figures are taken
 
@@ -350,4 +496,9 @@ gate oxide. No row depends on it.
 
 ## Limits of this release
 
-The ENC row at the fast corner is the one open item.
+ENC at the fast corner is 419 e rms against the specification's 400 e rms,
+and 420 to 421 e rms at the two hot crossings. Three recorded attempts and
+the analysis in `doc/notes/enc-fast-corner.md` show it out of reach while the
+feedback network alone gives 340 e rms there, so the row stays open in
+`signoff/pending` with that figure. Every other row of the specification is
+met in the sign-off run, and its six planted faults are caught.
