@@ -24,9 +24,7 @@ proc blocks::environment {} {
             measure::fail "$name: no file [dict get $run $name]"
         }
     }
-    set channel [open [dict get $run SIGNOFF_NETLIST] r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text [dict get $run SIGNOFF_NETLIST]]
     foreach cell $cells {
         if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $text]} {
             measure::fail "the netlist defines no subcircuit $cell"
@@ -62,9 +60,7 @@ proc blocks::spice {run name deck expected {includes {}}} {
     if {$failed} {
         measure::fail "ngspice failed on $name: $message (see $log)"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $log]
     foreach pattern {{(?i)^error} {(?i)timestep too small} {(?i)no such}} {
         if {[regexp -line $pattern $text line]} {
             measure::fail "$name: ngspice reports '$line' (see $log)"
@@ -113,6 +109,15 @@ proc blocks::characterise {run} {
     within a_buf [dict get $parameters a_buf] 0.5 1.0
     within offset [dict get $parameters offset] 0.2 1.5
     return $parameters
+}
+
+# Print the parameters as progress
+proc blocks::report {parameters} {
+    foreach {key scale unit} {rf 1e-6 Mohm cf 1e12 pF gm 1e3 mS go 1e6 uS\
+                              c_in 1e12 pF c_load 1e12 pF a_buf 1 {} offset 1 V} {
+        measure::progress [format "%s %.5g %s" $key\
+            [expr {$scale * [dict get $parameters $key]}] $unit]
+    }
 }
 
 # Turn the parameters into Icarus overrides of a top module

@@ -15,30 +15,13 @@ proc diffline::environment {name} {
     return $::env($name)
 }
 
-proc diffline::read_text {path} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        measure::fail "cannot read $path: $message"
-    }
-    return $text
-}
-
-proc diffline::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Build a run deck from a template
 # The title stays first, the header and the netlist follow it, and the
 # template's own includes are made absolute, because ngspice runs in the
 # run folder.
 proc diffline::deck {template header netlist} {
     variable root
-    set lines [split [read_text [file join $root benches $template]] "\n"]
+    set lines [split [measure::read_text [file join $root benches $template]] "\n"]
     set result [list [lindex $lines 0] ".include $header" ".include $netlist"]
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]
@@ -58,7 +41,7 @@ proc diffline::simulate {folder text outputs} {
     foreach output $outputs {
         file delete -force [file join $folder $output]
     }
-    write_text [file join $folder run.sp] $text
+    measure::write_text [file join $folder run.sp] $text
     set log [file join $folder run.log]
     set here [pwd]
     cd $folder
@@ -71,7 +54,7 @@ proc diffline::simulate {folder text outputs} {
         }
         measure::fail "cannot run ngspice in $folder: $message"
     }
-    foreach line [split [read_text $log] "\n"] {
+    foreach line [split [measure::read_text $log] "\n"] {
         if {[regexp -nocase {\merror\M|aborted|too small|singular|not available} $line]} {
             measure::fail "ngspice reported in $folder: [string trim $line]"
         }
@@ -191,7 +174,7 @@ measure::run {
     set header [diffline::environment SIGNOFF_HEADER]
     set netlist [diffline::environment SIGNOFF_NETLIST]
     set corner [diffline::environment SIGNOFF_CORNER]
-    set text [diffline::read_text $netlist]
+    set text [measure::read_text $netlist]
     measure::progress "diffline at $corner in $folder"
 
     # Measure the network alone
@@ -209,14 +192,14 @@ measure::run {
     # Write the two other netlists
     lassign [line::tie_bodies $text fbnet rhigh vret] tied count
     set tied_path [file join $folder wells_on_vret.spice]
-    diffline::write_text $tied_path $tied
+    measure::write_text $tied_path $tied
     measure::progress "wells on vret: $count rhigh bodies tied to vret"
     set ideal [line::replace_body $text fbnet [list\
         [format "rfeedback in vo %.9g" $resistance]\
         [format "cfeedback in vo %.9g" $feedback]\
         [format "rdivider out vret %.9g" $divider]]]
     set ideal_path [file join $folder reference.spice]
-    diffline::write_text $ideal_path $ideal
+    measure::write_text $ideal_path $ideal
 
     # Run the three discharges
     set runs {}

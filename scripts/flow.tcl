@@ -11,22 +11,6 @@ namespace eval flow {
     variable corners {slow fast}
 }
 
-proc flow::read_file {path} {
-    if {![file isfile $path]} {
-        measure::fail "missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc flow::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Run a tool into its log
 proc flow::run_logged {log what args} {
     if {[catch {exec {*}$args > $log 2>@1} message]} {
@@ -47,19 +31,19 @@ proc flow::typical_inputs {work} {
         measure::fail "missing $schematic, run make netlists first"
     }
     set header [file join $work header.spice]
-    write_file $header [join [list "* typical corner"\
+    measure::write_text $header [join [list "* typical corner"\
         ".lib $models/cornerMOSlv.lib mos_tt"\
         ".lib $models/cornerMOShv.lib mos_tt"\
         ".temp 27" ".param vdd=3.3" ".param vddd=1.2" ""] "\n"]
     set netlist [file join $work cells.spice]
-    write_file $netlist [join [list "* level shifter"\
+    measure::write_text $netlist [join [list "* level shifter"\
         ".include $kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"\
         ".include $schematic" ""] "\n"]
     set init {set num_threads=1}
     foreach model [lsort [glob -nocomplain -directory [file join $kit libs.tech ngspice osdi] *.osdi]] {
         append init "\nosdi $model"
     }
-    write_file [file join $work .spiceinit] "$init\n"
+    measure::write_text [file join $work .spiceinit] "$init\n"
     set ::env(SPICE_USERINIT_DIR) $work
     return [list $header $netlist]
 }
@@ -71,7 +55,7 @@ proc flow::typical_inputs {work} {
 # of the two edges in F.
 proc flow::lshift_capacitance {header netlist work} {
     set deck [file join $work lshift.sp]
-    write_file $deck [string map [list HEADER $header NETLIST $netlist] {lshift input capacitance
+    measure::write_text $deck [string map [list HEADER $header NETLIST $netlist] {lshift input capacitance
 .include "HEADER"
 .include "NETLIST"
 
@@ -105,7 +89,7 @@ meas tran q_low find v(q) at=39n
     }
 
     # Check the log
-    set text [read_file $log]
+    set text [measure::read_text $log]
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|no simulations run} $line]} {
             measure::fail "the level-shifter simulation failed: [string trim $line]"
@@ -149,7 +133,7 @@ meas tran q_low find v(q) at=39n
 
 # Read the clock period from the constraints
 proc flow::clock_period {sdc} {
-    if {![regexp -line {^set clk_period (\S+)$} [read_file $sdc] -> period]} {
+    if {![regexp -line {^set clk_period (\S+)$} [measure::read_text $sdc] -> period]} {
         measure::fail "$sdc sets no clk_period"
     }
     set period [measure::number $period clk_period]
@@ -163,8 +147,8 @@ proc flow::clock_period {sdc} {
 # The report lists each violation, and the metrics count them. Both must be
 # there and agree.
 proc flow::route_violations {report metrics} {
-    set listed [regexp -all -line {^violation type:} [read_file $report]]
-    set text [read_file $metrics]
+    set listed [regexp -all -line {^violation type:} [measure::read_text $report]]
+    set text [measure::read_text $metrics]
     if {[catch {json::json2dict $text} data]} {
         measure::fail "$metrics is not JSON"
     }
@@ -287,7 +271,7 @@ proc flow::main {} {
         set log [file join $orfs slack_$corner.log]
         run_logged $log "timing at $corner" openroad -exit -no_init -no_splash\
             [file join $root flow slack.tcl]
-        dict set slacks $corner [corner_slack [read_file $log] $period]
+        dict set slacks $corner [corner_slack [measure::read_text $log] $period]
         measure::progress [format "%s corner: setup slack %.4f ns, hold slack %.4f ns"\
             $corner [dict get $slacks $corner setup] [dict get $slacks $corner hold]]
     }

@@ -112,11 +112,7 @@ if {[info exists ::argv0]
 
         # Characterise the blocks
         set parameters [blocks::characterise $run]
-        foreach {key scale unit} {rf 1e-6 Mohm cf 1e12 pF gm 1e3 mS go 1e6 uS\
-                                  c_in 1e12 pF c_load 1e12 pF a_buf 1 {} offset 1 V} {
-            measure::progress [format "%s %.5g %s" $key\
-                [expr {$scale * [dict get $parameters $key]}] $unit]
-        }
+        blocks::report $parameters
 
         # Run the testbenches
         set bench [logic::bench $directory $parameters $vdd $vddd]

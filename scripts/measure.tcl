@@ -56,6 +56,27 @@ proc measure::run {body} {
     exit 0
 }
 
+# Read a whole text file
+proc measure::read_text {path} {
+    if {![file isfile $path]} {
+        fail "cannot read $path: the file is missing"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "cannot read $path: $message"
+    }
+    return $text
+}
+
+proc measure::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Parse one decimal number
 proc measure::number {text what} {
     variable number_pattern

@@ -10,11 +10,7 @@ measure::run {
 
     # Characterise the blocks
     set parameters [blocks::characterise $run]
-    foreach {key scale unit} {rf 1e-6 Mohm cf 1e12 pF gm 1e3 mS go 1e6 uS\
-                              c_in 1e12 pF c_load 1e12 pF a_buf 1 {} offset 1 V} {
-        measure::progress [format "%s %.5g %s" $key\
-            [expr {$scale * [dict get $parameters $key]}] $unit]
-    }
+    blocks::report $parameters
 
     # Run the model
     set vvp [file join $directory model_pulse.vvp]
@@ -33,9 +29,7 @@ measure::run {
     # Run the macro
     # The pulse bench's deck, less its copies of the leaves, which the run's
     # netlist replaces.
-    set channel [open [file join $root benches pulse.sp] r]
-    set deck [read $channel]
-    close $channel
+    set deck [measure::read_text [file join $root benches pulse.sp]]
     set kept {}
     foreach line [split $deck "\n"] {
         if {[regexp {^\.include\s+benches/leaves\.inc} $line]} {
@@ -45,9 +39,7 @@ measure::run {
         lappend kept $line
     }
     set body [file join $directory macro_pulse.inc]
-    set channel [open $body w]
-    puts $channel [join [lrange $kept 1 end] "\n"]
-    close $channel
+    measure::write_text $body "[join [lrange $kept 1 end] "\n"]\n"
     blocks::spice $run macro_pulse $body follower_gain
     file rename -force [file join $directory pulse.dat]\
         [file join $directory macro_pulse.dat]
