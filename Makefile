@@ -61,7 +61,7 @@ flow: build/xschem/lshift.spice
 	tclsh scripts/flow.tcl
 
 # Run every bench at the typical corner and print the table
-table: netlists rtl
+table: netlists rtl layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench"; \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \

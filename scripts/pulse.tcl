@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::run {
-    set options [measure::arguments $argv {--start {1 0} --charge {1 0} --vref {1 0}} 1]
+    set options [measure::arguments $argv {--start {1 0} --charge {1 0} --vref {1 0} --late {1 0}} 1]
     set path [lindex [dict get $options files] 0]
     set start [measure::number [measure::option $options --start] --start]
     set charge [measure::number [measure::option $options --charge] --charge]
@@ -41,8 +41,26 @@ measure::run {
         offset %.4g mV" [expr {1e6 * $t1}] [expr {1e6 * [dict get $fit t2]}]\
         [dict get $fit iterations] [expr {1e3 * [dict get $fit offset]}]]
 
+    # Fit again from later after the peak
+    # A large detector capacitance slows the rise, which is then still in
+    # the first window.
+    if {[dict exists $options --late]} {
+        set delay [measure::number [measure::option $options --late] --late]
+        if {$delay <= 0.3e-6} {
+            measure::fail "--late must open the window after 0.3 us"
+        }
+        set t1 [expr {[dict get $pulse time] + $delay}]
+        set late [measure::decay_fit $times $signal $t1 [dict get $pulse index] $peak]
+        measure::progress [format "late fit from %.6g to %.6g us, tau %.6g us"\
+            [expr {1e6 * $t1}] [expr {1e6 * [dict get $late t2]}]\
+            [expr {1e6 * [dict get $late tau]}]]
+    }
+
     measure::figure gain_mv_fc [expr {1e3 * $peak / (1e15 * $charge)}]
     measure::figure tau_us [expr {1e6 * [dict get $fit tau]}]
     measure::figure residual_pct [expr {100.0 * [dict get $fit residual] / $peak}]
+    if {[info exists late]} {
+        measure::figure residual_late_pct [expr {100.0 * [dict get $late residual] / $peak}]
+    }
     measure::figure input_offset_mv [expr {1e3 * $offset}]
 }

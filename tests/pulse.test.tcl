@@ -56,7 +56,7 @@ proc solve3 {matrix vector} {
 # the change of tau), over a window of five time constants. The residual
 # is f minus that projection, so it is found here in closed form, without
 # the script's fit.
-proc projected_residual_pct {peak fraction tau tau_fast} {
+proc projected_residual_pct {peak fraction tau tau_fast {delay 0.3e-6}} {
     set length [expr {5.0 * $tau}]
     set slow [expr {1.0 / $tau}]
     set fast [expr {1.0 / $tau_fast}]
@@ -69,7 +69,7 @@ proc projected_residual_pct {peak fraction tau tau_fast} {
     set overlap [list [moment 0 $mixed $length] [moment 0 $fast $length]\
         [moment 1 $mixed $length]]
     lassign [solve3 $gram $overlap] c1 c2 c3
-    set f0 [expr {$fraction * $peak * exp(-0.3e-6 / $tau_fast)}]
+    set f0 [expr {$fraction * $peak * exp(-$delay / $tau_fast)}]
     set worst 0.0
     for {set i 0} {$i <= 2500} {incr i} {
         set x [expr {$i * $length / 2500.0}]
@@ -91,6 +91,23 @@ test pulse_slow_term_residual {
     write_pulse [scratch p.dat] {{0.097 5e-6} {0.003 300e-9}}
     set figures [expect_figures [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13 --vref 1.8] {gain_mv_fc tau_us residual_pct input_offset_mv}]
     near [dict get $figures residual_pct] [projected_residual_pct 0.1 0.03 5e-6 300e-9] 0.005 residual_pct
+}
+
+test pulse_late_window_residual {
+    write_pulse [scratch p.dat] {{0.097 5e-6} {0.003 300e-9}}
+    set figures [expect_figures [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13\
+        --vref 1.8 --late 1e-6] {gain_mv_fc tau_us residual_pct residual_late_pct input_offset_mv}]
+    near [dict get $figures residual_pct] [projected_residual_pct 0.1 0.03 5e-6 300e-9] 0.005 residual_pct
+    near [dict get $figures residual_late_pct] [projected_residual_pct 0.1 0.03 5e-6 300e-9 1e-6]\
+        0.01 residual_late_pct
+    expect {[dict get $figures residual_late_pct] < 0.2 * [dict get $figures residual_pct]}\
+        "the late window leaves as much as the early one"
+}
+
+test pulse_late_window_too_early_fails {
+    write_pulse [scratch p.dat] {{0.18 5e-6}}
+    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13 --vref 1.8\
+        --late 0.2e-6] "--late must open the window after 0.3 us"
 }
 
 test pulse_rising_fails {
