@@ -1,6 +1,6 @@
 * mitwell sequencer co-simulation
 
-.subckt seq_cosim clk rst_n en pd rst ready vddd vss
+.subckt seq_cosim clk rst_n en pd rst ready vddd vss asleep_until=0
 
 * Offset the inputs by half the logic supply
 * The bridges compare against zero, so the switching threshold follows the
@@ -24,8 +24,11 @@ aout [pd_d rst_d ready_d] [pd_unit rst_unit ready_unit] seq_dac
 * Scale the outputs to the vddd pin
 * A dac_bridge level is a fixed number, so the unit swing is multiplied by
 * the supply pin voltage here. An unknown output sits at half the supply.
-bpd    pd_drive    vss v = v(pd_unit)    * v(vddd, vss)
-brst   rst_drive   vss v = v(rst_unit)   * v(vddd, vss)
+* pd and rst are also held high from the operating point until
+* asleep_until, so a run can start from the state of a long power-down
+* rather than from the active state that the outputs give at time zero.
+bpd    pd_drive    vss v = max(v(pd_unit),  time < asleep_until ? 1 : 0) * v(vddd, vss)
+brst   rst_drive   vss v = max(v(rst_unit), time < asleep_until ? 1 : 0) * v(vddd, vss)
 bready ready_drive vss v = v(ready_unit) * v(vddd, vss)
 
 * Drive through the output impedance

@@ -4,10 +4,10 @@
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 .include benches/seq_cosim.inc
-.param cdet=5p
+.param cdet=5p asleep=0
 
 xdut vdd vddd 0 in vref vret out pd rst mitwell
-xseq clk rst_n en pd rst ready vddd 0 seq_cosim
+xseq clk rst_n en pd rst ready vddd 0 seq_cosim asleep_until={asleep * 500n}
 
 * Clock, reset and enable from the bench, 2 ns edges through 1 kohm
 * The clock rises 50 ns into each 100 ns period, so en and rst_n change
