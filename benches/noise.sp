@@ -2,15 +2,26 @@
 .include spice/mitwell.spice
 .include benches/leaves.inc
 .include benches/fixture.inc
+.include benches/shaper.inc
 vsupply vsupply 0 {vdd}
-xdut vdd vddd 0 in vref vret out pd rst mitwell
-.param cdet=5p fstop=100meg
+xdut vdd vddd 0 in vref_pin vret out pd rst mitwell
+.param cdet=5p charge=0.1p fstop=100meg shaper_decay=5u vref_noise=0
 
 * Hand the sweep end to the control section
 .csparam fstop={fstop}
 
-* Detector current as the noise input
-idet 0 in dc 0 ac 1
+* Detector current, ac 1 for the transfer and a charge pulse for the peak
+idet 0 in dc 0 ac 1 pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)
+
+* Shape the output
+xshaper out shaped shaper decay={shaper_decay}
+
+* Add noise of vref_noise V/rtHz in series with the vref pin
+* The 1 kohm resistor is held at 27 C and scaled by the controlled source,
+* so the density does not follow the corner's temperature and the pin sees
+* no added impedance. The default of 0 adds nothing.
+rref_noise vref_noise_source 0 1k temp=27
+eref_noise vref_pin vref vref_noise_source 0 {vref_noise / sqrt(4 * 1.380649e-23 * 300.15 * 1k)}
 
 * Logic held active through its drivers
 vpd pd_source 0 0
@@ -18,23 +29,37 @@ rpd pd_source pd 1k
 vrst rst_source 0 0
 rrst rst_source rst 1k
 
+* Start the loop at its rest levels
+.nodeset v(in)=1.8 v(xdut.vo)=1.8
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* Write the transfer from the detector current to the output
-ac dec 20 1 $&fstop
-let transfer_re = real(v(out))
-let transfer_im = imag(v(out))
-wrdata transfer.dat transfer_re transfer_im
+* Find the decay from the transfer at 10 Hz and 31.83 kHz
+* A single pole a gives |H(10 Hz)/H(f)|^2 = 1 + (2 pi f / a)^2. Each point is
+* its own sweep, because ac lin 2 was seen to run one point.
+ac lin 1 10 10
+let gain_low = abs(v(out))
+set low_plot = "$curplot"
+ac lin 1 31.83k 31.83k
+let gain_high = abs(v(out))
+let decay = sqrt(({$low_plot}.gain_low / gain_high)^2 - 1) / (2 * pi * 31.83k)
+let decay_us = 1e6 * decay
+echo "decay_us = $&decay_us"
 
-noise v(out) idet dec 20 1 $&fstop 1
-setplot noise1
+* Cancel that decay in the shaper
+alterparam shaper_decay = $&decay
+reset
+
+* Take the shaped output noise
+noise v(shaped) idet dec 20 1 $&fstop 1
+setplot previous
 let onoise_total = onoise_spectrum
 let inoise_total = inoise_spectrum
 
-* Group the output noise by block
+* Group the shaped noise by block
 * Only blocks that stay schematics are named. The feedback network is
 * extracted flat with renumbered devices, so its share is what the total
 * leaves over.
@@ -99,8 +124,8 @@ foreach shifter xpdshift xrstshift
   end
 end
 
-* Fixture sources
-let reference_sources = onoise_rref^2 + onoise_rret^2
+* Fixture sources, the added vref noise among them
+let reference_sources = onoise_rref^2 + onoise_rret^2 + onoise_rref_noise^2
 let supply = onoise_rsupply^2
 
 * Write densities, the feedback network left out
@@ -119,5 +144,11 @@ let switches = sqrt(switches)
 let reference_sources = sqrt(reference_sources)
 let supply = sqrt(supply)
 wrdata noise.dat onoise_total inoise_total input_pair current_sinks tail_source folded_cascodes cascode_mirror core_capacitors follower bias_vbp bias_vbn bias_vcn bias_vcp switches reference_sources supply
+
+* Pass the charge through the same chain
+save v(shaped)
+tran 2n 6u 0 5n
+let shaped = v(shaped)
+wrdata shaped.dat shaped
 .endc
 .end
