@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := pulse linearity noise loop wake powerdown power startup model diffline logic
 CONFIG := signoff/mitwell.toml
 
-.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells flow FORCE
+.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells tolerance flow FORCE
 
 all: table
 
@@ -105,6 +105,19 @@ wells: $(NETLISTS) FORCE
 	  done; \
 	done | tee build/records/wells.log
 	@test $$(grep -c . build/records/wells.log) -eq 6 || { echo "a wells run printed no figures"; exit 1; }
+
+# Run the pulse and linearity benches with the tolerances tightened tenfold
+# This is a record for the datasheet, outside CI. Each bench runs at tt and
+# fast, with tighten = 1 (the sign-off settings) and 10.
+tolerance: $(NETLISTS) layout FORCE
+	@mkdir -p build/records
+	@for bench in pulse linearity; do \
+	  for corner in tt fast; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at tighten=1,10 \
+	      | grep "^$$bench $$corner"; \
+	  done; \
+	done | tee build/records/tolerance.log
+	@test $$(grep -c . build/records/tolerance.log) -eq 8 || { echo "a tolerance run printed no figures"; exit 1; }
 
 FORCE:
 

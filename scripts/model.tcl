@@ -41,15 +41,20 @@ measure::run {
     set body [file join $directory macro_pulse.inc]
     measure::write_text $body "[join [lrange $kept 1 end] "\n"]\n"
     blocks::spice $run macro_pulse $body follower_gain
-    file rename -force [file join $directory pulse.dat]\
-        [file join $directory macro_pulse.dat]
+    foreach record {pulse pulse_peak} {
+        file rename -force [file join $directory $record.dat]\
+            [file join $directory macro_$record.dat]
+    }
 
     # Measure both pulses as the pulse bench does
+    # The model steps by 1 ns and writes every 2 ns, so its record serves as
+    # its own peak record.
     set gains {}
-    foreach record {model_pulse macro_pulse} {
+    foreach record {model_pulse macro_pulse} peak {model_pulse macro_pulse_peak} {
         set path [file join $directory $record.dat]
+        set peak_path [file join $directory $peak.dat]
         if {[catch {exec tclsh [file join $root scripts pulse.tcl] --start 2e-6\
-                --charge $charge --vref 1.8 $path} output]} {
+                --charge $charge --vref 1.8 --peak $peak_path $path} output]} {
             measure::fail "pulse measure failed on $record: $output"
         }
         if {![regexp -line {^gain_mv_fc = (\S+)$} $output -> gain]} {

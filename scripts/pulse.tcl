@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::run {
-    set options [measure::arguments $argv {--start {1 0} --charge {1 0} --vref {1 0} --late {1 0}} 1]
+    set options [measure::arguments $argv {--start {1 0} --charge {1 0} --vref {1 0} --late {1 0} --peak {1 0}} 1]
     set path [lindex [dict get $options files] 0]
     set start [measure::number [measure::option $options --start] --start]
     set charge [measure::number [measure::option $options --charge] --charge]
@@ -12,26 +12,41 @@ measure::run {
         measure::fail "--charge must be positive"
     }
 
-    # Read the waveform
+    # Read the waveforms
+    # The peak comes from its own record where one is given, taken with a
+    # finer step than the long record that the fit reads.
     set table [measure::read_table $path time]
     set times [lindex [dict get $table columns] 0]
     lassign [measure::pick $table $path {out vo input}] values vo input
     measure::progress "read [llength $times] samples from $path"
+    set peak_path $path
+    if {[dict exists $options --peak]} {
+        set peak_path [lindex [dict get $options --peak] 0]
+    }
+    set peak_table [measure::read_table $peak_path time]
+    set peak_times [lindex [dict get $peak_table columns] 0]
+    lassign [measure::pick $peak_table $peak_path {out vo input}] peak_values peak_vo peak_input
+    if {$peak_path ne $path} {
+        measure::progress "read [llength $peak_times] samples from $peak_path"
+    }
 
     # Check the amplifier at rest
     measure::check_rest $times $vo $start $vref vo
-    set offset [expr {[measure::check_rest $times $input $start $vref input] - $vref}]
+    measure::check_rest $times $input $start $vref input
+    measure::check_rest $peak_times $peak_vo $start $vref vo
+    set offset [expr {[measure::check_rest $peak_times $peak_input $start $vref input] - $vref}]
     measure::progress [format "vo and input at rest, input offset %.4g mV"\
         [expr {1e3 * $offset}]]
 
     # Measure the peak
+    set peak [dict get [measure::pulse_peak $peak_times $peak_values $start] peak]
     set pulse [measure::pulse_peak $times $values $start]
-    set peak [dict get $pulse peak]
     set signal {}
     foreach v $values {
         lappend signal [expr {[dict get $pulse baseline] - $v}]
     }
-    measure::progress [format "peak %.6g mV at %.6g us" [expr {1e3 * $peak}]\
+    measure::progress [format "peak %.6g mV, %.6g mV in the long record at %.6g us"\
+        [expr {1e3 * $peak}] [expr {1e3 * [dict get $pulse peak]}]\
         [expr {1e6 * [dict get $pulse time]}]]
 
     # Fit the decay

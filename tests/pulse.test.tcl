@@ -110,6 +110,31 @@ test pulse_late_window_too_early_fails {
         --late 0.2e-6] "--late must open the window after 0.3 us"
 }
 
+test pulse_peak_record {
+    foreach {long short} {0.18 0.1818 0.1818 0.18} {
+        write_pulse [scratch long.dat] [list [list $long 5e-6]] -end 40e-6
+        write_pulse [scratch short.dat] [list [list $short 5e-6]] -end 6e-6 -step 1e-9
+        set figures [expect_figures [run_script pulse [scratch long.dat] --start 1e-6\
+            --charge 1e-13 --vref 1.8 --peak [scratch short.dat]]\
+            {gain_mv_fc tau_us residual_pct input_offset_mv}]
+        near [dict get $figures gain_mv_fc] [expr {$short * 1e1}] 1e-6 gain_mv_fc
+        near [dict get $figures tau_us] 5.0 1e-4 tau_us
+    }
+}
+
+test pulse_peak_record_missing_fails {
+    write_pulse [scratch p.dat] {{0.18 5e-6}}
+    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13 --vref 1.8\
+        --peak [scratch absent.dat]] "no such file"
+}
+
+test pulse_peak_record_rising_fails {
+    write_pulse [scratch p.dat] {{0.18 5e-6}}
+    write_pulse [scratch short.dat] {{0.18 5e-6}} -end 6e-6 -sign -1.0
+    expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13 --vref 1.8\
+        --peak [scratch short.dat]] "no falling pulse"
+}
+
 test pulse_rising_fails {
     write_pulse [scratch p.dat] {{0.18 5e-6}} -sign -1.0
     expect_failure [run_script pulse [scratch p.dat] --start 1e-6 --charge 1e-13 --vref 1.8]\
