@@ -4,13 +4,18 @@
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst mitwell
-.param cdet=5p charge=0.02p tighten=1
+.param cdet=5p charge=0.02p tighten=1 leakage=0
 
 * Hand the tolerance factor to the control section
 .csparam tighten={tighten}
 
 * Detector current, 10 ns edges and 20 ns top
 idet 0 in pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)
+
+* Detector leakage
+* It is 0 in every sign-off run. The leakage record raises it, and vo then
+* rests below vref by its drop across Rf.
+ileak 0 in dc {leakage}
 
 * Logic held active through its drivers
 vpd pd_source 0 0

@@ -4,9 +4,20 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::run {
     set options [measure::arguments $argv {--start {1 0} --vref {1 0} --point {2 1}\
-        --table {1 0}} 0]
+        --table {1 0} --vo-band {1 0}} 0]
     set start [measure::number [measure::option $options --start] --start]
     set vref [measure::number [measure::option $options --vref] --vref]
+
+    # Take the band in which vo must rest
+    # A detector leakage moves vo from vref by its drop across Rf, so a run
+    # with leakage widens the band. The input must still rest at vref.
+    set vo_band 0.05
+    if {[dict exists $options --vo-band]} {
+        set vo_band [measure::number [measure::option $options --vo-band] --vo-band]
+        if {$vo_band <= 0.0} {
+            measure::fail "--vo-band must be positive"
+        }
+    }
     set points [measure::option $options --point]
     if {[llength $points] < 7} {
         measure::fail "[llength $points] points given, need at least 7"
@@ -26,7 +37,7 @@ measure::run {
         set times [lindex [dict get $table columns] 0]
         lassign [measure::pick $table $path {out vo input fold_vo fold_mirror}]\
             values vo input fold_vo fold_mirror
-        measure::check_rest $times $vo $start $vref vo
+        measure::check_rest $times $vo $start $vref vo $vo_band
         measure::check_rest $times $input $start $vref input
         set pulse [measure::pulse_peak $times $values $start]
         lappend charges $charge

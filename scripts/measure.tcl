@@ -235,7 +235,7 @@ proc measure::pick {table path names} {
 # Over the last microsecond before the event the node must stay within
 # 50 mV of the reference and move by less than 1 mV. An amplifier that is
 # still recovering from a poor operating point fails here, not in the fit.
-proc measure::check_rest {times values start reference name} {
+proc measure::check_rest {times values start reference name {band 0.05}} {
     set count 0
     set sum 0.0
     foreach t $times v $values {
@@ -255,7 +255,7 @@ proc measure::check_rest {times values start reference name} {
               event at $start s, need 5"
     }
     set distance [expr {max(abs($low - $reference), abs($high - $reference))}]
-    if {$distance > 0.05} {
+    if {$distance > $band} {
         fail [format "%s is not at rest before the event: it reaches %.4g V,\
               %.4g mV from the reference %.4g V" $name\
               [expr {abs($low - $reference) > abs($high - $reference) ? $low : $high}]\

@@ -141,6 +141,22 @@ test linearity_not_at_rest_fails {
         "input is not at rest"
 }
 
+test linearity_vo_band {
+    set arguments [linearity_points {0 0 0 0 0 0 0} -vo 1.7]
+    expect_failure [run_script linearity --start 1e-6 --vref 1.8 {*}$arguments]\
+        "vo is not at rest"
+    expect_figures [run_script linearity --start 1e-6 --vref 1.8 --vo-band 0.2 {*}$arguments]\
+        {inl_pct gain_spread_pct fold_vo_excursion_mv fold_mirror_excursion_mv}
+    expect_failure [run_script linearity --start 1e-6 --vref 1.8 --vo-band 0.05 {*}$arguments]\
+        "vo is not at rest"
+}
+
+test linearity_vo_band_keeps_input_fails {
+    set arguments [linearity_points {0 0 0 0 0 0 0} -vo 1.7 -input 1.7]
+    expect_failure [run_script linearity --start 1e-6 --vref 1.8 --vo-band 0.2 {*}$arguments]\
+        "input is not at rest"
+}
+
 test linearity_missing_fold_column_fails {
     set arguments [linearity_points {0 0 0 0 0 0}]
     write_table [scratch point7.dat] {time out vo input fold_vo} {{0 1e-9} {0.9 0.9} {1.8 1.8} {1.8 1.8} {0.5 0.5}}
