@@ -1,5 +1,10 @@
 # ENC of the shaped chain
 
+The chain described here was computed in Tcl from the transfer. It has since
+become a circuit in the noise testbench (`doc/notes/enc-shaper-circuit.md`),
+which reads within 0.05% of it at every corner. The figures below are those
+of the computed chain.
+
 The noise testbench (`benches/noise.sp`) gives ENC as the chain that you build
 behind the macro sees it. The deck runs an `.ac` of `v(out)` over the detector
 current and a `.noise` at `out` on the same grid, from 1 Hz to `fstop`
