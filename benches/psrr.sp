@@ -1,0 +1,101 @@
+* mitwell supply rejection
+.include spice/mitwell.spice
+.include benches/leaves.inc
+.include benches/fixture.inc
+.include benches/shaper.inc
+.param cdet=5p charge=0.1p supply_step=50m shaper_decay=5u
+.csparam charge={charge}
+.csparam supply_step={supply_step}
+
+* Supply with a 50 mV step at 40 us
+vsupply vsupply 0 dc {vdd} ac 0 pwl(0 {vdd} 40u {vdd} 40.01u {vdd + supply_step})
+xdut vdd vddd 0 in vref vret out pd rst mitwell
+
+* Detector current, 10 ns edges and 20 ns top
+idet 0 in dc 0 ac 1 pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)
+
+* Logic held active through its drivers
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vrst rst_source 0 0
+rrst rst_source rst 1k
+
+* Shape the output
+xshaper out shaped shaper decay={shaper_decay}
+
+* Start the loop at its rest levels
+.nodeset v(in)=1.8 v(xdut.vo)=1.8
+
+.control
+set num_threads=1
+
+* Find the decay of the macro
+* Two runs of one point each, because ac lin 2 was seen to run one point.
+ac lin 1 10 10
+let transfer_low = mag(v(out))
+set transfer_low = "$&transfer_low"
+ac lin 1 31.83k 31.83k
+let transfer_high = mag(v(out))
+let ratio = $transfer_low / transfer_high
+let decay = sqrt(ratio^2 - 1) / (2 * pi * 31.83k)
+let decay_us = 1e6 * decay
+echo "decay_us = $&decay_us"
+
+* Cancel that decay in the shaper
+alterparam shaper_decay = $&decay
+reset
+
+* Transfer from the vdd pin to the output
+alter @idet[acmag] = 0
+alter @vsupply[acmag] = 1
+foreach frequency 1k 100k 1meg
+  ac lin 1 $frequency $frequency
+  let rejection = db(v(out) / v(vdd))
+  set rejection_$frequency = "$&rejection"
+end
+echo "psrr_1k_db = $rejection_1k"
+echo "psrr_100k_db = $rejection_100k"
+echo "psrr_1m_db = $rejection_1meg"
+
+* Run the known charge, then the supply step
+save v(shaped) v(out) v(vdd)
+tran 2n 70u 0 10n
+
+* Measure the chain's response to the charge
+meas tran charge_base avg v(shaped) from=1u to=2u
+meas tran charge_high max v(shaped) from=2u to=12u
+meas tran charge_low min v(shaped) from=2u to=12u
+meas tran charge_low_at min_at v(shaped) from=2u to=12u
+let charge_rise = charge_high - charge_base
+let charge_fall = charge_base - charge_low
+let charge_peak = charge_fall
+let electrons = charge / 1.602177e-19
+let peak_per_electron = charge_peak / electrons
+
+* Measure the step from its own baseline
+meas tran step_base avg v(shaped) from=35u to=40u
+meas tran step_drift avg v(shaped) from=30u to=35u
+meas tran step_high max v(shaped) from=40u to=70u
+meas tran step_low min v(shaped) from=40u to=70u
+let step_rise = abs(step_high - step_base)
+let step_fall = abs(step_base - step_low)
+let step_peak = (step_rise + step_fall + abs(step_rise - step_fall)) / 2
+let drift = abs(step_base - step_drift)
+let supply_step_e_mv = step_peak / peak_per_electron / (1e3 * supply_step)
+let charge_delay_us = 1e6 * (charge_low_at - 2u)
+let drift_e_mv = drift / peak_per_electron / (1e3 * supply_step)
+let charge_peak_mv = 1e3 * charge_peak
+echo "charge_peak_mv = $&charge_peak_mv"
+echo "charge_delay_us = $&charge_delay_us"
+echo "baseline_drift_e_mv = $&drift_e_mv"
+
+* Check that each event was found
+* A charge peak that is not negative, or not about one shaping time after
+* the charge, means the chain or its baseline is wrong.
+if charge_fall > 10 * abs(charge_rise) & charge_delay_us > 0.5 & charge_delay_us < 3
+  echo "supply_step_e_mv = $&supply_step_e_mv"
+else
+  echo "the charge event was not found, so no step figure"
+end
+.endc
+.end
