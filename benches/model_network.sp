@@ -4,7 +4,7 @@
 
 * Network between held nodes
 xnet in vo out vret 0 fbnet
-xswitch in vo vret rsth rsthb pdh pdhb vdd 0 rstsw
+xswitch in vo vret rsth rsthb pdh pdhb vdd 0 vdd rstsw
 vsupply vdd 0 {vdd}
 vrsth rsth 0 0
 vrsthb rsthb 0 {vdd}

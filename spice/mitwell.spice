@@ -10,14 +10,14 @@ xsplit vdd vddd vss in vref vret out pd rst vo vo mitwell_split
 
 * Level shifters
 xpdshift vdd vddd vss pd pdh pdhb lshift
-xrstshift vdd vddd vss rst rsth rsthb lshift
+xrstshift vdd_quiet vddd vss rst rsth rsthb lshift
 
 * Analog blocks
 xbias vdd vss pdh pdhb vbp vbn vcn vcp bias
 xcore vdd vss in vref vo vbp vbn vcn vcp core
 xfbnet in voload out vret vss fbnet
 xbuffer vdd vss voload out vbp buffer
-xrstsw in voload vret rsth rsthb pdh pdhb vdd vss rstsw
+xrstsw in voload vret rsth rsthb pdh pdhb vdd vss vdd_quiet rstsw
 
 * Estimated wire loads between the blocks
 * The feedback network's own wiring comes from its extraction, so these are
