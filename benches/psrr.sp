@@ -7,7 +7,7 @@
 .csparam charge={charge}
 .csparam supply_step={supply_step}
 
-* Supply with a 50 mV step at 40 us
+* Step the supply by 50 mV at 40 us
 vsupply vsupply 0 dc {vdd} ac 0 pwl(0 {vdd} 40u {vdd} 40.01u {vdd + supply_step})
 xdut vdd vddd 0 in vref vret out pd rst mitwell
 
@@ -45,7 +45,7 @@ echo "decay_us = $&decay_us"
 alterparam shaper_decay = $&decay
 reset
 
-* Transfer from the vdd pin to the output
+* Measure the transfer from the vdd pin to the output
 alter @idet[acmag] = 0
 alter @vsupply[acmag] = 1
 foreach frequency 1k 100k 1meg
