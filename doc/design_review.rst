@@ -135,12 +135,14 @@ against it. A separate reading of the plan gave three more cases (cases 1 to
      - The input-referred noise weighted by an ideal CR-RC does not converge.
        At the fast corner it read 423 e to 10 MHz and 432 e to 100 MHz.
      - Serious
-     - ENC is the output noise through a pole-zero-cancelled 1 us CR-RC, over
-       the same chain's peak per electron from an ``.ac`` of the transfer.
-       The old figure is printed as ``enc_input_referred_e``.
-     - Row enc. Unit tests in ``tests/noise.test.tcl`` (ideal integrator
-       gives 1/e, closed-form white and f² noise). A recorded run to 1 GHz
-       (``doc/notes/enc-chain.md``).
+     - ENC is the output noise through a pole-zero-cancelled 1 us CR-RC
+       shaper circuit (``benches/shaper.inc``), over the same chain's peak
+       per electron from a transient of a known charge. The old figure is
+       printed as ``enc_input_referred_e``.
+     - Row enc. Unit tests in ``tests/noise.test.tcl`` (closed-form white
+       and series noise through the chain, the peak per electron). Recorded
+       runs to 1 GHz and against the earlier computed chain
+       (``doc/notes/enc-shaper-circuit.md``).
    * - R16
      - The power-down figure read vdd alone, but a leak to vss from the
        clamped nodes is fed by vret (case 3).
