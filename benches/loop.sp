@@ -71,9 +71,24 @@ while run < length(capacitances)
   let run = run + 1
 end
 
+* Open-loop gain at rest, the feedback network as the load
+* A detector current drives the closed loop, and the gain is vo over the
+* input difference, from ports and top-level nodes only.
+alterparam cdet = 5p
+alterparam reset_on = 0
+alterparam bias_current = 0
+reset
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 0
+alter @idet[acmag] = 1
+ac dec 10 10 1k
+let open_gain = db(v(vo) / (v(vref) - v(in)))
+meas ac open_loop_gain_db find open_gain at=10
+
 * Open-loop gain with vo held at 0.65 V by a detector current
 alterparam cdet = 5p
 alterparam reset_on = 0
+alter @idet[acmag] = 0
 reset
 dc idet 0 300n 2n
 meas dc pull when v(vo) = 0.65

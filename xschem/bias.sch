@@ -90,15 +90,15 @@ T {sink bias} 600 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MP3 l=2u w=4.93u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -300 0 0 {name=l49 sig_type=std_logic lab=vbp_raw}
 C {lab_pin.sym} 620 -330 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 -270 0 1 {name=l51 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 620 -270 0 1 {name=l51 sig_type=std_logic lab=vbn_raw}
 C {lab_pin.sym} 620 -300 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {half of MP2, trimmed for Vds} 510 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MN3 l=12u w=1.07u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 100 0 0 {name=l53 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 620 70 0 1 {name=l54 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MN3 l=7u w=1.77u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 100 0 0 {name=l53 sig_type=std_logic lab=vbn_raw}
+C {lab_pin.sym} 620 70 0 1 {name=l54 sig_type=std_logic lab=vbn_raw}
 C {lab_pin.sym} 620 130 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {sink replica, same L as the sinks} 510 150 0 0 0.2 0.2 {}
+T {sink replica, same L as the sinks, into the vbn filter} 510 150 0 0 0.2 0.2 {}
 T {n cascode bias} 900 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MP4 l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 0 {name=l57 sig_type=std_logic lab=vbp_raw}
@@ -106,39 +106,39 @@ C {lab_pin.sym} 920 -330 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -270 0 1 {name=l59 sig_type=std_logic lab=vcn_raw}
 C {lab_pin.sym} 920 -300 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {about 1 uA} 810 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -50 0 0 {name=MN4 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -50 0 0 {name=MN4 l=1u w=2.86u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -50 0 0 {name=l61 sig_type=std_logic lab=vcn_raw}
 C {lab_pin.sym} 920 -80 0 1 {name=l62 sig_type=std_logic lab=vcn_raw}
 C {lab_pin.sym} 920 -20 0 1 {name=l63 sig_type=std_logic lab=nfoot}
 C {lab_pin.sym} 920 -50 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {cascode replica} 810 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 150 0 0 {name=MN5 l=35u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 150 0 0 {name=l65 sig_type=std_logic lab=vcn_raw}
-C {lab_pin.sym} 920 120 0 1 {name=l66 sig_type=std_logic lab=nfoot}
-C {lab_pin.sym} 920 180 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {cascode replica at the cascodes current density} 810 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 150 0 0 {name=MN5 l=1u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 150 0 0 {name=l65 sig_type=std_logic lab=vbn_raw}
+C {lab_pin.sym} 920 120 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 180 0 1 {name=l67 sig_type=std_logic lab=nfoot}
 C {lab_pin.sym} 920 150 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {sets sink drain near 0.55 V} 810 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1150 150 0 0 {name=MN6 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1130 150 0 0 {name=l69 sig_type=std_logic lab=nfoot}
+T {follower from vbn: nfoot sits a weak-inversion Vgs below vbn, so the fold node tracks the sinks Vdsat} 810 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1150 150 0 0 {name=MN6 l=7u w=1.38u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1130 150 0 0 {name=l69 sig_type=std_logic lab=vbn_raw}
 C {lab_pin.sym} 1170 120 0 1 {name=l70 sig_type=std_logic lab=nfoot}
 C {lab_pin.sym} 1170 180 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1170 150 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {flattens it over temperature} 1060 200 0 0 0.2 0.2 {}
+T {sink replica at the sinks current density, carries MN4 and the follower} 1060 200 0 0 0.2 0.2 {}
 T {p cascode bias} 1400 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MP6 l=7.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MP6 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -300 0 0 {name=l73 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1420 -330 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -270 0 1 {name=l75 sig_type=std_logic lab=phead}
 C {lab_pin.sym} 1420 -300 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {mirror Vsd above Vdsat} 1310 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=MP5 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=MP5 l=1u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -100 0 0 {name=l77 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1420 -130 0 1 {name=l78 sig_type=std_logic lab=phead}
 C {lab_pin.sym} 1420 -70 0 1 {name=l79 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1420 -100 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {cascode replica} 1310 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 150 0 0 {name=MN7 l=12u w=0.59u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 150 0 0 {name=l81 sig_type=std_logic lab=vbn}
+T {cascode replica, wide so MP6 stays saturated} 1310 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 150 0 0 {name=MN7 l=7u w=0.84u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 150 0 0 {name=l81 sig_type=std_logic lab=vbn_raw}
 C {lab_pin.sym} 1420 120 0 1 {name=l82 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1420 180 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 150 0 1 {name=l84 sig_type=std_logic lab=vss}
@@ -171,22 +171,22 @@ C {lab_pin.sym} 2120 130 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 100 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {output filters} 2400 -440 0 0 0.3 0.3 {}
 T {gate nodes draw no current, so a high R costs no headroom} 2400 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2400 -300 0 0 {name=R2 w=0.5u l=96.4u model=rhigh body=vdd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2400 -300 0 0 {name=R2 w=0.5u l=482u model=rhigh body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -330 0 1 {name=l105 sig_type=std_logic lab=vbp_raw}
 C {lab_pin.sym} 2400 -270 0 1 {name=l106 sig_type=std_logic lab=vbp}
-T {312 kohm} 2430 -250 0 0 0.2 0.2 {}
+T {1.56 Mohm} 2430 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 -240 0 0 {name=C2 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -270 0 1 {name=l109 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2600 -210 0 1 {name=l110 sig_type=std_logic lab=vdd}
-T {5.4 pF, 94 kHz, tail and buffer noise} 2630 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2400 20 0 0 {name=R4 w=0.5u l=96.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {5.4 pF, with the core load 9 kHz at tt, tail and buffer noise} 2630 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2400 20 0 0 {name=R4 w=0.5u l=1200u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -10 0 1 {name=l111 sig_type=std_logic lab=vcn_raw}
 C {lab_pin.sym} 2400 50 0 1 {name=l112 sig_type=std_logic lab=vcn}
-T {312 kohm} 2430 70 0 0 0.2 0.2 {}
+T {3.9 Mohm} 2430 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 80 0 0 {name=C3 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 50 0 1 {name=l115 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2600 110 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {2.4 pF, fold node noise via the pair gds} 2630 70 0 0 0.2 0.2 {}
+T {2.4 pF, 16 kHz at tt, fold node noise} 2630 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -500 0 0 {name=MS8 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -500 0 0 {name=l117 sig_type=std_logic lab=release}
 C {lab_pin.sym} 2420 -530 0 1 {name=l118 sig_type=std_logic lab=vbp_raw}
@@ -206,10 +206,10 @@ C {lab_pin.sym} -580 520 0 1 {name=l126 sig_type=std_logic lab=hold_feed}
 C {lab_pin.sym} -580 580 0 1 {name=l127 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -580 550 0 1 {name=l128 sig_type=std_logic lab=vdd}
 T {MP2 / 10, hold tracks the loop} -690 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -580 750 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -580 750 0 0 {name=C4 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -580 720 0 1 {name=l129 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -580 780 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {0.6 pF, hold of about 2.5 us at ss} -690 800 0 0 0.2 0.2 {}
+T {1.9 pF, hold of about 8 us at ss, long enough to charge the vbn and vcn filters} -690 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 750 0 0 {name=MS10 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 750 0 0 {name=l131 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -380 720 0 1 {name=l132 sig_type=std_logic lab=hold}
@@ -243,3 +243,19 @@ C {lab_pin.sym} 220 720 0 1 {name=l151 sig_type=std_logic lab=release}
 C {lab_pin.sym} 220 780 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {54 fF, MS8 opens over 0.5 us} 130 800 0 0 0.2 0.2 {}
 T {and the loop absorbs its charge} 130 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2400 320 0 0 {name=R5 w=0.5u l=1200u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 290 0 1 {name=l153 sig_type=std_logic lab=vbn_raw}
+C {lab_pin.sym} 2400 350 0 1 {name=l154 sig_type=std_logic lab=vbn}
+T {3.9 Mohm, with the core 3.75 pF and the sink gates 6 kHz at tt} 2430 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 320 0 0 {name=MS16 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 320 0 0 {name=l155 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 2820 290 0 1 {name=l156 sig_type=std_logic lab=vbn_raw}
+C {lab_pin.sym} 2820 350 0 1 {name=l157 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2820 320 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {shorts the vbn filter through the hold} 2730 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 20 0 0 {name=MS17 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 20 0 0 {name=l159 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 2820 -10 0 1 {name=l160 sig_type=std_logic lab=vcn_raw}
+C {lab_pin.sym} 2820 50 0 1 {name=l161 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2820 20 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {shorts the vcn filter through the hold} 2730 70 0 0 0.2 0.2 {}

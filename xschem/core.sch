@@ -32,42 +32,42 @@ C {lab_pin.sym} 520 -270 0 1 {name=l10 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 520 -330 0 1 {name=l11 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 520 -300 0 1 {name=l12 sig_type=std_logic lab=cs}
 T {500 um2 for 1/f, well on source} 540 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=M4 l=12u w=33u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=M4 l=7u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l13 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 70 0 1 {name=l14 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 120 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {sink 67 uA, high Vov keeps gm low} 140 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=M5 l=12u w=33u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink 68 uA, Vdsat 0.41 V at fast, saturated at every corner} 140 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=M5 l=7u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 100 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 520 70 0 1 {name=l18 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 520 130 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {400 um2 for 1/f} 540 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=M6 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {392 um2 for 1/f, L of the bias replicas} 540 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=M6 l=1u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -100 0 0 {name=l21 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 120 -130 0 1 {name=l22 sig_type=std_logic lab=vo}
 C {lab_pin.sym} 120 -70 0 1 {name=l23 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 120 -100 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {cascode 12 uA, sets the slew margin} 140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=M7 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode 13 uA, 40 um so it stays saturated at vo 0.69 V} 140 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=M7 l=1u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -100 0 0 {name=l25 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 520 -130 0 1 {name=l26 sig_type=std_logic lab=db}
 C {lab_pin.sym} 520 -70 0 1 {name=l27 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 520 -100 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {cascode 12 uA, sets the slew margin} 540 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -500 0 0 {name=M8 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode 13 uA, same as M6} 540 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -500 0 0 {name=M8 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -500 0 0 {name=l29 sig_type=std_logic lab=db}
 C {lab_pin.sym} 920 -470 0 1 {name=l30 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 920 -530 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -500 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {mirror, long L for output resistance} 940 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -500 0 0 {name=M9 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror, long L for output resistance, 16 um for less gm noise} 940 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -500 0 0 {name=M9 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -500 0 0 {name=l33 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1320 -470 0 1 {name=l34 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1320 -530 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -500 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {mirror diode side, 12 uA} 1340 -510 0 0 0.2 0.2 {}
+T {mirror diode side, 13 uA} 1340 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=M10 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 0 {name=l37 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 920 -270 0 1 {name=l38 sig_type=std_logic lab=vo}
