@@ -98,11 +98,11 @@ foreach device xms1.nsg13_hv_nmos xms2.nsg13_hv_pmos xms3.nsg13_hv_nmos xms4.nsg
   let bias_vbp = bias_vbp + onoise_n.xdut.xsplit.xbias.{$device}^2
 end
 let bias_vbn = 0 * onoise_total
-foreach device xmp3.nsg13_hv_pmos xmn3.nsg13_hv_nmos xmc4.nsg13_hv_nmos
+foreach device xmp3.nsg13_hv_pmos xmn3.nsg13_hv_nmos xmc4.nsg13_hv_nmos xr5.nr1 xms16.nsg13_hv_nmos
   let bias_vbn = bias_vbn + onoise_n.xdut.xsplit.xbias.{$device}^2
 end
 let bias_vcn = onoise_r.xdut.xsplit.xbias.xc3.r1^2
-foreach device xmp4.nsg13_hv_pmos xmn4.nsg13_hv_nmos xmn5.nsg13_hv_nmos xmn6.nsg13_hv_nmos xr4.nr1 xmc5.nsg13_hv_nmos
+foreach device xmp4.nsg13_hv_pmos xmn4.nsg13_hv_nmos xmn5.nsg13_hv_nmos xmn6.nsg13_hv_nmos xr4.nr1 xmc5.nsg13_hv_nmos xms17.nsg13_hv_nmos
   let bias_vcn = bias_vcn + onoise_n.xdut.xsplit.xbias.{$device}^2
 end
 let bias_vcp = 0 * onoise_total
@@ -112,8 +112,13 @@ end
 
 * Reset switch and level shifters
 let switches = 0 * onoise_total
-foreach device xm1.nsg13_hv_pmos xm2.nsg13_hv_nmos xm3.nsg13_hv_pmos xm4.nsg13_hv_nmos
+foreach device xm1.nsg13_hv_pmos xm2.nsg13_hv_nmos xm3.nsg13_hv_pmos xm4.nsg13_hv_nmos xm5.nsg13_hv_pmos xm6.nsg13_hv_nmos xm7.nsg13_hv_pmos
   let switches = switches + onoise_n.xdut.xsplit.xrstsw.{$device}^2
+end
+
+* Quiet rail of the reset gate, its filter and bypass delay
+foreach device xr1 xr2 xr3 xr4 xr5 xr6 xr7 xr8 xr9 xr10 xr11 xr12 xr13 xr14 xr15 xr16 xr17 xr18 xr19 xr20 xr21 xr22 xr23 xr24
+  let switches = switches + onoise_n.xdut.xsplit.xrstsw.{$device}.nr1^2
 end
 foreach shifter xpdshift xrstshift
   foreach device xm1.nsg13_hv_pmos xm2.nsg13_hv_nmos xm3.nsg13_hv_pmos xm4.nsg13_hv_nmos xm5.nsg13_hv_pmos xm6.nsg13_hv_nmos xm7.nsg13_hv_pmos xm8.nsg13_hv_nmos
