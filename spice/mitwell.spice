@@ -27,7 +27,13 @@ xrstsw in voload vret rsth rsthb pdh pdhb vdd vss vdd_quiet rstsw
 xwin in vss cparasitic c=10f
 xwvo voload vss cparasitic c=20f
 xwout out vss cparasitic c=40f
-xwvbp vbp vss cparasitic c=60f
+
+* Route vbp over a vdd shield
+* The tail and the follower source hold their gate to vdd through vbp's
+* decoupling. Track capacitance to vss would let vdd ripple across their
+* gates (4 dB of the supply rejection at 1 MHz), so the track's capacitance
+* goes to vdd.
+xwvbp vbp vdd cparasitic c=60f
 xwvbn vbn vss cparasitic c=30f
 xwvcn vcn vss cparasitic c=20f
 xwvcp vcp vss cparasitic c=20f

@@ -84,10 +84,10 @@ C {sg13g2_pr/cap_cmim.sym} 900 100 0 0 {name=C1 model=cap_cmim w=60u l=60u m=1 s
 C {lab_pin.sym} 900 70 0 1 {name=l45 sig_type=std_logic lab=vo}
 C {lab_pin.sym} 900 130 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {5.4 pF, 0 pF phase margin} 930 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=C2 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=C2 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 1 {name=l47 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1300 130 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {bias bypass, cuts tail noise} 1330 90 0 0 0.2 0.2 {}
+T {7.4 pF, holds the tail's Vsg against vdd ripple} 1330 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 100 0 0 {name=C3 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 70 0 1 {name=l49 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1700 130 0 1 {name=l50 sig_type=std_logic lab=vss}
