@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := bias core fbnet buffer rstsw lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := pulse linearity noise loop wake powerdown power startup model diffline logic
+BENCHES := pulse linearity noise loop psrr wake powerdown power startup model diffline logic
 CONFIG := signoff/mitwell.toml
 
 .PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells tolerance flow margins FORCE
@@ -81,7 +81,7 @@ clean:
 # share its run folder, so they run in turn; run the benches with -j4 or so.
 CROSSINGS := records/mitwell-records.toml
 CROSSING_CORNERS := slow_cold_3v6 fast_hot_3v0 passives_wcs_ff_cold passives_bcs_ss_hot
-CROSSING_BENCHES := pulse linearity noise loop wake powerdown startup
+CROSSING_BENCHES := pulse linearity noise loop psrr wake powerdown startup
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	@grep -h '^row ' $^
