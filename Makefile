@@ -175,7 +175,7 @@ CORNERS := tt slow fast
 RUN_DATE = $(shell date -r build/signoff/mitwell/report.json +%Y-%m-%d)
 NOTE = signoff run signoff/mitwell.toml of $(RUN_DATE), transistors with the extracted feedback network
 PLOT = tclsh scripts/plot.tcl --note "$(NOTE)"
-PLOTS := pulse linearity noise loop loop_phase wake wake_logic
+PLOTS := pulse linearity noise loop loop_phase psrr wake wake_logic
 
 plots:
 	@test -f build/signoff/mitwell/report.json || { echo "no sign-off run to plot"; exit 1; }
@@ -200,6 +200,10 @@ plots:
 	  --x "frequency (Hz)" --y "phase (deg)" --xrange 1e2 1e9 --yrange -360 0 \
 	  --log x $(foreach c,$(CORNERS),$(foreach d,0 20,--series "$(c) $(d) pF" $(RUN)/loop/$(c)/loop_$(d)pf.dat frequency loop_phase 1 1 0)) \
 	  --out build/plots/loop_phase.mvg
+	$(PLOT) --title "Supply rejection, vdd pin to out" \
+	  --x "frequency (Hz)" --y "out over vdd (dB)" --xrange 1e2 1e8 --yrange -80 0 \
+	  --log x $(foreach c,$(CORNERS),--series $(c) $(RUN)/psrr/$(c)/psrr_curve.dat frequency rejection_db 1 1 0) \
+	  --out build/plots/psrr.mvg
 	$(PLOT) --title "Wake-up, sequencer acting" \
 	  --x "time (us)" --y "out (V)" --xrange 0 40 --yrange 1.7 2.7 \
 	  --log none $(foreach c,$(CORNERS),--series $(c) $(RUN)/wake/$(c)/wake.dat time 'v(out)' 1e6 1 0) \

@@ -28,6 +28,8 @@ xshaper out shaped shaper decay={shaper_decay}
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 
 * Find the decay of the macro
 * Two runs of one point each, because ac lin 2 was seen to run one point.
@@ -56,6 +58,11 @@ end
 echo "psrr_1k_db = $rejection_1k"
 echo "psrr_100k_db = $rejection_100k"
 echo "psrr_1m_db = $rejection_1meg"
+
+* Write the rejection curve for the datasheet
+ac dec 10 100 100meg
+let rejection_db = db(v(out) / v(vdd))
+wrdata psrr_curve.dat rejection_db
 
 * Run the known charge, then the supply step
 save v(shaped) v(out) v(vdd)

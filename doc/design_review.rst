@@ -242,3 +242,145 @@ against it. A separate reading of the plan gave three more cases (cases 1 to
      - Unit tests in ``tests/pulse.test.tcl`` and
        ``tests/linearity.test.tcl``. A recorded pulse run at the slow corner
        over five mismatch samples (datasheet).
+
+Review of the built specification
+---------------------------------
+
+With every row of the specification built, the netlists, the extracted
+network and the waveforms were read again, the operating points were taken
+at each corner, and cases that no testbench ran were simulated: supply steps
+and supply rejection, 0 and 20 pF, a long power-down, detector leakage, the
+tolerances of the testbenches and the extracted network's floating nodes.
+The plan's next step, the trimmed time constant, was read for faults between
+its parts. The fixes below are built, except those marked as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R28
+     - The sinks sat 87 mV into triode at rest at the fast corner (V_DS
+       0.558 V against V_dsat 0.645 V at 88 uA), and the vcn replica and the
+       PMOS mirror had 22 and 39 mV. The open-loop gain at rest fell to
+       69 dB at fast, 43 dB at ``vo`` = 0.65 V.
+     - Serious
+     - Sinks of 56 by 7 um (V_dsat 0.41 V at fast), folded cascodes of
+       40 um, and a vcn generator whose foot node tracks the sinks' V_dsat
+       (``doc/notes/core-sink-margins.md``). Every core device keeps at least
+       56 mV at rest, and the folded cascode stays saturated at
+       ``vo`` = 0.69 V at fast.
+     - Row open_loop_gain (``loop.open_loop_gain_db``, at least 70 dB at
+       every corner). ``make margins`` prints the margin of each device on
+       the schematic (datasheet, section Operating point).
+   * - R29
+     - A 50 mV vdd step put about 2.6 fC into ``in`` (320 e per mV through
+       the shaped chain), and vdd reached ``out`` at -20 dB from 100 kHz to
+       1 MHz, through the reset gate's well, overlap and dummy channel.
+     - Serious
+     - The reset gate's PMOS wells and the rst level shifter run from a
+       filtered rail (see R36). The remaining path, vdd ripple across the
+       tail's gate, is closed by a larger vbp decoupling and a vdd shield
+       under the vbp track (``doc/notes/supply-rejection.md``).
+     - Rows psrr_1k, psrr_100k and psrr_1m (at most -40 dB) and
+       supply_step (at most 50 e per mV) of ``benches/psrr.sp`` at every
+       corner.
+   * - R31
+     - At reltol 1e-4 and a 10 ns step the 0.1 pC peak sat 0.18 % deeper
+       than with a 1 ns step at any reltol, against a linearity limit of
+       0.3 %.
+     - Minor
+     - The pulse testbench takes its peak from a run with a 1 ns step, and
+       the linearity testbench steps by 0.5 ns.
+     - ``make tolerance``: the pulse and linearity testbenches at tt and fast
+       with reltol and the steps tightened tenfold (datasheet).
+   * - R32
+     - At 20 pF the residual from 0.3 us after the peak is 1.1 % at tt and
+       1.9 % at fast, because the rise (about 370 ns) is still in the
+       window.
+     - Minor
+     - The pulse measurement also fits from 1 us after the peak
+       (``--late``).
+     - Row residual_20pf (``pulse.residual_late_pct`` at 20 pF). The
+       residual against detector capacitance in the datasheet.
+   * - R33
+     - ENC assumed a quiet reference (10 ohm and 100 nF on vref and vret),
+       and the datasheet did not say so.
+     - Minor
+     - The datasheet gives ENC against the noise density on vref.
+     - A recorded run of ``noise_vref`` in ``records/mitwell-records.toml``
+       (``doc/notes/enc-shaper-circuit.md``).
+   * - R34
+     - The wake testbench powered down for about 5 us only, so settling was
+       never shown after a long power-down.
+     - Minor
+     - The wake testbench can hold pd and rst high through its operating
+       point (``asleep = 1``), which starts the run from the state of a long
+       power-down.
+     - Row settle_asleep at every corner.
+   * - R35
+     - The extracted network carries 50 floating conductors, about 10 fF
+       each, which signoff ties off.
+     - Minor
+     - They are the rhigh and rppd bodies, which the kit's extraction deck
+       makes nodes of their own. Removing them moves no figure, so they
+       stay (``doc/notes/fbnet-floating-bodies.md``).
+     - A recorded pulse run at each corner and a noise run at fast with the
+       bodies removed.
+   * - R36
+     - Moving the reset gate's PMOS wells onto ``in`` adds about 90 fF from
+       rstb, and onto ``vo`` forward-biases the drain at 0.5 pC.
+     - Serious
+     - The wells stay off the signal nodes. They and the rst level shifter
+       run from a 10 Mohm and 10 pF filter from vdd, shorted by a PMOS
+       bypass while rst is asserted and for about 0.5 us after the release.
+     - The psrr rows, and settle, ready_error and their mismatch rows at
+       every corner.
+   * - R40
+     - A saturation-margin row read device by device would lose its values
+       once the core is drawn, and ngspice would stop.
+     - Serious
+     - The row that must survive drawing is the open-loop gain from the
+       loop testbench's ports. The margins are a make target on the
+       schematic, and the noise breakdown names schematic blocks only. The
+       startup testbench still reads the reference's device current and
+       the linearity testbench saves the fold nodes, so both must move to
+       labelled nodes before the bias and the core are drawn.
+     - Row open_loop_gain at every corner.
+   * - R30
+     - Over the corners tau runs from 2.9 to 7.6 us, so no user's
+       pole-zero cancellation can follow it, and at fast the short line
+       takes 340 of the 415 e of ENC.
+     - Serious
+     - Planned: a 5-bit trim of the line and divider, and every testbench
+       whose figure depends on tau calibrates itself at its operating point.
+     - Planned rows tau_calibrated and tau_calibrated_mismatch (4.75 to
+       5.25 us), residual_codes, and the locked enc row at fast.
+   * - R37
+     - A 4-bit trim steps by 10.7 % at the bottom of its range, and the
+       locked corners land on its end codes.
+     - Serious
+     - Planned: 5 bits over a span of about 2.85, largest step about 6 %.
+     - Planned rows tau_calibrated and tau_calibrated_mismatch, and a
+       recorded temperature sweep at ss with wcs passives and ff with bcs
+       passives.
+   * - R38
+     - A trim fault checked at codes at which the swapped bits are equal
+       passes, and the slow corner's longest code outruns a 60 us record.
+     - Serious
+     - Planned: the fault drives the most significant section's divider
+       switch from the least significant bit, the codes are chosen so that
+       every pair of bits differs, and the end codes record 75 us or more.
+     - Planned row residual_codes and the trim fault's entry on it.
+   * - R39
+     - A calibrated code leaves a bypassed section's body mid-line when the
+       wells are tied to vret, and the line comparison would miss its 0.5 %.
+     - Serious
+     - Planned: sections most significant nearest ``in``, and the
+       distributed-line testbench runs at a code at which the line is
+       uniform.
+     - Row line_closed_form at that code.
