@@ -131,40 +131,13 @@ MARGIN_RUN := build/signoff/mitwell-records.sim.operating/spec/operating
 
 margins: $(NETLISTS) FORCE
 	@mkdir -p build/records
-	@rm -f build/records/margins.log
 	@for corner in $(MARGIN_CORNERS); do \
 	  signoff sim $(CROSSINGS) operating --corner $$corner --schematic --samples 0 > /dev/null \
 	    || { echo "operating failed at $$corner"; exit 1; }; \
-	  sed -n 's/^\([a-z0-9_]*\) = \([-0-9.eE+]*\)$$/'"$$corner"' \1 \2/p' \
-	    $(MARGIN_RUN)/$$corner/run.log >> build/records/margins.log; \
+	  cp $(MARGIN_RUN)/$$corner/run.log build/records/operating_$$corner.log; \
 	done
-	@awk ' \
-	  BEGIN { \
-	    n = split("core_m1 tail|core_m2 input pair|core_m3 input pair|core_m4 sink|core_m5 sink|core_m6 folded cascode|core_m7 folded cascode|core_m8 PMOS mirror|core_m9 PMOS mirror|core_m10 mirror cascode|core_m11 mirror cascode|bias_mp3 vbn source|bias_mn3 vbn, sink replica|bias_mp4 vcn source|bias_mn4 vcn, cascode replica|bias_mn5 vcn, follower from vbn|bias_mn6 vcn, foot sink replica|bias_mp5 vcp, cascode replica|bias_mp6 vcp, mirror replica|bias_mn7 vcp sink|low_m6 folded cascode, vo 0.69 V|low_m7 folded cascode, vo 0.69 V|low_m4 sink, vo 0.69 V", rows, "|"); \
-	    split("$(MARGIN_CORNERS)", corners, " "); \
-	  } \
-	  { value[$$1 " " $$2] = $$3 } \
-	  END { \
-	    printf "| device | role | corner | I_D (uA) | V_DS (V) | V_dsat (V) | margin (mV) |\n"; \
-	    printf "|---|---|---|---|---|---|---|\n"; \
-	    low = 0; \
-	    for (r = 1; r <= n; r++) { \
-	      split(rows[r], part, " "); key = part[1]; role = substr(rows[r], length(key) + 2); \
-	      for (c = 1; c <= 3; c++) { \
-	        corner = corners[c]; \
-	        if (!((corner " " key "_margin_mv") in value)) continue; \
-	        margin = value[corner " " key "_margin_mv"]; \
-	        if (key ~ /^low_/) { mark = (margin < 0) ? " (triode)" : ""; if (margin < 0) low++ } \
-	        else { mark = (margin < 50) ? " (under 50)" : ""; if (margin < 50) low++ } \
-	        name = toupper(substr(key, index(key, "_") + 1)); \
-	        printf "| %s %s | %s | %s | %.2f | %.3f | %.3f | %.0f%s |\n", \
-	          substr(key, 1, index(key, "_") - 1), name, role, corner, \
-	          value[corner " " key "_id_ua"], value[corner " " key "_vds"], \
-	          value[corner " " key "_vdsat"], margin, mark; \
-	      } \
-	    } \
-	    printf "%d margins under 50 mV at rest or in triode at vo 0.69 V\n", low; \
-	  }' build/records/margins.log | tee build/records/margins.md
+	@tclsh scripts/margins.tcl $(foreach c,$(MARGIN_CORNERS),--corner $(c) build/records/operating_$(c).log) \
+	  | tee build/records/margins.md
 
 FORCE:
 
