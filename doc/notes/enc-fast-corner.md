@@ -33,3 +33,11 @@ the row reads 343, 298 and 419 e rms at tt, slow and fast in the sign-off run
 named in the README, and 420 and 421 e rms at the two hot crossings. The
 feedback network alone is still 340 e rms at the fast corner, so the
 conclusion stands and the best figure is now 419 e rms.
+
+After the sinks were brought into saturation and the bias filters enlarged
+(`core-sink-margins.md`) and the vbp decoupling grown for the supply
+rejection, the sign-off run named in the README reads 340, 296 and 415 e rms
+at tt, slow and fast. The sinks rose from 79 to 102 e rms at fast and the
+bias terms fell (vbp 81 to 56, vcn 49 to 27, vbn 43 to 16 e rms). The
+feedback network is still 340 e rms there, so the conclusion stands and the
+best figure is now 415 e rms.
