@@ -10,7 +10,8 @@ The stray capacitance of the resistor then carries almost no signal current,
 and the discharge stays a single exponential. A PMOS source follower drives
 the output. The macro powers down between acquisition windows, and a wake-up
 sequencer in SystemVerilog holds the feedback capacitor in reset until the
-bias has settled.
+bias has settled. The reset gate's wells and its level shifter run from a
+filtered copy of vdd, so that supply ripple does not reach the input.
 
 ```
                  +------------- rstsw --------------+
@@ -34,26 +35,27 @@ as transistor schematics and the estimated loads of the tracks between blocks
 in `spice/mitwell.spice`. The model's figures come from the real-number model
 in Icarus, with its parameters from block decks at the same corner, and the
 logic's from the sequencer's RTL in Icarus and the OpenROAD flow. The run is
-`signoff run signoff/mitwell.toml` of 2026-12-23, as `.ci/run` calls it. It
-ends `SIGNOFF OPEN`, with the ENC row at the fast corner as its one open item.
+`signoff run signoff/mitwell.toml` of 2026-12-23 on the sources of this
+release, as `.ci/run` calls it. It ends `SIGNOFF OPEN`, with the ENC row at
+the fast corner as its one open item.
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.878 | 1.725 | 2.039 | mV/fC |
-| discharge time constant (judged at tt) | 4.5 to 5.5 | 4.957 | 7.60 | 2.91 | us |
-| residual of the one-exponential fit | at most 1 | 0.063 | 0.084 | 0.041 | % of peak |
-| residual over 5 mismatch samples at tt | at most 1 | 0.073 | | | % of peak |
-| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.049 | 0.049 | 0.091 | % of full scale |
-| ENC at 5 pF, 1 us CR-RC | at most 400 | 343 | 298 | **419, open** | e rms |
-| ENC stretch (tt, gates nothing) | 300 | 343 | | | e rms |
-| phase margin at 0 pF | at least 60 | 71.1 | 72.0 | 70.0 | deg |
-| phase margin at 20 pF | at least 60 | 86.2 | 86.9 | 84.7 | deg |
-| settling after enable, 2 mV band | at most 50 | 15.6 | 15.1 | 16.6 | us |
-| power-down current, 85 C and 3.6 V | at most 100 | 7.0 | 4.9 | 18.8 | nA |
-| active power (tt) | at most 1 | 0.548 | | | mW |
-| reference start-up | at most 10 | 3.1 | 3.9 | 2.5 | us |
-| model's charge gain against the transistors | at most 3 | 0.41 | 0.29 | 0.79 | % |
-| extracted discharge against one unsegmented line | at least 1 | 3.40 | 3.12 | 3.89 | % of peak |
+| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.875 | 1.721 | 2.048 | mV/fC |
+| discharge time constant (judged at tt) | 4.5 to 5.5 | 4.963 | 7.61 | 2.91 | us |
+| residual of the one-exponential fit | at most 1 | 0.047 | 0.074 | 0.017 | % of peak |
+| residual over 5 mismatch samples at tt | at most 1 | 0.055 | | | % of peak |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.052 | 0.051 | 0.051 | % of full scale |
+| ENC at 5 pF, 1 us CR-RC | at most 400 | 340 | 296 | **415, open** | e rms |
+| ENC stretch (tt, gates nothing) | 300 | 340 | | | e rms |
+| phase margin at 0 pF | at least 60 | 71.5 | 72.3 | 70.7 | deg |
+| phase margin at 20 pF | at least 60 | 86.4 | 87.1 | 85.0 | deg |
+| settling after enable, 2 mV band | at most 50 | 15.2 | 15.1 | 16.2 | us |
+| power-down current, 85 C and 3.6 V | at most 100 | 7.1 | 5.0 | 18.9 | nA |
+| active power (tt) | at most 1 | 0.541 | | | mW |
+| reference start-up | at most 10 | 3.0 | 3.1 | 1.9 | us |
+| model's charge gain against the transistors | at most 3 | 0.13 | 0.05 | 0.36 | % |
+| extracted discharge against one unsegmented line | at least 1 | 3.40 | 3.12 | 3.87 | % of peak |
 | failed checks of the sequencer's testbench (model and RTL) | 0 | 0 | | | |
 | unknown sequencer outputs in the reset test | 0 | 0 | | | |
 | violations after detailed routing of the sequencer | 0 | 0 | | | |
@@ -64,12 +66,19 @@ The project's own rows of the same run:
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| distance of `out` from its baseline after `ready` | at most 2 | 0.003 | 0.008 | 0.00003 | mV |
-| the same over 5 mismatch samples at tt | at most 2 | 0.003 | | | mV |
-| start-up over 5 mismatch samples at tt | at most 10 | 3.2 | | | us |
-| settling over 5 mismatch samples at tt | at most 50 | 16.6 | | | us |
-| model's charge gain | 1.6 to 2.4 | 1.870 | 1.720 | 2.023 | mV/fC |
-| every rhigh body on `vret` against the closed-form line | at most 0.5 | 0.186 | 0.160 | 0.228 | % of peak |
+| open-loop gain at rest, Rf as load | at least 70 | 77.3 | 78.7 | 75.1 | dB |
+| vdd pin to `out` at 1 kHz | at most -40 | -46.2 | -46.7 | -44.7 | dB |
+| vdd pin to `out` at 100 kHz | at most -40 | -46.5 | -49.1 | -43.5 | dB |
+| vdd pin to `out` at 1 MHz | at most -40 | -44.3 | -45.2 | -42.4 | dB |
+| 50 mV vdd step through the 1 us CR-RC chain | at most 50 | 16.4 | 13.0 | 22.3 | e per mV |
+| residual at 20 pF, window from 1 us after the peak | at most 1 | 0.061 | 0.071 | 0.060 | % of peak |
+| settling after enable from a long power-down | at most 50 | 15.1 | 15.1 | 16.2 | us |
+| distance of `out` from its baseline after `ready` | at most 2 | 0.083 | 0.101 | 0.031 | mV |
+| the same over 5 mismatch samples at tt | at most 2 | 0.091 | | | mV |
+| start-up over 5 mismatch samples at tt | at most 10 | 3.4 | | | us |
+| settling over 5 mismatch samples at tt | at most 50 | 16.7 | | | us |
+| model's charge gain | 1.6 to 2.4 | 1.872 | 1.720 | 2.041 | mV/fC |
+| every rhigh body on `vret` against the closed-form line | at most 0.5 | 0.183 | 0.158 | 0.205 | % of peak |
 
 The corners are tt (3.3 V, 27 C), slow (ss, rhigh and MIM at wcs, 3.0 V,
 -20 C, vddd 1.08 V) and fast (ff, bcs, 3.6 V, 85 C, vddd 1.32 V). The
@@ -83,9 +92,9 @@ The same run plants six faults and catches each one:
 | fault | row that fails | figure |
 |---|---|---|
 | start-up device left open in the bias | startup | 38 us at every corner |
-| follower's n-well on `vdd` | gain | 1.22 to 1.52 mV/fC |
-| the same fault, seen by the model | model's charge gain (own row) | 1.21 to 1.50 mV/fC |
-| well straps tied to the `vret` end of the divider | distributed line | 0.12 to 0.13 % |
+| follower's n-well on `vdd` | gain | 1.22 to 1.53 mV/fC |
+| the same fault, seen by the model | model's charge gain (own row) | 1.21 to 1.51 mV/fC |
+| well straps tied to the `vret` end of the divider | distributed line | 0.11 to 0.13 % |
 | sequencer releases the reset one cycle after enable | sequencer testbench | 397 failed checks |
 | sequencer's output register without a reset | reset test | 720 unknown samples |
 
@@ -95,8 +104,9 @@ too (see below).
 The ENC row is missed at the fast corner, where the feedback network alone
 gives 340 e rms. It stands in `signoff/pending` after three recorded attempts
 (`doc/notes/enc-fast-corner.md`). The datasheet (`doc/datasheet.md`) has the
-other printed figures, the model's parameters, the distributed-line
-comparison, the sequencer, the crossings and the plots.
+other printed figures, the saturation margins, the supply rejection, the
+model's parameters, the distributed-line comparison, the sequencer, the
+crossings and the plots.
 
 ## Feedback network layout
 
@@ -182,11 +192,13 @@ is on the list in `signoff/pending`.
 | `.ci/run` | installs what is missing, then `make test` and both sign-off runs |
 | `make -j4 crossings` | runs the testbenches once at the four crossing corners of `records/mitwell-records.toml`, outside CI |
 | `make wells` | runs the pulse testbench on the schematic with and without the kit's n-well junction on each well |
+| `make margins` | prints the saturation margin of every core device and bias replica at tt, slow and fast, on the schematic |
+| `make tolerance` | runs the pulse and linearity testbenches at tt and fast with the simulator's tolerances tightened tenfold |
 | `make flow` | runs the sequencer's OpenROAD flow into `build/flow` and prints its route and slack figures |
 
-`signoff run signoff/mitwell.toml` took 6.5 minutes on 8 cores (29 CPU
-minutes), of which the faults took 2 minutes, and `signoff/fbnet.toml` under
-1 minute. The crossings take about 9 minutes.
+`signoff run signoff/mitwell.toml` took 7.3 minutes on 8 cores (44 CPU
+minutes), of which the faults took 2 minutes, and `signoff/fbnet.toml` about
+1 minute.
 
 ## Layout of the project
 
