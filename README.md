@@ -133,7 +133,7 @@ run of 2026-12-23 ends `SIGNOFF PASS`.
 | DRC, kit deck | no violation | | | |
 | LVS | 49 devices and 5 ports match | | | |
 | residual of the one-exponential fit (at most 1%) | pass | 0.047% | 0.074% | 0.017% |
-| residual with the well straps on `vret` (planted fault) | caught | 2.0 to 3.1% | | |
+| residual with the well straps on `vret` (planted fault) | caught, 2.0 to 3.1% over the corners | | | |
 
 The cell is 75.7 by 164.9 um (12474 um2), with 492 fF of extracted wiring.
 Every well w1 to w8 is one rectangle of 6.40 by 98.80 um (632.32 um2, 210.40 um
