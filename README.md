@@ -149,7 +149,7 @@ a 10 MHz clock, repair at the slow and fast Liberty of the kit's standard
 cells, and a 5% derate. It loads `pd` and `rst` with the input capacitance of
 one level shifter, which it simulates first (3.75 fF at tt), and times the
 routed design with its extracted parasitics at each corner, with that
-corner's Liberty alone. In the sign-off run the flow and its timing took 61 s
+corner's Liberty alone. In the sign-off run the flow and its timing took 70 s
 on 2 cores. The die is 140 by 140 um, because the kit's power ring needs a
 core of 100 um. `make flow` runs the same script by hand into `build/flow`,
 with the kit's typical models and the level shifter's schematic. The

@@ -22,19 +22,20 @@ decays back with Rf Cf.
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.878 | 1.725 | 2.039 | mV/fC |
-| decay time constant | 4.96 | 7.60 | 2.91 | us |
-| residual of the one-exponential fit | 0.063 | 0.084 | 0.041 | % of peak |
+| charge gain, 0.1 pC into 5 pF | 1.875 | 1.721 | 2.048 | mV/fC |
+| decay time constant | 4.96 | 7.61 | 2.91 | us |
+| residual of the one-exponential fit | 0.047 | 0.074 | 0.017 | % of peak |
 | follower gain | 0.985 | 0.985 | 0.986 | |
-| input offset from vref | 0.02 | 0.00 | 0.15 | mV |
-| settling after enable | 15.6 | 15.1 | 16.6 | us |
-| distance from the baseline once `ready` is high | 0.003 | 0.008 | 0.00003 | mV |
-| reference start-up | 3.1 | 3.9 | 2.5 | us |
+| input offset from vref | 0.02 | 0.00 | 0.03 | mV |
+| settling after enable | 15.2 | 15.1 | 16.2 | us |
+| settling after enable, from a long power-down | 15.1 | 15.1 | 16.2 | us |
+| distance from the baseline once `ready` is high | 0.083 | 0.101 | 0.031 | mV |
+| reference start-up | 3.0 | 3.1 | 1.9 | us |
 
 The time constant follows the kit's rhigh corners and its temperature
 coefficient, so it is only held to the specification at tt. Over five
-mismatch samples at tt the input offset spans -0.75 to +1.84 mV, the residual
-0.060 to 0.073 %, start-up 3.1 to 3.2 us and settling 15.2 to 16.6 us.
+mismatch samples at tt the input offset spans -0.99 to +0.67 mV, the residual
+0.036 to 0.055 %, start-up 2.8 to 3.4 us and settling 15.1 to 16.7 us.
 
 The pulse testbench starts from nodesets at the rest levels, and its
 measurement refuses a record in which `vo` or `in` is not at rest before the
@@ -45,7 +46,11 @@ offset of -0.70 to +1.53 mV.
 
 The reset gate carries half-size dummies on `in`, driven in antiphase, which
 cancel its channel charge when the reset is released. The output step at
-release is a few mV, so the output settles within about 16 us of enable.
+release is a few mV, so the output settles within about 16 us of enable. The
+reset gate's PMOS wells and the rst level shifter run from a filtered copy of
+vdd (10 Mohm and 10 pF), which a PMOS bypass ties to vdd while rst is
+asserted and for about 0.5 us after the release. Supply ripple therefore does
+not reach `in` through the gate (see Supply rejection).
 
 ![Wake-up of out](plots/wake.png)
 
@@ -54,7 +59,10 @@ release is a few mV, so the output settles within about 16 us of enable.
 The wake testbench starts powered down, so `out` first falls to `vret` while
 the level shifters settle from the operating point. `en` rises at 5 us, `pd`
 falls three cycles later and the reset is released at 20 us. `ready` rises at
-55 us.
+55 us. A second run holds `pd` and `rst` high through the operating point,
+so that it starts from the state of a long power-down, with the core's
+floating nodes at their leakage levels. It settles as fast (row
+settle_asleep).
 
 ## Ports
 
@@ -85,49 +93,144 @@ at that corner, and "logic" the sequencer's RTL in Icarus.
 
 | row | limit | tt | slow | fast | unit | source |
 |---|---|---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.878 | 1.725 | 2.039 | mV/fC | extracted |
-| decay time constant (judged at tt) | 4.5 to 5.5 | 4.957 | 7.60 | 2.91 | us | extracted |
-| residual of the one-exponential fit | at most 1 | 0.063 | 0.084 | 0.041 | % of peak | extracted |
-| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.049 | 0.049 | 0.091 | % of full scale | extracted |
-| ENC at 5 pF, 1 us CR-RC | at most 400 | 343 | 298 | **419, missed** | e rms | extracted, .noise |
-| phase margin at 0 pF | at least 60 | 71.1 | 72.0 | 70.0 | deg | extracted |
-| phase margin at 20 pF | at least 60 | 86.2 | 86.9 | 84.7 | deg | extracted |
-| settling after enable | at most 50 | 15.6 | 15.1 | 16.6 | us | extracted, sequencer co-simulated |
-| power-down current, 85 C and 3.6 V | at most 100 | 7.0 | 4.9 | 18.8 | nA | extracted |
-| active power (tt) | at most 1 | 0.548 | | | mW | extracted |
-| reference start-up | at most 10 | 3.1 | 3.9 | 2.5 | us | extracted |
-| model against transistors, charge gain | at most 3 | 0.41 | 0.29 | 0.79 | % | model and extracted |
-| extracted discharge against one unsegmented line | at least 1 | 3.40 | 3.12 | 3.89 | % of peak | extracted |
+| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.875 | 1.721 | 2.048 | mV/fC | extracted |
+| decay time constant (judged at tt) | 4.5 to 5.5 | 4.963 | 7.61 | 2.91 | us | extracted |
+| residual of the one-exponential fit | at most 1 | 0.047 | 0.074 | 0.017 | % of peak | extracted |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.052 | 0.051 | 0.051 | % of full scale | extracted |
+| ENC at 5 pF, 1 us CR-RC | at most 400 | 340 | 296 | **415, missed** | e rms | extracted, .noise |
+| phase margin at 0 pF | at least 60 | 71.5 | 72.3 | 70.7 | deg | extracted |
+| phase margin at 20 pF | at least 60 | 86.4 | 87.1 | 85.0 | deg | extracted |
+| settling after enable | at most 50 | 15.2 | 15.1 | 16.2 | us | extracted, sequencer co-simulated |
+| power-down current, 85 C and 3.6 V | at most 100 | 7.1 | 5.0 | 18.9 | nA | extracted |
+| active power (tt) | at most 1 | 0.541 | | | mW | extracted |
+| reference start-up | at most 10 | 3.0 | 3.1 | 1.9 | us | extracted |
+| model against transistors, charge gain | at most 3 | 0.13 | 0.05 | 0.36 | % | model and extracted |
+| extracted discharge against one unsegmented line | at least 1 | 3.40 | 3.12 | 3.87 | % of peak | extracted |
 | sequencer testbench, failed checks | 0 | 0 | | | | logic and model |
 | reset test, unknown outputs | 0 | 0 | | | | logic |
 | routed sequencer, violations and worst slack | see Sequencer | | | | | OpenROAD |
 
 The ENC row at the fast corner is open, because the feedback network's own
-noise takes 340 e rms there (see Noise). The rows of the project's own, which
-hold the model's gain to the gain row's limits, the wells-on-`vret` run to the
-closed form, and the distance from the baseline after `ready`, are given in
-their sections.
+noise takes 340 e rms there (see Noise). The rows of the project's own are
+given in their sections: the open-loop gain at rest, the supply rejection,
+the residual at 20 pF, settling from a long power-down, the distance from
+the baseline after `ready`, the model's gain against the gain row's limits,
+and the wells-on-`vret` run against the closed form.
 
 ## Operating point
 
 These figures come from `benches/operating.sp` in `records/mitwell-records.toml`
-(`signoff sim records/mitwell-records.toml operating --corner C`), run on the
-same sources.
+(`signoff sim records/mitwell-records.toml operating --corner C --schematic`),
+run on the schematics of this release.
 
 | node | tt | slow | fast | unit |
 |---|---|---|---|---|
 | in, vo at rest | 1.80 | 1.80 | 1.80 | V |
 | out at rest | 2.45 | 2.54 | 2.35 | V |
 | common source of the input pair | 2.37 | 2.48 | 2.25 | V |
-| fold nodes | 0.56 | 0.52 | 0.56 | V |
-| sink current | 69 | 53 | 88 | uA |
+| fold nodes | 0.41 | 0.35 | 0.50 | V |
+| vbp | 2.42 | 2.07 | 2.78 | V |
+| vbn | 1.01 | 1.02 | 1.01 | V |
+| vcn | 1.18 | 1.17 | 1.22 | V |
+| vcp | 1.84 | 1.59 | 2.04 | V |
+| sink current | 68 | 52 | 90 | uA |
 | input pair current, each side | 55 | 42 | 73 | uA |
-| folded branch current | 14 | 12 | 15 | uA |
-| supply current, active | 166 | 128 | 214 | uA |
+| folded branch current | 13 | 10 | 17 | uA |
+| supply current, active | 165 | 126 | 218 | uA |
 
 The bias is a beta multiplier, so the currents rise with temperature. The input
 pair runs near weak inversion, where that keeps its transconductance close to
-constant. Active power at tt is 0.548 mW.
+constant. Active power at tt is 0.541 mW.
+
+The vcn generator places the fold nodes a fixed distance above the sinks'
+saturation voltage rather than at a fixed level: its foot node sits one
+weak-inversion gate-source drop below vbn, which follows the sinks' own
+overdrive over process and temperature. `make margins` prints the margin
+V_DS - V_dsat of every core device and bias replica at rest (V_dsat is the
+PSP model's vdss), and of the folded cascodes and a sink with `vo` held at
+0.69 V, the lowest `vo` of a 0.5 pC pulse at the fast corner. It runs on the
+schematic, because a drawn block keeps no device values. Every device at rest
+keeps at least 50 mV, and the cascode stays saturated at the bottom of the
+swing.
+
+read 109 values for tt from build/records/operating_tt.log
+read 109 values for slow from build/records/operating_slow.log
+read 109 values for fast from build/records/operating_fast.log
+| device | role | corner | I_D (uA) | V_DS (V) | V_dsat (V) | margin (mV) |
+|---|---|---|---|---|---|---|
+| core M1 | tail | tt | 109.41 | 0.927 | 0.192 | 735 |
+| core M1 | tail | slow | 83.17 | 0.522 | 0.159 | 363 |
+| core M1 | tail | fast | 145.67 | 1.349 | 0.235 | 1113 |
+| core M2 | input pair | tt | 54.70 | 1.961 | 0.108 | 1853 |
+| core M2 | input pair | slow | 41.58 | 2.128 | 0.091 | 2037 |
+| core M2 | input pair | fast | 72.82 | 1.752 | 0.128 | 1624 |
+| core M3 | input pair | tt | 54.71 | 1.959 | 0.108 | 1851 |
+| core M3 | input pair | slow | 41.58 | 2.128 | 0.091 | 2037 |
+| core M3 | input pair | fast | 72.85 | 1.748 | 0.128 | 1620 |
+| core M4 | sink | tt | 68.09 | 0.412 | 0.343 | 69 |
+| core M4 | sink | slow | 51.97 | 0.350 | 0.294 | 56 |
+| core M4 | sink | fast | 90.27 | 0.499 | 0.411 | 88 |
+| core M5 | sink | tt | 68.10 | 0.414 | 0.343 | 72 |
+| core M5 | sink | slow | 51.97 | 0.350 | 0.294 | 56 |
+| core M5 | sink | fast | 90.30 | 0.503 | 0.411 | 92 |
+| core M6 | folded cascode | tt | 13.39 | 1.388 | 0.129 | 1259 |
+| core M6 | folded cascode | slow | 10.39 | 1.450 | 0.109 | 1341 |
+| core M6 | folded cascode | fast | 17.45 | 1.301 | 0.154 | 1147 |
+| core M7 | folded cascode | tt | 13.39 | 1.733 | 0.129 | 1605 |
+| core M7 | folded cascode | slow | 10.39 | 1.486 | 0.109 | 1376 |
+| core M7 | folded cascode | fast | 17.45 | 1.942 | 0.153 | 1788 |
+| core M8 | PMOS mirror | tt | 13.39 | 0.433 | 0.335 | 98 |
+| core M8 | PMOS mirror | slow | 10.39 | 0.346 | 0.277 | 69 |
+| core M8 | PMOS mirror | fast | 17.45 | 0.553 | 0.412 | 140 |
+| core M9 | PMOS mirror | tt | 13.39 | 0.432 | 0.335 | 97 |
+| core M9 | PMOS mirror | slow | 10.39 | 0.346 | 0.277 | 69 |
+| core M9 | PMOS mirror | fast | 17.45 | 0.552 | 0.412 | 139 |
+| core M10 | mirror cascode | tt | 13.39 | 1.067 | 0.186 | 881 |
+| core M10 | mirror cascode | slow | 10.39 | 0.854 | 0.155 | 699 |
+| core M10 | mirror cascode | fast | 17.45 | 1.247 | 0.227 | 1020 |
+| core M11 | mirror cascode | tt | 13.39 | 0.720 | 0.186 | 534 |
+| core M11 | mirror cascode | slow | 10.39 | 0.818 | 0.155 | 663 |
+| core M11 | mirror cascode | fast | 17.45 | 0.604 | 0.228 | 376 |
+| bias MP3 | vbn source | tt | 2.00 | 2.290 | 0.191 | 2098 |
+| bias MP3 | vbn source | slow | 1.52 | 1.975 | 0.158 | 1817 |
+| bias MP3 | vbn source | fast | 2.66 | 2.590 | 0.235 | 2355 |
+| bias MN3 | vbn, sink replica | tt | 2.00 | 1.010 | 0.342 | 668 |
+| bias MN3 | vbn, sink replica | slow | 1.52 | 1.025 | 0.293 | 732 |
+| bias MN3 | vbn, sink replica | fast | 2.66 | 1.010 | 0.411 | 598 |
+| bias MP4 | vcn source | tt | 1.03 | 2.116 | 0.191 | 1925 |
+| bias MP4 | vcn source | slow | 0.79 | 1.829 | 0.158 | 1670 |
+| bias MP4 | vcn source | fast | 1.37 | 2.382 | 0.235 | 2147 |
+| bias MN4 | vcn, cascode replica | tt | 1.03 | 0.773 | 0.128 | 645 |
+| bias MN4 | vcn, cascode replica | slow | 0.79 | 0.822 | 0.108 | 714 |
+| bias MN4 | vcn, cascode replica | fast | 1.37 | 0.723 | 0.155 | 568 |
+| bias MN5 | vcn, follower from vbn | tt | 0.48 | 2.890 | 0.102 | 2788 |
+| bias MN5 | vcn, follower from vbn | slow | 0.36 | 2.651 | 0.086 | 2565 |
+| bias MN5 | vcn, follower from vbn | fast | 0.65 | 3.105 | 0.122 | 2983 |
+| bias MN6 | vcn, foot sink replica | tt | 1.51 | 0.410 | 0.342 | 68 |
+| bias MN6 | vcn, foot sink replica | slow | 1.15 | 0.349 | 0.292 | 57 |
+| bias MN6 | vcn, foot sink replica | fast | 2.01 | 0.495 | 0.411 | 84 |
+| bias MP5 | vcp, cascode replica | tt | 0.91 | 0.862 | 0.107 | 755 |
+| bias MP5 | vcp, cascode replica | slow | 0.69 | 0.919 | 0.090 | 829 |
+| bias MP5 | vcp, cascode replica | fast | 1.22 | 0.805 | 0.128 | 677 |
+| bias MP6 | vcp, mirror replica | tt | 0.91 | 0.600 | 0.512 | 89 |
+| bias MP6 | vcp, mirror replica | slow | 0.69 | 0.487 | 0.414 | 73 |
+| bias MP6 | vcp, mirror replica | fast | 1.22 | 0.757 | 0.645 | 111 |
+| bias MN7 | vcp sink | tt | 0.91 | 1.837 | 0.341 | 1497 |
+| bias MN7 | vcp sink | slow | 0.69 | 1.594 | 0.291 | 1304 |
+| bias MN7 | vcp sink | fast | 1.22 | 2.038 | 0.411 | 1627 |
+| low M6 | folded cascode, vo 0.69 V | tt | 13.43 | 0.286 | 0.130 | 156 |
+| low M6 | folded cascode, vo 0.69 V | slow | 10.41 | 0.348 | 0.111 | 238 |
+| low M6 | folded cascode, vo 0.69 V | fast | 17.51 | 0.201 | 0.156 | 45 |
+| low M7 | folded cascode, vo 0.69 V | tt | 13.32 | 1.734 | 0.128 | 1606 |
+| low M7 | folded cascode, vo 0.69 V | slow | 10.33 | 1.487 | 0.109 | 1377 |
+| low M7 | folded cascode, vo 0.69 V | fast | 17.34 | 1.943 | 0.153 | 1790 |
+| low M4 | sink, vo 0.69 V | tt | 68.05 | 0.404 | 0.343 | 61 |
+| low M4 | sink, vo 0.69 V | slow | 51.94 | 0.342 | 0.294 | 47 |
+| low M4 | sink, vo 0.69 V | fast | 90.21 | 0.489 | 0.411 | 78 |
+
+The row that holds the core's operating point in the sign-off is the
+open-loop gain at rest from the loop testbench (see Stability), because it
+reads only ports and top-level nodes.
 
 ## Linearity
 
@@ -159,58 +262,118 @@ current injection (loop testbench).
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| phase margin at 0 pF | 71.1 | 72.0 | 70.0 | deg |
-| phase margin at 5 pF | 83.9 | 84.4 | 83.1 | deg |
-| phase margin at 20 pF | 86.2 | 86.9 | 84.7 | deg |
-| crossover at 5 pF | 2.20 | 2.03 | 2.16 | MHz |
-| reset mode, margin at 5 pF | 58.2 | 59.5 | 55.7 | deg |
-| reset mode, margin at 20 pF | 72.5 | 73.0 | 71.3 | deg |
-| open-loop gain at vo = 0.65 V | 54.7 | 68.4 | 43.1 | dB |
+| phase margin at 0 pF | 71.5 | 72.3 | 70.7 | deg |
+| phase margin at 5 pF | 84.3 | 84.7 | 83.6 | deg |
+| phase margin at 20 pF | 86.4 | 87.1 | 85.0 | deg |
+| crossover at 5 pF | 2.25 | 2.04 | 2.47 | MHz |
+| reset mode, margin at 5 pF | 59.8 | 60.6 | 58.2 | deg |
+| reset mode, margin at 20 pF | 73.6 | 73.8 | 72.7 | deg |
+| open-loop gain at rest, Rf as load (row, at least 70) | 77.3 | 78.7 | 75.1 | dB |
+| open-loop gain at vo = 0.65 V | 73.7 | 76.1 | 65.7 | dB |
 
-The open-loop gain at the bottom of the swing is below the 70 dB that the plan
-set for it, because the NMOS cascodes leave saturation there. The linearity row
-is still met at every corner.
+The open-loop gain is `vo` over the input difference at 10 Hz, with the
+loop closed through the feedback network and driven by a detector current,
+so it reads only ports and top-level nodes and stays valid once the core is
+drawn. At `vo` = 0.65 V, below the lowest `vo` of a 0.5 pC pulse at any
+corner, the gain falls to 66 dB at fast, where the sinks lose part of their
+margin. The linearity row holds at every corner.
 
 ## Noise
 
-ENC is computed for the chain that you build behind the macro: the output
-noise at `out` from `.noise`, through a 1 us CR-RC shaper whose zero cancels
-the macro's own decay, over the peak of the same chain for one electron. The
-peak comes from an `.ac` of the transfer in the same testbench, because it
-needs the phase. The figure does not depend on where the sweep ends
-(`doc/notes/enc-chain.md`).
+ENC is computed for the chain that you build behind the macro. The noise
+testbench places a pole-zero-cancelled 1 us CR-RC shaper behind `out`
+(`benches/shaper.inc`, controlled sources and capacitors, so it adds no noise
+and does not load the output). It first finds the macro's decay from |H| of
+the transfer at 10 Hz and 31.83 kHz and sets the shaper's zero on it. ENC is
+then the `.noise` output at the shaper, integrated from 1 Hz to 100 MHz, over
+the chain's peak per electron from a transient of 0.1 pC through the same
+chain. Ending the sweep at 1 GHz moves the figure by less than 0.001 %
+(`doc/notes/enc-shaper-circuit.md`).
 
-The plot shows the output noise density through the chain's weighting,
-divided by the chain's peak per electron, so the square of each curve
-integrates to the square of ENC. About 95 % of the noise power lies between
-1 kHz and 1 MHz at tt and at fast. Below 100 Hz the flicker noise of the bias
-rises, but the band below 1 kHz carries only 1 % of the power.
+The plot shows the shaped output noise density over the chain's peak per
+electron, so the square of each curve integrates to the square of ENC. About
+95 % of the noise power lies between 1 kHz and 1 MHz at tt and at fast, and
+the band below 1 kHz carries 1 % at tt and 1.5 % at fast.
 
 ![Weighted output noise](plots/noise.png)
 
 | source | tt | slow | fast |
 |---|---|---|---|
 | feedback network (Rf, divider, Cf) | 259 | 209 | 340 |
-| input pair | 185 | 177 | 194 |
-| current sinks | 77 | 73 | 79 |
-| bias, vbp (reference core, start-up and filter) | 54 | 40 | 81 |
-| cascode mirror | 49 | 48 | 53 |
-| bias, vcn | 44 | 41 | 49 |
-| bias, vbn | 41 | 36 | 43 |
+| input pair | 185 | 177 | 195 |
+| current sinks | 98 | 93 | 102 |
+| bias, vbp (reference core, start-up and filter) | 34 | 23 | 56 |
+| cascode mirror | 45 | 44 | 47 |
+| bias, vcn | 19 | 13 | 27 |
+| bias, vbn | 11 | 8 | 16 |
 | follower | 30 | 32 | 31 |
-| folded cascodes | 13 | 11 | 25 |
-| tail source | 18 | 16 | 19 |
-| switches and level shifters | 1 | 1 | 10 |
+| folded cascodes | 10 | 9 | 11 |
+| tail source | 17 | 15 | 18 |
+| reset gate, its rail filter and the level shifters | 2 | 2 | 14 |
 | reference sources | 7 | 7 | 8 |
-| total | 343 | 298 | 419 |
+| total | 340 | 296 | 415 |
 
 All values are e rms at 5 pF. The feedback network's share is the total less
 every named block, because its extracted netlist is flat. The total misses
 the specification's 400 e rms at the fast corner, where the resistor's own
 noise, hot and at its low resistance corner, takes 340 e rms. See
-`doc/notes/enc-fast-corner.md`. The old figure, the input-referred noise
-under an ideal CR-RC weighting, is printed beside it as
-`enc_input_referred_e` (361, 320 and 435 e rms).
+`doc/notes/enc-fast-corner.md`. The input-referred noise under an ideal CR-RC
+weighting, which does not converge with the sweep's end, is printed beside
+it as `enc_input_referred_e` (358, 318 and 428 e rms).
+
+### Reference noise
+
+These figures assume a quiet reference: the testbenches feed `vref` and
+`vret` from an ideal source through 10 ohm and 100 nF, which adds 7 to 8 e rms.
+Noise on `vref` enters at the amplifier's input like the pair's own series
+noise. A recorded run with a white noise source in series with the `vref`
+pin (`signoff sim records/mitwell-records.toml noise_vref --corner C
+--at vref_noise=0,1e-9,2e-9,5e-9`, extracted network, sources of this
+release) gives:
+
+| noise on vref | ENC at tt | ENC at fast | unit |
+|---|---|---|---|
+| none | 340 | 415 | e rms |
+| 1 nV/rtHz | 342 | 416 | e rms |
+| 2 nV/rtHz | 347 | 421 | e rms |
+| 5 nV/rtHz | 382 | 449 | e rms |
+
+The reference's noise adds in quadrature at 34.5 e rms per nV/rtHz at both
+corners. Keep
+the reference's noise density on `vref` under 0.5 nV/rtHz from 1 kHz to
+1 MHz, which adds 17 e rms in quadrature, under 0.5 e rms at tt. At the fast
+corner every added nV/rtHz widens the miss of the 400 e rms row.
+
+## Supply rejection
+
+A readout chip's digital activity moves the analog supply by millivolts, so
+the macro keeps vdd away from `in`. The reset gate's PMOS switch and dummy
+have their n-wells, and the rst level shifter its supply, on a filtered rail:
+10 Mohm of rhigh and 10 pF of MIM from vdd (about 100 us at tt), bypassed
+by a PMOS while rst is asserted so that the rail follows a
+supply ramp and stays charged through power-down. The bypass opens about
+0.5 us after the release, through 5 Mohm of rhigh on its gate, so the rail
+does not droop as the shifter switches. The tail current source and the
+follower's current source hold their gate to vdd through 12.8 pF of
+decoupling on vbp, and the vbp track runs over a vdd shield, so their
+currents do not follow the ripple.
+
+The psrr testbench measures the transfer from the vdd pin to `out`, and
+passes a 50 mV vdd step through the same 1 us CR-RC chain as the ENC. The
+step's peak over the chain's peak per electron gives the charge that a user
+would see, in electrons per mV of step.
+
+![Supply rejection](plots/psrr.png)
+
+| figure | limit | tt | slow | fast | unit |
+|---|---|---|---|---|---|
+| vdd pin to `out`, 1 kHz | at most -40 | -46.2 | -46.7 | -44.7 | dB |
+| vdd pin to `out`, 100 kHz | at most -40 | -46.5 | -49.1 | -43.5 | dB |
+| vdd pin to `out`, 1 MHz | at most -40 | -44.3 | -45.2 | -42.4 | dB |
+| 50 mV vdd step through the chain | at most 50 | 16.4 | 13.0 | 22.3 | e per mV |
+
+Before the filtered rail the transfer was about -20 dB from 100 kHz to
+1 MHz and the step 320 e per mV. The limits are rows of the project's own.
 
 ## Power-down
 
@@ -221,11 +384,11 @@ after the level shifters have switched, at 85 C and 3.6 V.
 
 | pin | tt | slow | fast | unit |
 |---|---|---|---|---|
-| vdd | 0.75 | 0.42 | 1.99 | nA |
+| vdd | 0.82 | 0.48 | 2.05 | nA |
 | vddd | 1.82 | 0.17 | 12.18 | nA |
-| vref | 2.13 | 2.10 | 2.14 | nA |
-| vret | 2.32 | 2.20 | 2.54 | nA |
-| sum of magnitudes | 7.0 | 4.9 | 18.8 | nA |
+| vref | 2.14 | 2.11 | 2.15 | nA |
+| vret | 2.32 | 2.21 | 2.55 | nA |
+| sum of magnitudes | 7.1 | 5.0 | 18.9 | nA |
 
 ## Real-number model
 
@@ -257,19 +420,19 @@ testbench in ngspice, and measures both with the pulse measurement.
 |---|---|---|---|---|
 | RF | 9.999 | 13.905 | 6.554 | Mohm |
 | CF, with the open reset gate | 0.5014 | 0.5510 | 0.4518 | pF |
-| GM | 1.126 | 1.035 | 1.113 | mS |
-| GO | 0.074 | 0.039 | 0.232 | uS |
-| C_IN | 1.113 | 1.069 | 1.168 | pF |
-| C_LOAD | 5.49 | 6.03 | 4.95 | pF |
+| GM | 1.141 | 1.030 | 1.257 | mS |
+| GO | 0.056 | 0.048 | 0.067 | uS |
+| C_IN | 1.044 | 1.009 | 1.089 | pF |
+| C_LOAD | 5.50 | 6.04 | 4.96 | pF |
 | A_BUF | 0.9860 | 0.9850 | 0.9863 | |
 | OFFSET | 0.653 | 0.744 | 0.547 | V |
-| charge gain of the model | 1.870 | 1.720 | 2.023 | mV/fC |
-| charge gain of the transistors | 1.878 | 1.725 | 2.039 | mV/fC |
-| difference (row model_gain, at most 3) | 0.41 | 0.29 | 0.79 | % |
+| charge gain of the model | 1.872 | 1.720 | 2.041 | mV/fC |
+| charge gain of the transistors | 1.875 | 1.721 | 2.048 | mV/fC |
+| difference (row model_gain, at most 3) | 0.13 | 0.05 | 0.36 | % |
 
 A row of the project's own holds the model's gain to the gain row's limits
 (1.6 to 2.4 mV/fC). With the follower's n-well tied to `vdd` (a planted
-fault) A_BUF falls to about 0.72 and the model's gain to 1.21 to 1.50 mV/fC,
+fault) A_BUF falls to about 0.72 and the model's gain to 1.21 to 1.51 mV/fC,
 so that row fails at every corner, as the transistors' gain row does.
 
 ## Sequencer
@@ -349,7 +512,7 @@ extracted parasitics at each corner, with that corner's Liberty alone.
 
 The setup slack is large because the period is 100 ns. The fast hold slack is
 the 0.1 ns margin to which the flow repairs hold. The flow and its timing took
-61 s in the sign-off run, on 2 cores.
+70 s in the sign-off run, on 2 cores.
 
 ## Feedback network
 
@@ -374,6 +537,31 @@ The junctions move the time constant by less than 0.1 % and leave a term of
 about 0.1 % of peak that decays within a few microseconds, well inside the
 1 % limit.
 
+### Residual against detector capacitance
+
+A larger detector capacitance lowers the loop's feedback factor, so the
+amplifier's rise slows (about 100 ns at 5 pF, 370 ns at 20 pF) and stays in
+a fit window that opens 0.3 us after the peak. The pulse testbench therefore
+also fits from 1 us after the peak, and a row of the project's own holds
+that residual to 1 % at 20 pF. The figures come from
+`signoff sim records/mitwell-records.toml pulse --corner C --samples 0
+--at cdet=0,5p,10p,20p` on the sources of this release, extracted network.
+
+| detector | window from the peak | tt | slow | fast | unit |
+|---|---|---|---|---|---|
+| 0 pF | 0.3 us | 0.055 | 0.094 | 0.016 | % of peak |
+| 0 pF | 1 us | 0.008 | 0.018 | 0.004 | % of peak |
+| 5 pF | 0.3 us (row residual) | 0.047 | 0.074 | 0.017 | % of peak |
+| 5 pF | 1 us | 0.006 | 0.013 | 0.004 | % of peak |
+| 10 pF | 0.3 us | 0.212 | 0.193 | 0.211 | % of peak |
+| 10 pF | 1 us | 0.007 | 0.012 | 0.005 | % of peak |
+| 20 pF | 0.3 us | 1.07 | 0.92 | 1.36 | % of peak |
+| 20 pF | 1 us (row residual_20pf) | 0.061 | 0.071 | 0.060 | % of peak |
+
+The charge gain falls with the detector capacitance through the loop's
+finite gain and rise: at tt it is 2.023, 1.875, 1.828 and 1.755 mV/fC at 0,
+5, 10 and 20 pF.
+
 ## Distributed-line comparison
 
 The `diffline` testbench shows what the segmented wells buy. It compares the
@@ -396,13 +584,13 @@ you can run one corner with
 | Cf (`cf_pf`) | | 0.5014 | 0.5510 | 0.4518 | pF |
 | slow time constant of the line, ideal amplifier (`line_tau_us`) | | 4.457 | 6.894 | 2.592 | us |
 | the same in the two-pole form (`two_pole_tau_us`) | | 4.434 | 6.867 | 2.575 | us |
-| extracted network against the line (`difference_pct`, row distributed_line) | at least 1 | 3.40 | 3.12 | 3.89 | % of peak |
-| wells on `vret` against the line (`closed_form_gap_pct`, row line_closed_form) | at most 0.5 | 0.186 | 0.160 | 0.228 | % of peak |
-| wells on `vret` against the two-pole form (`two_pole_gap_pct`) | | 1.13 | 1.02 | 1.18 | % of peak |
+| extracted network against the line (`difference_pct`, row distributed_line) | at least 1 | 3.40 | 3.12 | 3.87 | % of peak |
+| wells on `vret` against the line (`closed_form_gap_pct`, row line_closed_form) | at most 0.5 | 0.183 | 0.158 | 0.205 | % of peak |
+| wells on `vret` against the two-pole form (`two_pole_gap_pct`) | | 1.14 | 1.02 | 1.20 | % of peak |
 
 A corner takes 32 to 49 s of CPU on one thread. With the planted layout fault
 (the well straps on the `vret` end of the divider) the extracted discharge
-follows the line, and `difference_pct` falls to 0.12 to 0.13 % at the three
+follows the line, and `difference_pct` falls to 0.11 to 0.13 % at the three
 corners of the sign-off run, so the row fails as it must.
 
 ### How the figures are taken
