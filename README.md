@@ -182,7 +182,7 @@ is on the list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, compiles the sequencer, runs every testbench at tt and prints its figures |
+| `make` | netlists the schematics, draws the feedback network, compiles the sequencer, runs every testbench at tt and prints its figures |
 | `make test` | runs the unit tests of the measurement scripts and builds the netlists, the sequencer and the layout; CI calls it |
 | `make layout` | draws the feedback network into `build/layout/fbnet.gds` and prints its wells and area |
 | `make layout-plot` | renders the layout into `doc/plots/fbnet_layout.png` with ImageMagick |

@@ -241,13 +241,13 @@ with a fitted line.
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| largest deviation from the line | 0.049 | 0.049 | 0.091 | % of full scale |
-| spread of the peak per unit charge | 0.21 | 0.25 | 0.21 | % |
-| swing of the output-side fold node | 86 | 80 | 93 | mV |
-| swing of the mirror-side fold node | 831 | 952 | 734 | mV |
+| largest deviation from the line | 0.052 | 0.051 | 0.051 | % of full scale |
+| spread of the peak per unit charge | 0.22 | 0.25 | 0.19 | % |
+| swing of the output-side fold node | 67 | 62 | 73 | mV |
+| swing of the mirror-side fold node | 972 | 1122 | 781 | mV |
 
 A large charge turns off the mirror-side cascode. A clamp (M12 in the core)
-then holds the mirror-side fold node within about 1 V of its rest level, so
+then holds the mirror-side fold node within 0.8 to 1.1 V of its rest level, so
 the mirror recovers quickly and the output does not overshoot. The clamp's
 n-well sits on the common source, which keeps it off at rest.
 
@@ -373,7 +373,10 @@ would see, in electrons per mV of step.
 | 50 mV vdd step through the chain | at most 50 | 16.4 | 13.0 | 22.3 | e per mV |
 
 Before the filtered rail the transfer was about -20 dB from 100 kHz to
-1 MHz and the step 320 e per mV. The limits are rows of the project's own.
+1 MHz and the step 320 e per mV. The limits are rows of the project's own,
+at the three frequencies. Between 3 and 10 MHz, above the loop's crossover,
+the transfer rises to about -39 dB at the fast corner, where the shaper's
+weighting is already small.
 
 ## Power-down
 
@@ -681,12 +684,20 @@ gate oxide. No row depends on it.
 | rstsw | all four switch devices and both dummies | 3.6 V gate to body |
 | bias | power-down clamps MC1 to MC5, start-up logic MS3 to MS7, hold logic MS10 to MS13 and MS15 | 3.6 V gate to source |
 | bias | filter bypass MS8 | 3.6 V gate to body |
+| bias | vbn and vcn filter shorts MS16 and MS17 | 3.6 V gate to source |
+| rstsw | rail bypass XM7 | 3.6 V gate to source |
 
 ## Limits of this release
 
-ENC at the fast corner is 419 e rms against the specification's 400 e rms,
-and 420 to 421 e rms at the two hot crossings. Three recorded attempts and
-the analysis in `doc/notes/enc-fast-corner.md` show it out of reach while the
-feedback network alone gives 340 e rms there, so the row stays open in
-`signoff/pending` with that figure. Every other row of the specification is
-met in the sign-off run, and its six planted faults are caught.
+ENC at the fast corner is 415 e rms against the specification's 400 e rms.
+Three recorded attempts and the analysis in `doc/notes/enc-fast-corner.md`
+show it out of reach while the feedback network alone gives 340 e rms there,
+so the row stays open in `signoff/pending` with that figure. Every other row
+of the specification and every row of the project's own is met in the
+sign-off run, and its six planted faults are caught.
+
+The time constant follows the kit's rhigh and MIM corners (2.9 us at fast,
+7.6 us at slow), so a shaper's pole-zero cancellation must be set for each
+part. The startup testbench reads the reference's device current and the
+linearity testbench saves the fold nodes, so both must move to labelled
+nodes before the bias and the core are drawn.
