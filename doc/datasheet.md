@@ -276,7 +276,9 @@ loop closed through the feedback network and driven by a detector current,
 so it reads only ports and top-level nodes and stays valid once the core is
 drawn. At `vo` = 0.65 V, below the lowest `vo` of a 0.5 pC pulse at any
 corner, the gain falls to 66 dB at fast, where the sinks lose part of their
-margin. The linearity row holds at every corner.
+margin. The linearity row holds at every corner. A hand run of the tt deck
+of the sign-off run with reltol, abstol and vntol tightened tenfold gives the
+same margins and gains to the printed digits.
 
 ## Noise
 
@@ -638,10 +640,10 @@ holds no row. See `doc/notes/diffline-closed-form.md`.
 ## Crossings
 
 `make -j4 crossings` ran each testbench once at four corners that the
-specification's ranges allow, on the same sources as the sign-off run
-(2026-12-22, extracted feedback network). The power-down row keeps its own
-conditions (85 C and 3.6 V) at every corner, so only the process and the
-passives change there.
+specification's ranges allow, on the sources of this release (2026-12-23,
+extracted feedback network). The power-down row keeps its own conditions
+(85 C and 3.6 V) at every corner, so only the process and the passives
+change there.
 
 | corner | process | passives | vdd | temp |
 |---|---|---|---|---|
@@ -652,26 +654,32 @@ passives change there.
 
 | figure | limit | slow_cold_3v6 | fast_hot_3v0 | passives_wcs_ff_cold | passives_bcs_ss_hot | unit |
 |---|---|---|---|---|---|---|
-| charge gain | 1.6 to 2.4 | 1.729 | 2.034 | 1.729 | 2.039 | mV/fC |
-| decay time constant (judged at tt only) | | 7.60 | 2.90 | 7.61 | 2.90 | us |
-| residual | at most 1 | 0.079 | 0.044 | 0.085 | 0.034 | % of peak |
-| linearity | at most 0.3 | 0.044 | 0.084 | 0.030 | 0.143 | % of full scale |
-| ENC | at most 400 | 295 | **420, missed** | 295 | **421, missed** | e rms |
-| phase margin at 0 pF | at least 60 | 71.8 | 70.3 | 72.0 | 69.9 | deg |
-| phase margin at 20 pF | at least 60 | 87.0 | 84.6 | 87.0 | 84.6 | deg |
-| reset mode, margin at 5 pF | | 60.2 | 55.6 | 60.3 | 55.2 | deg |
-| open-loop gain at vo = 0.65 V | | 66.4 | 44.4 | 71.1 | 36.9 | dB |
-| settling after enable | at most 50 | 19.4 | 15.1 | 21.7 | 15.1 | us |
-| distance from the baseline once `ready` is high | at most 2 | 0.042 | 0.00001 | 0.060 | 0.00001 | mV |
-| power-down current | at most 100 | 4.9 | 18.8 | 17.8 | 4.9 | nA |
-| reference start-up | at most 10 | 3.7 | 1.3 | 3.4 | 1.4 | us |
+| charge gain | 1.6 to 2.4 | 1.725 | 2.043 | 1.725 | 2.042 | mV/fC |
+| decay time constant (judged at tt only) | | 7.61 | 2.91 | 7.61 | 2.91 | us |
+| residual | at most 1 | 0.068 | 0.022 | 0.068 | 0.019 | % of peak |
+| residual at 20 pF, from 1 us after the peak | at most 1 | 0.056 | 0.074 | 0.055 | 0.079 | % of peak |
+| linearity | at most 0.3 | 0.051 | 0.051 | 0.048 | 0.059 | % of full scale |
+| ENC | at most 400 | 293 | **417, missed** | 292 | **418, missed** | e rms |
+| phase margin at 0 pF | at least 60 | 72.1 | 70.9 | 72.5 | 70.4 | deg |
+| phase margin at 20 pF | at least 60 | 87.1 | 84.9 | 87.1 | 84.8 | deg |
+| reset mode, margin at 5 pF | | 61.3 | 58.0 | 61.7 | 57.3 | deg |
+| open-loop gain at rest | at least 70 | 79.1 | 74.8 | 79.1 | 74.8 | dB |
+| open-loop gain at vo = 0.65 V | | 76.3 | 66.7 | 76.5 | 64.2 | dB |
+| vdd pin to `out`, 1 kHz | at most -40 | -46.5 | -45.6 | -47.3 | -45.2 | dB |
+| vdd pin to `out`, 100 kHz | at most -40 | -50.0 | -43.2 | -48.4 | -44.3 | dB |
+| vdd pin to `out`, 1 MHz | at most -40 | -46.5 | -41.5 | -45.5 | -42.6 | dB |
+| 50 mV vdd step through the chain | at most 50 | 11.9 | 23.0 | 14.2 | 20.1 | e per mV |
+| settling after enable | at most 50 | 21.0 | 15.1 | 20.1 | 15.1 | us |
+| settling from a long power-down | at most 50 | 18.8 | 15.1 | 17.6 | 15.1 | us |
+| distance from the baseline once `ready` is high | at most 2 | 0.120 | 0.004 | 0.127 | 0.020 | mV |
+| power-down current | at most 100 | 5.0 | 18.9 | 17.9 | 5.0 | nA |
+| reference start-up | at most 10 | 4.4 | 3.4 | 4.3 | 3.7 | us |
 
 Every block works at every crossing. ENC is missed at the two hot corners for
 the reason given under Noise, and these cases stand with the ENC row in
-`signoff/pending`. The first run of the crossings found the linearity at
+`signoff/pending`. An earlier run of the crossings found the linearity at
 passives_bcs_ss_hot at 0.218 %, less than 1.5 times inside the limit, which
-led to the fold-node clamp (`doc/notes/fold-clamp.md`). The figures above are
-from the run after it.
+led to the fold-node clamp (`doc/notes/fold-clamp.md`).
 
 ## Gate stress
 
