@@ -251,6 +251,30 @@ then holds the mirror-side fold node within 0.8 to 1.1 V of its rest level, so
 the mirror recovers quickly and the output does not overshoot. The clamp's
 n-well sits on the common source, which keeps it off at rest.
 
+### Detector leakage
+
+A DC leakage current from the detector flows through Rf, so `vo` rests below
+vref by its drop across Rf (about 10 mV per nA at tt, 14 at slow and 6.6 at
+fast) and a 0.5 pC pulse has less room below it. The linearity testbench
+was run with a DC current into `in` (`signoff sim
+records/mitwell-records.toml linearity_leakage --corner C --samples 0
+--at leakage=...`, extracted network, sources of this release):
+
+| leakage | tt | slow | fast | unit |
+|---|---|---|---|---|
+| 0 | 0.052 | 0.051 | 0.051 | % of full scale |
+| 10 nA | 0.054 | 0.054 | 0.063 | % of full scale |
+| 20 nA | 0.059 | 0.058 | 0.093 | % of full scale |
+| 30 nA | 0.075 | 0.066 | 0.206 | % of full scale |
+| 35 nA | 0.114 | 0.086 | **0.342** | % of full scale |
+| 40 nA | 0.245 | 0.262 | **0.557** | % of full scale |
+| 45 nA | **0.574** | **0.886** | | % of full scale |
+
+The linearity stays within the specification's 0.3 % up to 30 nA of leakage
+at every corner (40 nA at tt and slow). Above that the sinks leave
+saturation at the bottom of the largest pulses. Keep the detector's leakage
+under 30 nA, or reduce the largest charge.
+
 ## Stability
 
 The loop is opened at the core output and measured with combined voltage and
