@@ -273,8 +273,7 @@ records/mitwell-records.toml linearity_leakage --corner C --samples 0
 The linearity stays within the specification's 0.3 % up to 30 nA of leakage
 at every corner (40 nA at tt and slow). Above that the output-side folded
 cascode leaves saturation at the bottom of the largest pulses. Keep the
-detector's leakage
-under 30 nA, or reduce the largest charge.
+detector's leakage under 30 nA, or reduce the largest charge.
 
 ## Stability
 
