@@ -42,9 +42,14 @@ design is the one in which the wells and the shifter were on `vdd`.
 | tt | quiet rail | -46.54 dB | -41.99 dB | -39.95 dB | 25.2 e/mV |
 | slow | quiet rail | -47.22 dB | -42.91 dB | -41.39 dB | 23.8 e/mV |
 | fast | quiet rail | -44.72 dB | -41.21 dB | -37.71 dB | 27.7 e/mV |
+| tt | quiet rail, vbp shield, repaired core | -46.17 dB | -46.54 dB | -44.29 dB | 16.4 e/mV |
+| slow | quiet rail, vbp shield, repaired core | -46.71 dB | -49.09 dB | -45.19 dB | 13.0 e/mV |
+| fast | quiet rail, vbp shield, repaired core | -44.75 dB | -43.48 dB | -42.38 dB | 22.3 e/mV |
 
 The limits are -40 dB at each frequency and 50 e/mV for the step, at every
-corner. At 1 MHz the fast corner misses by 2.3 dB and tt by 0.05 dB. A hand
+corner. With the quiet rail alone the fast corner missed at 1 MHz by 2.3 dB
+and tt by 0.05 dB; the last three rows, from the sign-off run named in the
+README, meet every limit (see The tail followed the supply). A hand
 run of the tt deck at reltol 1e-5 with a 1 ns step moved the step figure by
 0.14% and the transfer by less than 0.001 dB.
 
@@ -78,13 +83,36 @@ now ends about 5 mV low, the charge of the line's last few hundred mV, and
 that recovers through the filter slowly enough to leave 0.01 to 0.015 mV at
 ready.
 
-## What is left
+## What the quiet rail left
 
 Tying `vdd_quiet` to an ideal 3.3 V source in a hand run of the tt deck gave
 24.2 e/mV for the step and -45.17, -41.42 and -39.93 dB at 1 kHz, 100 kHz and
-1 MHz, so the rest no longer passes through the reset gate. In that residual `in` stays still (vdd to `in`
-at -82 dB at 100 kHz at tt) while `vo` moves at -37 dB. At the slow corner
+1 MHz, so the rest no longer passes through the reset gate. In that
+residual `in` stays still (vdd to `in` at -82 dB at 100 kHz at tt) while `vo`
+moves at -37 dB. At the slow corner
 `vbn` moves by 2.6% of the supply step at 100 kHz, and `vbp` follows `vdd`
 by only 84% at 1 MHz, so the sinks' and the tail's currents move with the
 supply. Both nodes belong to the bias and the core, whose supply rejection
-sets the 1 MHz row and the step figure now. The goal of 10 e/mV is not met.
+sets the 1 MHz row and the step figure there. The goal of 10 e/mV is not met.
+
+## The tail followed the supply
+
+After the sinks were repaired and the bias filters enlarged, the fast corner
+read -38.5 dB at 100 kHz and -36.8 dB at 1 MHz, against -40 dB, with `in`
+still quiet and `vo` moving, as from a current injected into `in`. Hand runs
+of the fast deck with one bias node at a time made ideal showed the path: an
+ideal vbp (held exactly at its DC drop below vdd) gave -55.7, -49.6 and
+-51.3 dB, while ideal vbn, vcn or vcp each moved the figures by under 2 dB.
+vdd ripple across the tail's gate (-38.8 dB of vdd) moved the common source
+of the input pair, and its 500 um2 of gate area coupled that into `in`.
+
+Cause: vbp is held to vdd at high frequency only by its decoupling, and the
+60 fF estimated track load to vss and the tail's gate-drain overlap divide it
+down.
+
+Fix: the core's vbp decoupling grew from 50 to 70 um square (3.75 to
+7.35 pF), and the vbp track is to run over a vdd shield, so its estimated
+load in `spice/mitwell.spice` now goes to vdd. The fast corner then reads
+-44.7, -43.5 and -42.4 dB and 22 e per mV (`signoff sim
+signoff/mitwell.toml psrr --corner fast`, extracted network). The shield is
+a rule for the layout of the macro.
