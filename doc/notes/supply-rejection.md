@@ -48,7 +48,7 @@ design is the one in which the wells and the shifter were on `vdd`.
 
 The limits are -40 dB at each frequency and 50 e/mV for the step, at every
 corner. With the quiet rail alone the fast corner missed at 1 MHz by 2.3 dB
-and tt by 0.05 dB; the last three rows, from the sign-off run named in the
+and tt by 0.05 dB. The last three rows, from the sign-off run named in the
 README, meet every limit (see The tail followed the supply). A hand
 run of the tt deck at reltol 1e-5 with a 1 ns step moved the step figure by
 0.14% and the transfer by less than 0.001 dB.
