@@ -117,6 +117,37 @@ the residual at 20 pF, settling from a long power-down, the distance from
 the baseline after `ready`, the model's gain against the gain row's limits,
 and the wells-on-`vret` run against the closed form.
 
+### Simulator tolerances
+
+Every run uses gear integration at reltol 1e-4. The pulse testbench takes its
+peak from a run with a 1 ns step and its decay from a 60 us record with a
+10 ns step, and the linearity testbench steps by 0.5 ns, because with a 10 ns
+step the peak sat 0.18 % deeper than with 1 ns at any reltol. `make
+tolerance` runs both testbenches at tt and fast once more with reltol and
+every step tightened tenfold (`tighten = 10`), extracted network, sources of
+this release:
+
+| figure | corner | as signed off | tightened | unit |
+|---|---|---|---|---|
+| charge gain | tt | 1.8745 | 1.8745 | mV/fC |
+| charge gain | fast | 2.0480 | 2.0480 | mV/fC |
+| decay time constant | tt | 4.9633 | 4.9633 | us |
+| residual | tt | 0.0467 | 0.0468 | % of peak |
+| residual | fast | 0.0175 | 0.0187 | % of peak |
+| residual at 20 pF, from 1 us | tt | 0.0610 | 0.0604 | % of peak |
+| residual at 20 pF, from 1 us | fast | 0.0605 | 0.0605 | % of peak |
+| linearity | tt | 0.05164 | 0.05167 | % of full scale |
+| linearity | fast | LINFAST1 | LINFAST10 | % of full scale |
+
+Each figure moves by far less than its limit's margin. The other new
+figures were checked by hand runs of their generated decks: the noise deck at
+fast with reltol 1e-5 and a 0.5 ns step moved ENC by 0.001 %
+(`doc/notes/enc-shaper-circuit.md`), the psrr deck at tt with reltol 1e-5
+and a 1 ns step moved the step figure by 0.14 % and the transfer by under
+0.001 dB (both on the design before the vbp decoupling grew), and the loop
+deck of this release at tt with reltol, abstol and vntol tightened tenfold
+gave the same margins and gains to the printed digits.
+
 ## Operating point
 
 These figures come from `benches/operating.sp` in `records/mitwell-records.toml`
@@ -300,9 +331,7 @@ loop closed through the feedback network and driven by a detector current,
 so it reads only ports and top-level nodes and stays valid once the core is
 drawn. At `vo` = 0.65 V, below the lowest `vo` of a 0.5 pC pulse at any
 corner, the gain falls to 66 dB at fast, where the sinks lose part of their
-margin. The linearity row holds at every corner. A hand run of the tt deck
-of the sign-off run with reltol, abstol and vntol tightened tenfold gives the
-same margins and gains to the printed digits.
+margin. The linearity row holds at every corner.
 
 ## Noise
 
