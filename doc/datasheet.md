@@ -137,7 +137,7 @@ this release:
 | residual at 20 pF, from 1 us | tt | 0.0610 | 0.0604 | % of peak |
 | residual at 20 pF, from 1 us | fast | 0.0605 | 0.0605 | % of peak |
 | linearity | tt | 0.05164 | 0.05167 | % of full scale |
-| linearity | fast | LINFAST1 | LINFAST10 | % of full scale |
+| linearity | fast | 0.05139 | 0.05145 | % of full scale |
 
 Each figure moves by far less than its limit's margin. The other new
 figures were checked by hand runs of their generated decks: the noise deck at
