@@ -232,8 +232,8 @@ proc measure::pick {table path names} {
 }
 
 # Check that a node rests before an event
-# Over the last microsecond before the event the node must stay within
-# 50 mV of the reference and move by less than 1 mV. An amplifier that is
+# Over the last microsecond before the event the node must stay within the
+# band (50 mV unless given) of the reference and move by less than 1 mV. An amplifier that is
 # still recovering from a poor operating point fails here, not in the fit.
 proc measure::check_rest {times values start reference name {band 0.05}} {
     set count 0

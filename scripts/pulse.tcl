@@ -19,20 +19,20 @@ measure::run {
     set times [lindex [dict get $table columns] 0]
     lassign [measure::pick $table $path {out vo input}] values vo input
     measure::progress "read [llength $times] samples from $path"
-    set peak_path $path
+    lassign [list $times $values $vo $input] peak_times peak_values peak_vo peak_input
     if {[dict exists $options --peak]} {
         set peak_path [lindex [dict get $options --peak] 0]
-    }
-    set peak_table [measure::read_table $peak_path time]
-    set peak_times [lindex [dict get $peak_table columns] 0]
-    lassign [measure::pick $peak_table $peak_path {out vo input}] peak_values peak_vo peak_input
-    if {$peak_path ne $path} {
+        set peak_table [measure::read_table $peak_path time]
+        set peak_times [lindex [dict get $peak_table columns] 0]
+        lassign [measure::pick $peak_table $peak_path {out vo input}] peak_values peak_vo peak_input
         measure::progress "read [llength $peak_times] samples from $peak_path"
+
+        # Check the long record at rest too
+        measure::check_rest $times $vo $start $vref vo
+        measure::check_rest $times $input $start $vref input
     }
 
     # Check the amplifier at rest
-    measure::check_rest $times $vo $start $vref vo
-    measure::check_rest $times $input $start $vref input
     measure::check_rest $peak_times $peak_vo $start $vref vo
     set offset [expr {[measure::check_rest $peak_times $peak_input $start $vref input] - $vref}]
     measure::progress [format "vo and input at rest, input offset %.4g mV"\
@@ -50,7 +50,8 @@ measure::run {
         [expr {1e6 * [dict get $pulse time]}]]
 
     # Fit the decay
-    set t1 [expr {[dict get $pulse time] + 0.3e-6}]
+    set early 0.3e-6
+    set t1 [expr {[dict get $pulse time] + $early}]
     set fit [measure::decay_fit $times $signal $t1 [dict get $pulse index] $peak]
     measure::progress [format "decay fit from %.6g to %.6g us in %d iterations,\
         offset %.4g mV" [expr {1e6 * $t1}] [expr {1e6 * [dict get $fit t2]}]\
@@ -61,8 +62,8 @@ measure::run {
     # the first window.
     if {[dict exists $options --late]} {
         set delay [measure::number [measure::option $options --late] --late]
-        if {$delay <= 0.3e-6} {
-            measure::fail "--late must open the window after 0.3 us"
+        if {$delay <= $early} {
+            measure::fail [format "--late must open the window after %g us" [expr {1e6 * $early}]]
         }
         set t1 [expr {[dict get $pulse time] + $delay}]
         set late [measure::decay_fit $times $signal $t1 [dict get $pulse index] $peak]
