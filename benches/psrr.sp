@@ -31,15 +31,15 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* Find the decay of the macro
-* Two runs of one point each, because ac lin 2 was seen to run one point.
+* Find the decay from the transfer at 10 Hz and 31.83 kHz
+* A single pole a gives |H(10 Hz)/H(f)|^2 = 1 + (2 pi f / a)^2. Each point is
+* its own sweep, because ac lin 2 was seen to run one point.
 ac lin 1 10 10
-let transfer_low = mag(v(out))
-set transfer_low = "$&transfer_low"
+let gain_low = abs(v(out))
+set low_plot = "$curplot"
 ac lin 1 31.83k 31.83k
-let transfer_high = mag(v(out))
-let ratio = $transfer_low / transfer_high
-let decay = sqrt(ratio^2 - 1) / (2 * pi * 31.83k)
+let gain_high = abs(v(out))
+let decay = sqrt(({$low_plot}.gain_low / gain_high)^2 - 1) / (2 * pi * 31.83k)
 let decay_us = 1e6 * decay
 echo "decay_us = $&decay_us"
 
