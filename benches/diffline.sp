@@ -5,7 +5,7 @@
 .include spice/mitwell.spice
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
-xdut vdd vddd 0 in vref vret out pd rst mitwell
+xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 .param cdet=5p charge=0.1p
 
 * Detector current, 10 ns edges and 20 ns top, and a unit AC drive

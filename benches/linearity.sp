@@ -3,7 +3,7 @@
 .include benches/leaves.inc
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
-xdut vdd vddd 0 in vref vret out pd rst mitwell
+xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 .param cdet=5p charge=0.02p tighten=1 leakage=0
 
 * Hand the tolerance factor to the control section

@@ -6,7 +6,7 @@ vsupply vsupply 0 {vdd}
 .param cdet=0 bias_current=0 reset_on=0
 
 * Loop opened at the core output
-xdut vdd vddd 0 in vref vret out pd rst vo voload mitwell_split
+xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 vo voload mitwell_split
 vinject voload vo dc 0 ac 1
 iinject 0 vo dc 0 ac 0
 

@@ -4,7 +4,7 @@
 .include benches/fixture.inc
 .include benches/shaper.inc
 vsupply vsupply 0 {vdd}
-xdut vdd vddd 0 in vref_pin vret out pd rst mitwell
+xdut vdd vddd 0 in vref_pin vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 .param cdet=5p charge=0.1p fstop=100meg shaper_decay=5u vref_noise=0
 
 * Hand the sweep end to the control section

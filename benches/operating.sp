@@ -6,7 +6,7 @@
 .include benches/leaves.inc
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
-xdut vdd vddd 0 in vref vret out pd rst mitwell
+xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 .param cdet=5p
 
 * Detector at rest

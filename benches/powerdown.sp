@@ -5,7 +5,7 @@
 vsupply vsupply 0 {vdd}
 .param cdet=5p
 
-xdut vdd vddd 0 in vref vret out pd rst mitwell
+xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 
 * Logic goes to power-down and reset after a short active start
 vpd pd_source 0 pwl(0 0 2u 0 2.01u {vddd})

@@ -9,7 +9,7 @@
 
 * Step the supply by 50 mV at 40 us
 vsupply vsupply 0 dc {vdd} ac 0 pwl(0 {vdd} 40u {vdd} 40.01u {vdd + supply_step})
-xdut vdd vddd 0 in vref vret out pd rst mitwell
+xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 
 * Detector current, 10 ns edges and 20 ns top
 idet 0 in dc 0 ac 1 pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)

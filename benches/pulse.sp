@@ -3,14 +3,17 @@
 .include benches/leaves.inc
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
-xdut vdd vddd 0 in vref vret out pd rst mitwell
-.param cdet=5p charge=0.1p tighten=1
+xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
+.param cdet=5p charge=0.1p tighten=1 tau_code=10 calibrate=1
 
-* Hand the tolerance factor to the control section
+* Hand the tolerance factor and the calibration to the control section
+* With calibrate at 0 the bench runs at tau_code as given.
 .csparam tighten={tighten}
+.csparam calibrate={calibrate}
+.csparam code_given={tau_code}
 
-* Detector current, 10 ns edges and 20 ns top
-idet 0 in pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)
+* Detector current, 10 ns edges and 20 ns top, and a unit AC drive
+idet 0 in dc 0 ac 1 pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)
 
 * Logic held active through its drivers
 vpd pd_source 0 0
@@ -38,6 +41,60 @@ let peak_step = 1n / tighten
 let record_step = 10n / tighten
 option reltol = $&reltol_run
 
+* Calibrate the time constant
+* Each trial takes the decay from |H| at 10 Hz and 31.83 kHz, where a single
+* pole a gives |H(10 Hz)/H(f)|^2 = 1 + (2 pi f / a)^2. The bits are tried
+* from the top, each kept while the decay stays at or under 5 us, and the
+* next code up replaces the result where its decay lies nearer 5 us.
+set code = "$&code_given"
+set below = 0
+set above = 0
+if calibrate > 0
+  set code = 0
+  foreach bit 16 8 4 2 1
+    let trial = $code + $bit
+    alterparam tau_code = $&trial
+    reset
+    ac lin 3 10 63.65k
+    let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+    if decay <= 5u
+      set code = "$&trial"
+      set below = "$&decay"
+    else
+      set above = "$&decay"
+    end
+  end
+  if $below = 0
+    alterparam tau_code = 0
+    reset
+    ac lin 3 10 63.65k
+    let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+    set below = "$&decay"
+  end
+  if $above > 0
+    if $above - 5u < 5u - $below
+      let trial = $code + 1
+      set code = "$&trial"
+    end
+  end
+end
+
+* Measure the decay at the code used
+alterparam tau_code = $code
+reset
+ac lin 3 10 63.65k
+let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+let decay_us = 1e6 * decay
+echo "tau_code = $code"
+echo "decay_us = $&decay_us"
+
+* Size the record for five fitted time constants with room
+let record_end = 60u
+if 2u + 8.5 * decay > record_end
+  let record_end = 2u + 8.5 * decay
+end
+set record_end = "$&record_end"
+
 * Take the peak with a 1 ns step
 * With the 10 ns step of the long record the peak sat 0.18% deeper than
 * with 1 ns at any tolerance, so the peak comes from its own short run.
@@ -54,7 +111,7 @@ let input = v(in)
 wrdata pulse_peak.dat out vo input
 
 * Record the decay for the fit
-tran 2n 60u 0 $&record_step
+tran 2n $record_end 0 $&record_step
 let out = v(out)
 let vo = v(xdut.vo)
 let input = v(in)

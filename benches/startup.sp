@@ -4,7 +4,7 @@
 .include benches/fixture.inc
 .param cdet=5p supply_start=0 enable=0
 
-xdut vdd vddd 0 in vref vret out pd rst mitwell
+xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 
 * The supply ramps from zero in 1 us, or is up and the enable arrives
 * Reset is held, as the sequencer holds it while the bias starts.

@@ -6,7 +6,7 @@ vsupply vsupply 0 {vdd}
 .include benches/seq_cosim.inc
 .param cdet=5p asleep=0
 
-xdut vdd vddd 0 in vref vret out pd rst mitwell
+xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 xseq clk rst_n en pd rst ready vddd 0 seq_cosim asleep_until={asleep * 500n}
 
 * Clock, reset and enable from the bench, 2 ns edges through 1 kohm
