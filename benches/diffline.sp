@@ -6,7 +6,11 @@
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
-.param cdet=5p charge=0.1p
+* Run with every trim section in the line
+* A bypassed section leaves its body lumped on one node once the bodies are
+* tied to vret, so only code 31 or code 0 gives a uniform line. Code 31
+* holds all 94 pieces.
+.param cdet=5p charge=0.1p tau_code=31
 
 * Detector current, 10 ns edges and 20 ns top, and a unit AC drive
 idet 0 in dc 0 ac 1 pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)
@@ -27,7 +31,7 @@ set wr_singlescale
 save v(out) v(xdut.vo) v(in) @idet[current]
 
 * Record the discharge and the detector current
-tran 2n 60u 0 10n
+tran 2n 100u 0 10n
 let out = v(out)
 let vo = v(xdut.vo)
 let input = v(in)

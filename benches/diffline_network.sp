@@ -1,7 +1,10 @@
 * mitwell feedback network alone, for the distributed-line comparison
 
 * The command puts the corner's header and the netlist ahead of this deck
-xnetwork in vo out vret 0 fbnet
+xnetwork in vo out vret 0 trim trim trim trim trim fbnet
+
+* Hold every trim section in the line, as the discharge runs
+vtrim trim 0 {vdd}
 
 * Ports held at the reference, vo with a unit AC drive
 vin in 0 1.8

@@ -4,13 +4,16 @@
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
-.param cdet=5p charge=0.02p tighten=1 leakage=0
+.param cdet=5p charge=0.02p tighten=1 leakage=0 tau_code=10 calibrate=1
 
-* Hand the tolerance factor to the control section
+* Hand the tolerance factor and the calibration to the control section
+* With calibrate at 0 the bench runs at tau_code as given.
 .csparam tighten={tighten}
+.csparam calibrate={calibrate}
+.csparam code_given={tau_code}
 
-* Detector current, 10 ns edges and 20 ns top
-idet 0 in pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)
+* Detector current, 10 ns edges and 20 ns top, and a unit AC drive
+idet 0 in dc 0 ac 1 pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)
 
 * Detector leakage
 * It is 0 in every sign-off run. The leakage record raises it, and vo then
@@ -42,9 +45,61 @@ let reltol_run = 1e-4 / tighten
 let peak_step = 0.5n / tighten
 option reltol = $&reltol_run
 
-* Run each charge
+* List the charges
+* The list and its index are made before any analysis, so every later
+* plot still sees them.
 compose charges values 0.02p 0.05p 0.1p 0.2p 0.3p 0.4p 0.5p
 let index = 0
+
+* Calibrate the time constant
+* Each trial takes the decay from |H| at 10 Hz and 31.83 kHz, where a single
+* pole a gives |H(10 Hz)/H(f)|^2 = 1 + (2 pi f / a)^2. The bits are tried
+* from the top, each kept while the decay stays at or under 5 us, and the
+* next code up replaces the result where its decay lies nearer 5 us.
+set code = "$&code_given"
+set below = 0
+set above = 0
+if calibrate > 0
+  set code = 0
+  foreach bit 16 8 4 2 1
+    let trial = $code + $bit
+    alterparam tau_code = $&trial
+    reset
+    ac lin 3 10 63.65k
+    let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+    echo "trial code $&trial, decay $&decay"
+    if decay <= 5u
+      set code = "$&trial"
+      set below = "$&decay"
+    else
+      set above = "$&decay"
+    end
+  end
+  if $below = 0
+    alterparam tau_code = 0
+    reset
+    ac lin 3 10 63.65k
+    let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+    set below = "$&decay"
+  end
+  if $above > 0
+    if $above - 5u < 5u - $below
+      let trial = $code + 1
+      set code = "$&trial"
+    end
+  end
+end
+
+* Measure the decay at the code used
+alterparam tau_code = $code
+reset
+ac lin 3 10 63.65k
+let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+let decay_us = 1e6 * decay
+echo "tau_code = $code"
+echo "decay_us = $&decay_us"
+
+* Run each charge
 while index < length(charges)
   let charge = charges[index]
   alterparam charge = $&charge

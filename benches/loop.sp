@@ -3,7 +3,8 @@
 .include benches/leaves.inc
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
-.param cdet=0 bias_current=0 reset_on=0
+* Run at the default time-constant code
+.param cdet=0 bias_current=0 reset_on=0 tau_code=10
 
 * Loop opened at the core output
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 vo voload mitwell_split

@@ -3,7 +3,9 @@
 `timescale 1ns/1ps
 
 module model_pulse #(
-  parameter real RF      = 10.0e6,
+  parameter real RF_FIXED = 6.2e6,
+  parameter real RF_STEP = 0.387e6,
+  parameter int  TAU_CODE = 10,
   parameter real CF      = 0.5e-12,
   parameter real GM      = 1.6e-3,
   parameter real GO      = 0.5e-6,
@@ -24,7 +26,8 @@ module model_pulse #(
   logic rst = 1'b0;
 
   mitwell_model #(
-    .RF(RF), .CF(CF), .GM(GM), .GO(GO), .C_IN(C_IN), .C_LOAD(C_LOAD),
+    .RF_FIXED(RF_FIXED), .RF_STEP(RF_STEP), .TAU_CODE(TAU_CODE), .CF(CF), .GM(GM),
+    .GO(GO), .C_IN(C_IN), .C_LOAD(C_LOAD),
     .C_DET(C_DET), .A_BUF(A_BUF), .OFFSET(OFFSET)
   ) dut (
     .vdd(VDD), .vddd(VDDD), .vss(0.0), .in(current), .vref(1.8), .vret(1.8),

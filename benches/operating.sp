@@ -7,7 +7,8 @@
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
-.param cdet=5p
+* Run at the default time-constant code
+.param cdet=5p tau_code=10
 
 * Detector at rest
 idet 0 in dc 0

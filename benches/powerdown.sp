@@ -3,7 +3,8 @@
 .include benches/leaves.inc
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
-.param cdet=5p
+* Run at the default time-constant code
+.param cdet=5p tau_code=10
 
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 

@@ -3,9 +3,14 @@
 .include benches/leaves.inc
 .include benches/fixture.inc
 .include benches/shaper.inc
-.param cdet=5p charge=0.1p supply_step=50m shaper_decay=5u
+.param cdet=5p charge=0.1p supply_step=50m shaper_decay=5u tau_code=10 calibrate=1
+
+* Hand the charge, the step and the calibration to the control section
+* With calibrate at 0 the bench runs at tau_code as given.
 .csparam charge={charge}
 .csparam supply_step={supply_step}
+.csparam calibrate={calibrate}
+.csparam code_given={tau_code}
 
 * Step the supply by 50 mV at 40 us
 vsupply vsupply 0 dc {vdd} ac 0 pwl(0 {vdd} 40u {vdd} 40.01u {vdd + supply_step})
@@ -31,17 +36,54 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* Find the decay from the transfer at 10 Hz and 31.83 kHz
-* A single pole a gives |H(10 Hz)/H(f)|^2 = 1 + (2 pi f / a)^2. Each point is
-* its own sweep, because ac lin 2 was seen to run one point.
-ac lin 1 10 10
-let gain_low = abs(v(out))
-set low_plot = "$curplot"
-ac lin 1 31.83k 31.83k
-let gain_high = abs(v(out))
-let decay = sqrt(({$low_plot}.gain_low / gain_high)^2 - 1) / (2 * pi * 31.83k)
+* Calibrate the time constant
+* Each trial takes the decay from |H| at 10 Hz and 31.83 kHz, where a single
+* pole a gives |H(10 Hz)/H(f)|^2 = 1 + (2 pi f / a)^2. The bits are tried
+* from the top, each kept while the decay stays at or under 5 us, and the
+* next code up replaces the result where its decay lies nearer 5 us.
+set code = "$&code_given"
+set below = 0
+set above = 0
+if calibrate > 0
+  set code = 0
+  foreach bit 16 8 4 2 1
+    let trial = $code + $bit
+    alterparam tau_code = $&trial
+    reset
+    ac lin 3 10 63.65k
+    let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+    echo "trial code $&trial, decay $&decay"
+    if decay <= 5u
+      set code = "$&trial"
+      set below = "$&decay"
+    else
+      set above = "$&decay"
+    end
+  end
+  if $below = 0
+    alterparam tau_code = 0
+    reset
+    ac lin 3 10 63.65k
+    let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+    set below = "$&decay"
+  end
+  if $above > 0
+    if $above - 5u < 5u - $below
+      let trial = $code + 1
+      set code = "$&trial"
+    end
+  end
+end
+
+* Measure the decay at the code used
+alterparam tau_code = $code
+reset
+ac lin 3 10 63.65k
+let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
 let decay_us = 1e6 * decay
+echo "tau_code = $code"
 echo "decay_us = $&decay_us"
+
 
 * Cancel that decay in the shaper
 alterparam shaper_decay = $&decay

@@ -57,6 +57,7 @@ if calibrate > 0
     reset
     ac lin 3 10 63.65k
     let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+    echo "trial code $&trial, decay $&decay"
     if decay <= 5u
       set code = "$&trial"
       set below = "$&decay"

@@ -2,7 +2,8 @@
 .include spice/mitwell.spice
 .include benches/leaves.inc
 .include benches/fixture.inc
-.param cdet=5p supply_start=0 enable=0
+* Run at the default time-constant code
+.param cdet=5p supply_start=0 enable=0 tau_code=10
 
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 

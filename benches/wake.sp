@@ -4,7 +4,8 @@
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 .include benches/seq_cosim.inc
-.param cdet=5p asleep=0
+* Run at the default time-constant code
+.param cdet=5p asleep=0 tau_code=10
 
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 xseq clk rst_n en pd rst ready vddd 0 seq_cosim asleep_until={asleep * 500n}

@@ -3,7 +3,9 @@
 `timescale 1ns/1ps
 
 module mitwell_model #(
-  parameter real RF      = 10.0e6,   // feedback resistor (ohm)
+  parameter real RF_FIXED = 6.2e6,   // feedback resistor at code 0 (ohm)
+  parameter real RF_STEP  = 0.387e6, // feedback resistor added per code step (ohm)
+  parameter int  TAU_CODE = 10,      // time-constant code, 0 to 31
   parameter real CF      = 0.5e-12,  // feedback capacitor (F)
   parameter real GM      = 1.6e-3,   // core transconductance (S)
   parameter real GO      = 0.5e-6,   // core output conductance (S)
@@ -31,6 +33,7 @@ module mitwell_model #(
   //   C_LOAD x_vo'         = -GM x_in - GO x_vo - CF (x_vo - x_in)' - (x_vo - x_in) / RF
   // written as M x' = -K x + b in and stepped by the trapezoidal rule.
   localparam real H = STEP_NS * 1.0e-9;
+  localparam real RF = RF_FIXED + TAU_CODE * RF_STEP;
 
   localparam real M11 = C_DET + C_IN + CF;
   localparam real M12 = -CF;

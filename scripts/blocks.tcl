@@ -34,10 +34,10 @@ proc blocks::environment {} {
 }
 
 # Run one deck in batch
-# The deck is included after the header and the netlist of the run, and
-# every "name = value" line that it echoes comes back as a dict. A missing
-# name, a failed run or an error message fails.
-proc blocks::spice {run name deck expected {includes {}}} {
+# The deck is included after the header, the netlist of the run and any
+# parameters given, and every "name = value" line that it echoes comes back
+# as a dict. A missing name, a failed run or an error message fails.
+proc blocks::spice {run name deck expected {includes {}} {parameters {}}} {
     variable root
     set directory [dict get $run SIGNOFF_DIR]
     set path [file join $directory $name.sp]
@@ -47,6 +47,9 @@ proc blocks::spice {run name deck expected {includes {}}} {
     puts $channel ".include [dict get $run SIGNOFF_NETLIST]"
     foreach include $includes {
         puts $channel ".include [file join $root $include]"
+    }
+    dict for {key value} $parameters {
+        puts $channel ".param $key=$value"
     }
     puts $channel ".include [file join $root $deck]"
     close $channel
@@ -89,18 +92,26 @@ proc blocks::within {name value low high} {
 }
 
 # Characterise the blocks at the corner of the run
-proc blocks::characterise {run} {
-    set network [spice $run model_network benches/model_network.sp {rf cf}]
+# The line is measured at codes 0 and 31, and the follower with the divider
+# of the given code.
+proc blocks::characterise {run code} {
+    set network [spice $run model_network benches/model_network.sp {rf_fixed rf_full cf}]
     set core [spice $run model_core benches/model_core.sp {gm c_in go c_load}\
         spice/mitwell.spice]
     set follower [spice $run model_buffer benches/model_buffer.sp {a_buf offset}\
-        spice/mitwell.spice]
-    set parameters [dict merge $network $core $follower]
+        spice/mitwell.spice [list tau_code $code]]
+    set parameters [dict merge $core $follower]
+    dict set parameters rf_fixed [dict get $network rf_fixed]
+    dict set parameters rf_step [expr {([dict get $network rf_full]\
+        - [dict get $network rf_fixed]) / 31.0}]
+    dict set parameters cf [dict get $network cf]
+    dict set parameters tau_code $code
 
     # Refuse a dead bias or an open network
     # A reference that stayed off gives gm near zero, and the model would
     # then compare a fiction with the macro.
-    within rf [dict get $parameters rf] 3e6 30e6
+    within rf_fixed [dict get $parameters rf_fixed] 2e6 20e6
+    within rf_step [dict get $parameters rf_step] 0.05e6 2e6
     within cf [dict get $parameters cf] 0.3e-12 0.8e-12
     within gm [dict get $parameters gm] 0.1e-3 20e-3
     within c_in [dict get $parameters c_in] 0.05e-12 5e-12
@@ -113,7 +124,8 @@ proc blocks::characterise {run} {
 
 # Print the parameters as progress
 proc blocks::report {parameters} {
-    foreach {key scale unit} {rf 1e-6 Mohm cf 1e12 pF gm 1e3 mS go 1e6 uS\
+    foreach {key scale unit} {rf_fixed 1e-6 Mohm rf_step 1e-6 Mohm tau_code 1 {}\
+                              cf 1e12 pF gm 1e3 mS go 1e6 uS\
                               c_in 1e12 pF c_load 1e12 pF a_buf 1 {} offset 1 V} {
         measure::progress [format "%s %.5g %s" $key\
             [expr {$scale * [dict get $parameters $key]}] $unit]
@@ -122,11 +134,12 @@ proc blocks::report {parameters} {
 
 # Turn the parameters into Icarus overrides of a top module
 proc blocks::overrides {top parameters} {
-    set names {rf RF cf CF gm GM go GO c_in C_IN c_load C_LOAD a_buf A_BUF\
-               offset OFFSET}
+    set names {rf_fixed RF_FIXED rf_step RF_STEP cf CF gm GM go GO c_in C_IN\
+               c_load C_LOAD a_buf A_BUF offset OFFSET}
     set options {}
     foreach {key name} $names {
         lappend options -P$top.$name=[format %.10g [dict get $parameters $key]]
     }
+    lappend options -P$top.TAU_CODE=[expr {int(round([dict get $parameters tau_code]))}]
     return $options
 }

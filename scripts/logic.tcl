@@ -110,8 +110,8 @@ if {[info exists ::argv0]
         set vdd [measure::number $::env(SIGNOFF_VDD) SIGNOFF_VDD]
         set vddd [measure::number $::env(SIGNOFF_VDDD) SIGNOFF_VDDD]
 
-        # Characterise the blocks
-        set parameters [blocks::characterise $run]
+        # Characterise the blocks at the default code
+        set parameters [blocks::characterise $run 10]
         blocks::report $parameters
 
         # Run the testbenches

@@ -8,8 +8,31 @@ measure::run {
     set directory [dict get $run SIGNOFF_DIR]
     set root $blocks::root
 
+    # Run the macro
+    # The pulse bench's deck, less its copies of the leaves, which the run's
+    # netlist replaces. It calibrates itself, and the model then runs at the
+    # code that it chose.
+    set deck [measure::read_text [file join $root benches pulse.sp]]
+    set kept {}
+    foreach line [split $deck "\n"] {
+        if {[regexp {^\.include\s+benches/leaves\.inc} $line]} {
+            continue
+        }
+        regsub {^\.include\s+(\S+)} $line ".include [file join $root \\1]" line
+        lappend kept $line
+    }
+    set body [file join $directory macro_pulse.inc]
+    measure::write_text $body "[join [lrange $kept 1 end] "\n"]\n"
+    set macro_run [blocks::spice $run macro_pulse $body {follower_gain tau_code}]
+    set code [dict get $macro_run tau_code]
+    measure::progress "macro calibrated to code $code"
+    foreach record {pulse pulse_peak} {
+        file rename -force [file join $directory $record.dat]\
+            [file join $directory macro_$record.dat]
+    }
+
     # Characterise the blocks
-    set parameters [blocks::characterise $run]
+    set parameters [blocks::characterise $run $code]
     blocks::report $parameters
 
     # Run the model
@@ -24,26 +47,6 @@ measure::run {
     file delete [file join $directory model_pulse.dat]
     if {[catch {exec sh -c "cd '$directory' && vvp -n '$vvp'" 2>@1} message]} {
         measure::fail "vvp failed: $message"
-    }
-
-    # Run the macro
-    # The pulse bench's deck, less its copies of the leaves, which the run's
-    # netlist replaces.
-    set deck [measure::read_text [file join $root benches pulse.sp]]
-    set kept {}
-    foreach line [split $deck "\n"] {
-        if {[regexp {^\.include\s+benches/leaves\.inc} $line]} {
-            continue
-        }
-        regsub {^\.include\s+(\S+)} $line ".include [file join $root \\1]" line
-        lappend kept $line
-    }
-    set body [file join $directory macro_pulse.inc]
-    measure::write_text $body "[join [lrange $kept 1 end] "\n"]\n"
-    blocks::spice $run macro_pulse $body follower_gain
-    foreach record {pulse pulse_peak} {
-        file rename -force [file join $directory $record.dat]\
-            [file join $directory macro_$record.dat]
     }
 
     # Measure both pulses as the pulse bench does
@@ -69,7 +72,9 @@ measure::run {
     measure::figure gain_error_pct [expr {100.0 * abs($model - $macro) / $macro}]
     measure::figure model_gain_mv_fc $model
     measure::figure macro_gain_mv_fc $macro
-    measure::figure rf_mohm [expr {1e-6 * [dict get $parameters rf]}]
+    measure::figure tau_code $code
+    measure::figure rf_mohm [expr {1e-6 * ([dict get $parameters rf_fixed]\
+        + $code * [dict get $parameters rf_step])}]
     measure::figure cf_pf [expr {1e12 * [dict get $parameters cf]}]
     measure::figure gm_ms [expr {1e3 * [dict get $parameters gm]}]
     measure::figure go_us [expr {1e6 * [dict get $parameters go]}]

@@ -18,9 +18,19 @@ test model_fast_amplifier {
     # A fast, high-gain amplifier leaves the ideal a_buf Q/Cf less the decay
     # over the 20 ns to the charge's centroid (0.4%).
     set figures [model_pulse {GM 1.0 GO 1e-9 C_LOAD 1e-14 C_IN 1e-12 CF 0.5e-12
-                              RF 10e6 A_BUF 0.9}]
+                              RF_FIXED 10e6 RF_STEP 0 A_BUF 0.9}]
     near [dict get $figures gain_mv_fc] [expr {1.8 * exp(-20e-9 / 5e-6)}] 2e-3 gain_mv_fc
     near [dict get $figures tau_us] 5.0 2e-3 tau_us
+}
+
+test model_code_sets_resistor {
+    # Rf is the fixed part plus one step a code: 4 + 24 x 0.25 = 10 Mohm
+    # gives 5 us, and code 8 gives 6 Mohm and 3 us.
+    foreach code {24 8} tau {5.0 3.0} {
+        set figures [model_pulse [list GM 1.0 GO 1e-9 C_LOAD 1e-14 C_IN 1e-12 CF 0.5e-12\
+                                  RF_FIXED 4e6 RF_STEP 0.25e6 TAU_CODE $code A_BUF 0.9]]
+        near [dict get $figures tau_us] $tau 2e-3 "tau_us at code $code"
+    }
 }
 
 # Peak of the two-node amplifier's response to the bench's charge
@@ -68,7 +78,7 @@ test model_rise_deficit {
     set load 5e-12
     set gm [expr {($load + $cf * (1.0 - $beta)) / ($beta * 100e-9)}]
     set figures [model_pulse [list GM $gm GO 1e-9 C_LOAD $load C_IN 1e-12 CF $cf\
-                              RF 10e6 A_BUF 1.0]]
+                              RF_FIXED 10e6 RF_STEP 0 A_BUF 1.0]]
     set peak [amplifier_peak $gm 1e-9 1e-12 $load $cf 10e6 5e-12 1e-13]
     near [dict get $figures gain_mv_fc] [expr {10.0 * $peak}] 2e-3 gain_mv_fc
     expect {[dict get $figures gain_mv_fc] < 1.9} "no deficit from the rise"
