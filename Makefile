@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := pulse linearity noise loop psrr wake powerdown power startup model diffline logic
 CONFIG := signoff/mitwell.toml
 
-.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells tolerance flow margins FORCE
+.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells tolerance flow margins tau-codes tau-sweep FORCE
 
 all: table
 
@@ -138,6 +138,38 @@ margins: $(NETLISTS) FORCE
 	done
 	@tclsh scripts/margins.tcl $(foreach c,$(MARGIN_CORNERS),--corner $(c) build/records/operating_$(c).log) \
 	  | tee build/records/margins.md
+
+# Measure the decay at every trim code and plot it
+# This is a record for the datasheet, outside CI, with the extracted
+# network. Each corner's table is kept, because the next run empties the
+# run folder.
+TAU_CORNERS := tt slow fast
+TAU_RUN := build/signoff/mitwell-records.sim.tau_codes/spec/tau_codes
+
+tau-codes: $(NETLISTS) layout FORCE
+	@mkdir -p build/records
+	@for corner in $(TAU_CORNERS); do \
+	  signoff sim $(CROSSINGS) tau_codes --corner $$corner --samples 0 | grep "^tau_codes $$corner:" \
+	    || { echo "tau_codes failed at $$corner"; exit 1; }; \
+	  cp $(TAU_RUN)/$$corner/tau_codes.dat build/records/tau_codes_$$corner.dat; \
+	done | tee build/records/tau_codes.log
+	@test $$(grep -c . build/records/tau_codes.log) -eq 3 || { echo "a tau_codes run printed no figures"; exit 1; }
+	tclsh scripts/plot.tcl --note "make tau-codes of $$(date +%Y-%m-%d), transistors with the extracted feedback network" \
+	  --title "Decay against trim code" --x "code" --y "decay (us)" --xrange 0 31 --yrange 0 15 \
+	  --log none $(foreach c,$(TAU_CORNERS),--series $(c) build/records/tau_codes_$(c).dat code decay_us 1 1 0) \
+	  --out build/records/tau_codes.mvg
+	magick mvg:build/records/tau_codes.mvg PNG24:doc/plots/tau_codes.png
+
+# Run the calibrated pulse over temperature at slow and fast
+# This is a record outside CI. Each run calibrates itself at its own
+# temperature, as a user would at the operating point.
+tau-sweep: $(NETLISTS) layout build/rtl/mitwell_seq.vvp FORCE
+	@mkdir -p build/records
+	@for corner in slow fast; do \
+	  signoff sim $(CROSSINGS) tau_sweep --corner $$corner --samples 0 --at temp=-20,0,27,50,85 \
+	    | grep "^tau_sweep $$corner" || { echo "tau_sweep failed at $$corner"; exit 1; }; \
+	done | tee build/records/tau_sweep.log
+	@test $$(grep -c . build/records/tau_sweep.log) -eq 10 || { echo "a tau_sweep run printed no figures"; exit 1; }
 
 FORCE:
 
