@@ -55,7 +55,7 @@ if calibrate > 0
     alterparam tau_code = $&trial
     reset
     ac lin 3 10 63.65k
-    let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+    let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * real(frequency[1]))
     echo "trial code $&trial, decay $&decay"
     if decay <= 5u
       set code = "$&trial"
@@ -68,7 +68,7 @@ if calibrate > 0
     alterparam tau_code = 0
     reset
     ac lin 3 10 63.65k
-    let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+    let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * real(frequency[1]))
     set below = "$&decay"
   end
   if $above > 0
@@ -83,7 +83,7 @@ end
 alterparam tau_code = $code
 reset
 ac lin 3 10 63.65k
-let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * real(frequency[1]))
 let decay_us = 1e6 * decay
 echo "tau_code = $code"
 echo "decay_us = $&decay_us"

@@ -33,7 +33,7 @@ while code < 32
   alterparam tau_code = $&code
   reset
   ac lin 3 10 63.65k
-  let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * frequency[1])
+  let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * real(frequency[1]))
   echo "code $&code, decay $&decay"
   set decays = ( $decays $&decay )
   let code = code + 1

@@ -15,3 +15,10 @@ Fix: the search keeps its state (the code, the decays on either side) in
 shell variables, the pulse testbench hands its record length to the
 transient as a shell variable, and the linearity testbench makes its charge
 list and index before the search.
+
+A second fault of the same search showed at slow with code 24 forced: the
+record stayed at 60 us although the decay was 11.8 us, and the fit window
+ran past the data. The decay, formed from the `.ac` plot's frequency
+vector, was complex with a zero imaginary part, and the comparison that
+lengthens the record came out false. The decay is now formed with the
+frequency's real part, so it is a real number in every deck.
