@@ -168,6 +168,7 @@ datasheet gives the figures.
 | out | output | rests near 2.45 V | buffer output, falls by about 1.9 mV/fC |
 | pd | input | 1.2 V logic | high powers the macro down |
 | rst | input | 1.2 V logic | high closes the reset switch |
+| tau[4:0] | input | 1.2 V logic, static | time-constant code, one step 1/16 of the line at code 0; 10 gives 5 us at tt |
 
 ## Using the project
 

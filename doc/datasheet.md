@@ -77,6 +77,7 @@ settle_asleep).
 | out | output | rests at 2.35 to 2.54 V | buffer output, falls by 1.7 to 2.0 mV/fC, drives 2 pF |
 | pd | input | 1.2 V logic | high powers the macro down |
 | rst | input | 1.2 V logic | high closes the reset switch |
+| tau[4:0] | input | 1.2 V logic, static | time-constant code, one step 1/16 of the line at code 0; 10 gives 5 us at tt |
 
 Connect `vref` and `vret` to the same reference on separate tracks, because
 `vret` carries the divider's current (a few uA) and `vref` none. The
