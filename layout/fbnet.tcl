@@ -6,27 +6,37 @@ file mkdir [file dirname $gds]
 
 # Devices, as in xschem/fbnet.sch
 set width 0.5
-set piece_length 96.4
-set unit_length 36.65
+set piece_length 59.7
+set unit_length 18.19
 set cap_side 18.2
-set segments 8
-set pieces 4
-set units 16
+set switch_length 0.45
+set line_switch_width 1.0
+set divider_finger_width 10.0
+set divider_fingers 4
+
+# Wells from in to vo: name, pieces and trim bit
+set wells {ws4 32 4 ws3 16 3 ws2 8 2 ws1 4 1 ws0 2 0}
+for {set segment 1} {$segment <= 8} {incr segment} {
+    lappend wells w$segment 4 {}
+}
 
 # Floor plan (um)
 set piece_pitch 1.0
-set first_piece 2.4
-set strip_x 0.7
-set well_width 6.4
-set well_pitch 8.3
-set well_half 49.4
-set strip_half 47.0
-set unit_pitch [expr {$well_pitch / 2.0}]
-set divider_top -51.5
-set cap_x 10.3
-set cap_bottom 52.0
-set input_y 50.52
-set return_low 51.2
+set strip_space 1.7
+set well_margin 1.0
+set well_space 1.9
+set well_half 31.05
+set strip_half 28.65
+set switch_offset 2.3
+set switch_reach 4.8
+set line_switch_y 32.8
+set divider_switch_y -38.6
+set trim_top 35.0
+set trim_bottom -45.0
+set divider_top -47.1
+set trim_offset 0.8
+set finger_pitch 0.83
+set cap_offset 7.9
 set ring_margin 1.5
 set ring_width 0.6
 
@@ -56,14 +66,50 @@ proc tag {text layer x1 y1 x2 y2} {
     label $text c $layer
 }
 
+proc stack {x y vias} {
+    foreach via $vias {
+        rect $via [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+# Drop a Metal2 wire onto a Metal1 link, landing beside it
+proc drop {x from link} {
+    set landing [expr {$link + ($from > $link ? 0.7 : -0.7)}]
+    rect m2 [expr {$x - 0.15}] [expr {min($from, $landing) - 0.15}] \
+        [expr {$x + 0.15}] [expr {max($from, $landing) + 0.15}]
+    stack $x $landing via1
+    rect m1 [expr {$x - 0.15}] [expr {min($link, $landing) - 0.15}] \
+        [expr {$x + 0.15}] [expr {max($link, $landing) + 0.15}]
+}
+
 proc piece_x {index} {
-    global pieces well_pitch first_piece piece_pitch
-    expr {($index / $pieces) * $well_pitch + $first_piece + ($index % $pieces) * $piece_pitch}
+    lindex $::piece_xs $index
 }
 
 proc unit_x {index} {
-    global strip_x unit_pitch
-    expr {$strip_x + ($index - 1.5) * $unit_pitch}
+    global piece_xs piece_pitch
+    if {$index == 0} {
+        return [expr {[lindex $piece_xs 0] - $piece_pitch}]
+    } elseif {$index > [llength $piece_xs]} {
+        return [expr {[lindex $piece_xs end] + $piece_pitch}]
+    }
+    lindex $piece_xs [expr {$index - 1}]
+}
+
+# Group centres one pitch apart into runs, each given as its two end centres
+proc runs {centres} {
+    global piece_pitch
+    set result {}
+    set low [lindex $centres 0]
+    set high $low
+    foreach x [lrange $centres 1 end] {
+        if {$x - $high > $piece_pitch + 0.01} {
+            lappend result $low $high
+            set low $x
+        }
+        set high $x
+    }
+    lappend result $low $high
 }
 
 # Add rectangles (um) to one structure of a GDS file
@@ -125,6 +171,50 @@ device fbnet_rhigh rhigh [dict merge $resistor [list l $piece_length]]
 device fbnet_rppd rppd [dict merge $resistor [list l $unit_length]]
 device fbnet_cmim cap_cmim [list w $cap_side l $cap_side doports 0]
 
+# Gates are contacted on top only and left without vias, so each gate
+# reaches its trim line on Metal1 above the device.
+set switch [list l $switch_length guard 0 topc 1 botc 0 viagate 0 doports 0]
+device fbnet_line_switch sg13_hv_pmos [dict merge $switch [list w $line_switch_width nf 1]]
+device fbnet_divider_switch sg13_hv_pmos [dict merge $switch \
+    [list w $divider_finger_width nf $divider_fingers conn_gates 1]]
+
+# Lay out the wells in a row, each with its n-tap strip in the middle
+set piece_xs {}
+set floor {}
+set left 0.0
+foreach {name pieces bit} $wells {
+    set half [expr {$pieces / 2}]
+    set reach [expr {$half - 1 + $strip_space + $well_margin}]
+    set strip [expr {$left + $reach}]
+    set right [expr {$strip + ($bit eq "" ? $reach : max($reach, $switch_reach))}]
+    set first [llength $piece_xs]
+    for {set piece 0} {$piece < $half} {incr piece} {
+        lappend piece_xs [expr {$strip - $strip_space - ($half - 1 - $piece) * $piece_pitch}]
+    }
+    for {set piece 0} {$piece < $half} {incr piece} {
+        lappend piece_xs [expr {$strip + $strip_space + $piece * $piece_pitch}]
+    }
+    if {$bit eq ""} {
+        set bottom -$well_half
+        set top $well_half
+    } else {
+        set bottom $trim_bottom
+        set top $trim_top
+    }
+    lappend floor [dict create name $name pieces $pieces bit $bit first $first \
+        left $left right $right strip $strip bottom $bottom top $top]
+    set left [expr {$right + $well_space}]
+}
+set count [llength $piece_xs]
+set units $count
+
+# Find the gaps between wells, where the line and divider cross
+set gaps {}
+for {set index 0} {$index < [llength $floor] - 1} {incr index} {
+    lappend gaps [expr {([dict get [lindex $floor $index] right] + \
+        [dict get [lindex $floor [expr {$index + 1}]] left]) / 2.0}]
+}
+
 load fbnet
 set piece_contact [expr {$piece_length / 2.0 + $contact_reach}]
 set piece_poly [expr {$piece_contact + $poly_end}]
@@ -133,24 +223,27 @@ set unit_poly [expr {$unit_contact + $poly_end}]
 set unit_y [expr {$divider_top - $unit_poly}]
 set unit_top [expr {$unit_y + $unit_contact}]
 set unit_bottom [expr {$unit_y - $unit_contact}]
-set count [expr {$segments * $pieces}]
 set markers {}
 
 # Place the wells, each with its n-tap strip and pieces
-for {set segment 0} {$segment < $segments} {incr segment} {
-    set left [expr {$segment * $well_pitch}]
-    set strip [expr {$left + $strip_x}]
-    rect nwell $left -$well_half [expr {$left + $well_width}] $well_half
-    rect nsd [expr {$strip - 0.3}] -$strip_half [expr {$strip + 0.3}] $strip_half
-    rect nsc [expr {$strip - 0.17}] [expr {0.13 - $strip_half}] \
-        [expr {$strip + 0.17}] [expr {$strip_half - 0.13}]
-    for {set piece 0} {$piece < $pieces} {incr piece} {
-        place fbnet_rhigh [piece_x [expr {$segment * $pieces + $piece}]] 0
+foreach well $floor {
+    dict with well {
+        rect nwell $left $bottom $right $top
+        rect nsd [expr {$strip - 0.3}] -$strip_half [expr {$strip + 0.3}] $strip_half
+        rect nsc [expr {$strip - 0.17}] [expr {0.13 - $strip_half}] \
+            [expr {$strip + 0.17}] [expr {$strip_half - 0.13}]
+        set centres {}
+        for {set index $first} {$index < $first + $pieces} {incr index} {
+            place fbnet_rhigh [piece_x $index] 0
+            lappend centres [piece_x $index]
+        }
     }
-    set low [expr {[piece_x [expr {$segment * $pieces}]] - $width / 2.0 - $implant}]
-    set high [expr {[piece_x [expr {($segment + 1) * $pieces - 1}]] + $width / 2.0 + $implant}]
     set reach [expr {$piece_poly + $implant}]
-    lappend markers 111 0 $low -$reach $high $reach 7 0 $low -$reach $high $reach
+    foreach {low high} [runs $centres] {
+        set low [expr {$low - $width / 2.0 - $implant}]
+        set high [expr {$high + $width / 2.0 + $implant}]
+        lappend markers 111 0 $low -$reach $high $reach 7 0 $low -$reach $high $reach
+    }
 }
 
 # Chain the pieces, bottom links after even pieces and top links after odd ones
@@ -159,36 +252,117 @@ for {set index 0} {$index < $count - 1} {incr index} {
     strap [piece_x $index] [piece_x [expr {$index + 1}]] $y
 }
 
-# Place the divider units, a dummy at each end
+# Place the divider units under their pieces, a dummy at each end
+set centres {}
 for {set index 0} {$index <= $units + 1} {incr index} {
-    set x [unit_x $index]
-    place fbnet_rppd $x $unit_y
-    set reach [expr {$unit_poly + $implant}]
-    lappend markers 111 0 [expr {$x - $width / 2.0 - $implant}] [expr {$unit_y - $reach}] \
-        [expr {$x + $width / 2.0 + $implant}] [expr {$unit_y + $reach}]
+    place fbnet_rppd [unit_x $index] $unit_y
+    lappend centres [unit_x $index]
+}
+set reach [expr {$unit_poly + $implant}]
+foreach {low high} [runs $centres] {
+    lappend markers 111 0 [expr {$low - $width / 2.0 - $implant}] [expr {$unit_y - $reach}] \
+        [expr {$high + $width / 2.0 + $implant}] [expr {$unit_y + $reach}]
 }
 
-# Chain the units, top links after odd units and bottom links after even ones
+# Chain the units from vret at the top of the first, top links after even units
 for {set index 1} {$index < $units} {incr index} {
-    set y [expr {$index % 2 ? $unit_top : $unit_bottom}]
+    set y [expr {$index % 2 ? $unit_bottom : $unit_top}]
     strap [unit_x $index] [unit_x [expr {$index + 1}]] $y
 }
 
-# Tap each odd node of the divider straight up to its well's strip
-for {set segment 0} {$segment < $segments} {incr segment} {
-    set strip [expr {$segment * $well_pitch + $strip_x}]
-    rect m1 [expr {$strip - 0.17}] [expr {$unit_top - 0.15}] \
-        [expr {$strip + 0.17}] [expr {0.5 - $strip_half}]
+# Tap each well's mid-point node straight up to its strip
+# An odd node sits at the bottom of the divider, and then the middle link of
+# the well's pieces also runs along the bottom, so the tap hops over it on
+# Metal2.
+foreach well $floor {
+    dict with well {
+        set node [expr {$first + $pieces / 2}]
+        if {$node % 2} {
+            set below [expr {-$piece_contact - 0.9}]
+            set above [expr {0.4 - $strip_half}]
+            rect m1 [expr {$strip - 0.17}] [expr {$unit_bottom - 0.15}] \
+                [expr {$strip + 0.17}] [expr {$below + 0.3}]
+            stack $strip $below via1
+            rect m2 [expr {$strip - 0.15}] $below [expr {$strip + 0.15}] $above
+            stack $strip $above via1
+        } else {
+            rect m1 [expr {$strip - 0.17}] [expr {$unit_top - 0.15}] \
+                [expr {$strip + 0.17}] [expr {0.5 - $strip_half}]
+        }
+    }
+}
+
+# Place the bypass switches right of each trim strip
+# The line switch joins the section's end nodes above the pieces, and the
+# divider switch joins the section's end units below them.
+set trims {}
+foreach well $floor gap_left [concat {{}} $gaps] gap_right $gaps {
+    dict with well {
+        if {$bit eq ""} {
+            continue
+        }
+        set x [expr {$strip + $switch_offset}]
+        set trim_x [expr {$gap_right - $trim_offset}]
+
+        # Line switch
+        set y $line_switch_y
+        place fbnet_line_switch $x $y
+        set contact [expr {$finger_pitch / 2.0}]
+        if {$gap_left eq ""} {
+            set start [piece_x 0]
+            stack $start $y via1
+        } else {
+            set start $gap_left
+            drop $start $y $piece_contact
+        }
+        rect m2 [expr {$start - 0.15}] [expr {$y - 0.15}] [expr {$x - $contact + 0.1}] [expr {$y + 0.15}]
+        rect m2 [expr {$x + $contact - 0.1}] [expr {$y - 0.15}] [expr {$gap_right + 0.15}] [expr {$y + 0.15}]
+        drop $gap_right $y $piece_contact
+        set gate [expr {$y + 1.3}]
+        rect m1 [expr {$x - 0.15}] [expr {$y + 0.65}] [expr {$x + 0.15}] [expr {$gate + 0.15}]
+        rect m1 [expr {$x - 0.15}] [expr {$gate - 0.15}] [expr {$trim_x + 0.3}] [expr {$gate + 0.15}]
+        stack $trim_x $gate {via1 via2 via3}
+        lappend trims $bit $trim_x $gate
+
+        # Divider switch: drains joined below, sources above, gate bar on top
+        # With no bottom gate contact the generator sets the device 0.095 low.
+        set y $divider_switch_y
+        place fbnet_divider_switch $x $y
+        set edge [expr {$divider_finger_width / 2.0}]
+        set low [expr {$y - $edge - 0.6}]
+        set high [expr {$y + $edge + 0.8}]
+        for {set finger 0} {$finger <= $divider_fingers} {incr finger} {
+            set column [expr {$x + ($finger - $divider_fingers / 2.0) * $finger_pitch}]
+            if {$finger % 2} {
+                rect m2 [expr {$column - 0.1}] [expr {$y + $edge - 0.4}] [expr {$column + 0.1}] $high
+            } else {
+                rect m2 [expr {$column - 0.1}] $low [expr {$column + 0.1}] [expr {$y - $edge + 0.4}]
+            }
+        }
+        set outer [expr {$x + $divider_fingers / 2.0 * $finger_pitch}]
+        set start [expr {$gap_left eq "" ? [unit_x 1] : $gap_left}]
+        rect m2 [expr {$start - 0.15}] [expr {$low - 0.15}] [expr {$outer + 0.1}] [expr {$low + 0.15}]
+        drop $start $low $unit_top
+        rect m2 [expr {$x - $finger_pitch - 0.1}] [expr {$high - 0.15}] [expr {$gap_right + 0.15}] [expr {$high + 0.15}]
+        drop $gap_right $high $unit_top
+        set riser [expr {$x + ($divider_fingers - 1) / 2.0 * $finger_pitch}]
+        set gate [expr {$y + $edge + 1.9}]
+        rect m1 [expr {$riser - 0.15}] [expr {$y + $edge + 0.08}] [expr {$riser + 0.15}] [expr {$gate + 0.15}]
+        rect m1 [expr {$riser - 0.15}] [expr {$gate - 0.15}] [expr {$trim_x + 0.3}] [expr {$gate + 0.15}]
+        stack $trim_x $gate {via1 via2 via3}
+    }
 }
 
 # Place Cf over the first well and drop its top plate onto the first piece
 set cap_half [expr {$cap_side / 2.0 + 0.6}]
+set cap_x [expr {[piece_x 0] + $cap_offset}]
+set input_y [expr {$trim_top + 1.12}]
+set return_low [expr {$trim_top + 1.8}]
+set cap_bottom [expr {$trim_top + 2.6}]
 place fbnet_cmim $cap_x [expr {$cap_bottom + $cap_half}]
 set x [piece_x 0]
 rect m1 [expr {$x - 0.15}] [expr {$piece_contact - 0.15}] [expr {$x + 0.15}] $input_y
-foreach via {via1 via2 via3 via4} {
-    rect $via [expr {$x - 0.3}] [expr {$input_y - 0.3}] [expr {$x + 0.3}] [expr {$input_y + 0.3}]
-}
+stack $x $input_y {via1 via2 via3 via4}
 rect via5 [expr {$x - 0.73}] [expr {$input_y - 0.73}] [expr {$x + 0.73}] [expr {$input_y + 0.73}]
 tag in m6 [expr {$x - 1.05}] [expr {$input_y - 1.05}] [expr {$x + 1.05}] [expr {$cap_bottom + 1.5}]
 
@@ -203,11 +377,11 @@ tag vo m5 [expr {$cap_x + 5.0}] $return_low [expr {$x + 0.4}] [expr {$cap_bottom
 # Label the divider ends
 foreach {name index} [list vret 1 out $units] {
     set x [unit_x $index]
-    tag $name m1 [expr {$x - 0.15}] [expr {$unit_bottom - 0.15}] [expr {$x + 0.15}] [expr {$unit_bottom + 0.15}]
+    tag $name m1 [expr {$x - 0.15}] [expr {$unit_top - 0.15}] [expr {$x + 0.15}] [expr {$unit_top + 0.15}]
 }
 
 # Surround everything with the substrate ring
-set inner_left [expr {[unit_x 0] - $width / 2.0 - $implant - $ring_margin}]
+set inner_left [expr {min([unit_x 0] - $width / 2.0 - $implant, $cap_x - $cap_half) - $ring_margin}]
 set inner_right [expr {[unit_x [expr {$units + 1}]] + $width / 2.0 + $implant + $ring_margin}]
 set inner_bottom [expr {$unit_y - $unit_poly - $implant - $ring_margin}]
 set inner_top [expr {$cap_bottom + 2 * $cap_half + $ring_margin}]
@@ -223,7 +397,7 @@ foreach {x1 y1 x2 y2} [list \
     rect psd $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.13}] [expr {$y1 + 0.13}] [expr {$x2 - 0.13}] [expr {$y2 - 0.13}]
 }
-set x [expr {($inner_left + $inner_right) / 2.0}]
+set x [expr {($inner_left + 3 * $inner_right) / 4.0}]
 tag vss m1 [expr {$x - 1.0}] [expr {$outer_bottom + 0.13}] [expr {$x + 1.0}] [expr {$inner_bottom - 0.13}]
 
 # Tie both ends of each dummy to the ring
@@ -232,20 +406,30 @@ foreach {index side} [list 0 [expr {$inner_left - 0.3}] [expr {$units + 1}] [exp
     strap [unit_x $index] $side $unit_bottom
 }
 
+# Run each trim line down on Metal4 to its pin at the bottom edge
+set pin [expr {$inner_bottom + 0.3}]
+foreach {bit x high} $trims {
+    rect m4 [expr {$x - 0.15}] $pin [expr {$x + 0.15}] [expr {$high + 0.3}]
+    tag trim$bit m4 [expr {$x - 0.3}] $pin [expr {$x + 0.3}] [expr {$pin + 1.0}]
+}
+
 # Write the GDS with the implants that Magic leaves out
 # Magic writes no EXTBlock (111/0) over rppd and rhigh and no nSD (7/0) over
-# rhigh, so both are appended to the top structure after the write. nSD
-# must equal the merged pSD of each well's pieces.
+# rhigh, so both are appended to the top structure after the write. Each
+# rectangle covers one run of pieces or units, as their merged pSD does.
 select top cell
 gds write $gds
 gds_append $gds fbnet $markers
 puts "wrote $gds"
 
 # Report the wells and the cell
-for {set segment 1} {$segment <= $segments} {incr segment} {
-    set height [expr {2 * $well_half}]
-    puts [format "well w%d: %.2f x %.2f um, area %.2f um2, perimeter %.2f um" $segment \
-        $well_width $height [expr {$well_width * $height}] [expr {2 * ($well_width + $height)}]]
+foreach well $floor {
+    dict with well {
+        set x [expr {$right - $left}]
+        set y [expr {$top - $bottom}]
+        puts [format "well %s: %.2f x %.2f um, area %.2f um2, perimeter %.2f um" $name \
+            $x $y [expr {$x * $y}] [expr {2 * ($x + $y)}]]
+    }
 }
 set x [expr {$outer_right - $outer_left}]
 set y [expr {$outer_top - $outer_bottom}]
