@@ -5,8 +5,8 @@ set gds [file join $root build layout fbnet.gds]
 set mvg [file join $root build layout fbnet.mvg]
 set png [file join $root doc plots fbnet_layout.png]
 set top fbnet
-set width 360
-set height 780
+set width 800
+set height 608
 
 # Colours by GDS layer, drawn in this order
 set colours {
@@ -15,6 +15,8 @@ set colours {
     5  "#d04040"
     128 "#d04040"
     8  "#4060d0a0"
+    10 "#30b0c0a0"
+    50 "#c04090a0"
     67 "#d0b03090"
     126 "#e08020a0"
     36 "#8040b0a0"
