@@ -111,35 +111,49 @@ crossings and the plots.
 ## Feedback network layout
 
 The feedback network is drawn by `layout/fbnet.tcl` from the kit's own Magic
-device generators. The eight n-wells stand in a row, each under its four rhigh
-pieces, with an n-tap strip along its left edge. The sixteen divider units and
-a dummy at each end lie below at half the well pitch, so each odd node of the
-divider is tapped straight up to the strip of its well. Cf sits above the left
-end of the row, its top plate dropping onto the first piece, and `vo` returns
-to the bottom plate on Metal5. A substrate ring (`vss`) surrounds the cell.
+device generators. Thirteen n-wells stand in a row: the trim sections of 32,
+16, 8, 4 and 2 rhigh pieces next to `in`, then the eight fixed segments of
+four pieces. Each well has an n-tap strip down its middle. The 94 divider
+units lie below, each under its own piece, with a dummy at each end, so the
+mid-point node of every well is tapped straight up to its strip. The trim
+wells reach further up and down to hold their bypass switches, the line
+switch above the pieces and the divider switch below them. Each trim line
+runs down on Metal4 beside its well to a pin at the bottom edge. Cf sits above
+the left end of the row, its top plate dropping onto the first piece, and `vo`
+returns to the bottom plate on Metal5. A substrate ring (`vss`) surrounds the
+cell.
 
 ![fbnet layout](doc/plots/fbnet_layout.png)
 
 The picture shows the n-wells (light green), the resistor bodies (red), the
-n-tap strips and the ring (dark green), Metal1 (blue), Metal5 and TopMetal1
-(yellow and orange) and Cf (purple).
+n-tap strips and the ring (dark green), Metal1 (blue), Metal2 (cyan), Metal4
+(magenta), Metal5 and TopMetal1 (yellow and orange) and Cf (purple).
 
 `signoff run signoff/fbnet.toml` checks the drawn network alone and simulates
 the pulse testbench with it extracted and the other blocks as schematics. The
-run of 2026-12-23 ends `SIGNOFF PASS`.
+testbench picks the trim code at each corner (10 at tt, 1 at slow, 28 at
+fast). The run of 2026-12-23 ends `SIGNOFF PASS`.
 
 | check | result | tt | slow | fast |
 |---|---|---|---|---|
 | DRC, kit deck | no violation | | | |
-| LVS | 49 devices and 5 ports match | | | |
-| residual of the one-exponential fit (at most 1%) | pass | 0.047% | 0.074% | 0.017% |
-| residual with the well straps on `vret` (planted fault) | caught, 2.0 to 3.1% over the corners | | | |
+| LVS | 199 devices and 10 ports match | | | |
+| residual of the one-exponential fit (at most 1%) | pass | 0.125% | 0.121% | 0.135% |
+| residual with the well straps on `vret` (planted fault) | caught, 1.2 to 11% over the corners | | | |
 
-The cell is 75.7 by 164.9 um (12474 um2), with 492 fF of extracted wiring.
-Every well w1 to w8 is one rectangle of 6.40 by 98.80 um (632.32 um2, 210.40 um
-of perimeter). The kit's Magic deck extracts no n-well junction capacitance,
-so its effect was run once with the kit's junction model on each well
-(datasheet, section on the feedback network).
+The cell is 169.7 by 127.6 um (21651 um2), with 1074 fF of extracted wiring.
+
+| well | size | area | perimeter |
+|---|---|---|---|
+| ws4 | 35.40 by 80.00 um | 2832.00 um2 | 230.80 um |
+| ws3 | 19.40 by 80.00 um | 1552.00 um2 | 198.80 um |
+| ws2 | 11.40 by 80.00 um | 912.00 um2 | 182.80 um |
+| ws1 | 8.50 by 80.00 um | 680.00 um2 | 177.00 um |
+| ws0 | 7.50 by 80.00 um | 600.00 um2 | 175.00 um |
+| w1 to w8 | 7.40 by 62.10 um | 459.54 um2 | 139.00 um |
+
+The kit's Magic deck extracts no n-well junction capacitance, so the residual
+above leaves the well junctions out.
 
 ## Sequencer flow
 
