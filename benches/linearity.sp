@@ -2,6 +2,13 @@
 .include spice/mitwell.spice
 .include benches/leaves.inc
 .include benches/fixture.inc
+
+* Solve with KLU
+* The extracted network's 1800 coupling capacitors made Sparse's
+* factorization take most of each step, ten times the whole run with KLU.
+* The noise testbench keeps Sparse, because KLU breaks .noise.
+.options klu
+
 vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 .param cdet=5p charge=0.02p tighten=1 leakage=0 tau_code=10 calibrate=1

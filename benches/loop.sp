@@ -2,6 +2,13 @@
 .include spice/mitwell.spice
 .include benches/leaves.inc
 .include benches/fixture.inc
+
+* Solve with KLU
+* The extracted network's 1800 coupling capacitors made Sparse's
+* factorization take most of each step, ten times the whole run with KLU.
+* The noise testbench keeps Sparse, because KLU breaks .noise.
+.options klu
+
 vsupply vsupply 0 {vdd}
 * Run at the default time-constant code
 .param cdet=0 bias_current=0 reset_on=0 tau_code=10

@@ -3,6 +3,13 @@
 .include benches/leaves.inc
 .include benches/fixture.inc
 .include benches/shaper.inc
+
+* Solve with KLU
+* The extracted network's 1800 coupling capacitors made Sparse's
+* factorization take most of each step, ten times the whole run with KLU.
+* The noise testbench keeps Sparse, because KLU breaks .noise.
+.options klu
+
 .param cdet=5p charge=0.1p supply_step=50m shaper_decay=5u tau_code=10 calibrate=1
 
 * Hand the charge, the step and the calibration to the control section

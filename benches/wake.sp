@@ -4,6 +4,13 @@
 .include benches/fixture.inc
 vsupply vsupply 0 {vdd}
 .include benches/seq_cosim.inc
+
+* Solve with KLU
+* The extracted network's 1800 coupling capacitors made Sparse's
+* factorization take most of each step, ten times the whole run with KLU.
+* The noise testbench keeps Sparse, because KLU breaks .noise.
+.options klu
+
 * Run at the default time-constant code
 .param cdet=5p asleep=0 tau_code=10
 

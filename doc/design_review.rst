@@ -252,7 +252,7 @@ at each corner, and cases that no testbench ran were simulated: supply steps
 and supply rejection, 0 and 20 pF, a long power-down, detector leakage, the
 tolerances of the testbenches and the extracted network's floating nodes.
 The plan's next step, the trimmed time constant, was read for faults between
-its parts. The fixes below are built, except those marked as planned.
+its parts. Every fix below is built.
 
 .. list-table::
    :header-rows: 1
@@ -356,31 +356,44 @@ its parts. The fixes below are built, except those marked as planned.
        pole-zero cancellation can follow it, and at fast the short line
        takes 340 of the 415 e of ENC.
      - Serious
-     - Planned: a 5-bit trim of the line and divider, and every testbench
-       whose figure depends on tau calibrates itself at its operating point.
-     - Planned rows tau_calibrated and tau_calibrated_mismatch (4.75 to
-       5.25 us), residual_codes, and the locked enc row at fast.
+     - A 5-bit trim of the line and the divider (R37), with level shifters
+       on the quiet rail. The pulse, linearity, noise and psrr testbenches
+       and the model bench calibrate themselves with one search on |H| at
+       10 Hz and 31.83 kHz and run at the code nearest 5 us. Closed line
+       switches are 1 um wide, because a 10 um switch's gate charge left
+       2 % of residual at code 16 (``doc/notes/trim-bypass-gate.md``). A
+       bypassed section still adds its own noise
+       (``doc/notes/trim-bypassed-noise.md``).
+     - Rows tau_calibrated and tau_calibrated_mismatch (4.75 to 5.25 us),
+       residual_codes, and the locked enc row at every corner; the stretch
+       row enc_goal (380 e). Unit tests of the search in
+       ``tests/calibration.test.tcl``.
    * - R37
      - A 4-bit trim steps by 10.7 % at the bottom of its range, and the
        locked corners land on its end codes.
      - Serious
-     - Planned: 5 bits over a span of about 2.85, largest step about 6 %.
-     - Planned rows tau_calibrated and tau_calibrated_mismatch, and a
-       recorded temperature sweep at ss with wcs passives and ff with bcs
-       passives.
+     - 5 bits: a fixed part of 32 pieces (6.2 Mohm at tt) and sections of
+       32, 16, 8, 4 and 2 pieces, so a code step is 1/16 of the fixed
+       part and the range spans 2.94 to 1. The corners calibrate to codes
+       10 (tt), 1 (slow) and 28 (fast), with about 6 % of range left at
+       each end.
+     - Rows tau_calibrated and tau_calibrated_mismatch. ``make tau-codes``
+       and ``make tau-sweep`` (recorded in the datasheet).
    * - R38
      - A trim fault checked at codes at which the swapped bits are equal
        passes, and the slow corner's longest code outruns a 60 us record.
      - Serious
-     - Planned: the fault drives the most significant section's divider
-       switch from the least significant bit, the codes are chosen so that
-       every pair of bits differs, and the end codes record 75 us or more.
-     - Planned row residual_codes and the trim fault's entry on it.
+     - The fault drives the most significant section's divider switch from
+       the least significant bit. The row's codes are 24, 6 and 21 (11000,
+       00110, 10101), at which every pair of bits differs, and the pulse
+       record grows to 2 us plus 8.5 times the code's decay (106 us for
+       code 24 at slow).
+     - Row residual_codes and the fault trim_divider_on_lsb on it.
    * - R39
      - A calibrated code leaves a bypassed section's body mid-line when the
        wells are tied to vret, and the line comparison would miss its 0.5 %.
      - Serious
-     - Planned: sections most significant nearest ``in``, and the
-       distributed-line testbench runs at a code at which the line is
-       uniform.
-     - Row line_closed_form at that code.
+     - Sections most significant nearest ``in``. The distributed-line
+       testbench runs at code 31, every section in the line, and its record
+       is 100 us long for the slow corner's 14 us.
+     - Row line_closed_form at code 31.

@@ -2,28 +2,33 @@
 
 mitwell is a charge-sensitive preamplifier hard macro on IHP SG13G2 for one
 channel of a radiation-detector readout chip. A PMOS-input folded-cascode
-amplifier integrates the detector charge on a 0.5 pF MIM capacitor, and a
-10 Mohm rhigh resistor discharges it with a 5 us time constant. The resistor
-is split into eight segments, each over its own n-well, and a divider from the
-buffer output holds every well at the potential of the middle of its segment.
-The stray capacitance of the resistor then carries almost no signal current,
-and the discharge stays a single exponential. A PMOS source follower drives
-the output. The macro powers down between acquisition windows, and a wake-up
-sequencer in SystemVerilog holds the feedback capacitor in reset until the
-bias has settled. The reset gate's wells and its level shifter run from a
-filtered copy of vdd, so that supply ripple does not reach the input.
+amplifier integrates the detector charge on a 0.5 pF MIM capacitor, and an
+rhigh resistor discharges it with a 5 us time constant. The resistor is split
+into sections, each over its own n-well, and a divider from the buffer output
+holds every well at the potential of the middle of its section. The stray
+capacitance of the resistor then carries almost no signal current, and the
+discharge stays a single exponential. A 5-bit trim on `tau[4:0]` bypasses
+binary sections of the line and the matching units of the divider, so you
+set the time constant to 5 us at the operating point whatever the process
+corner and temperature. A PMOS source follower drives the output. The macro
+powers down between acquisition windows, and a wake-up sequencer in
+SystemVerilog holds the feedback capacitor in reset until the bias has
+settled. The reset gate's wells and the level shifters of the reset and the
+trim run from a filtered copy of vdd, so that supply ripple does not reach
+the input.
 
 ```
-                 +------------- rstsw --------------+
-                 +------------- Cf 0.5 pF ----------+
-                 +--- Rf 8 x 1.25 Mohm, wells w1..w8 +
-  in ------------+--> core (-)                       |
-  vref -------------> core (+) --------- vo ---------+--> buffer --+--> out
-                                                                   |
-                        divider 16 x 18.75 kohm, taps -> w1..w8    |
-  vret ------------------------------------------------------------+
+                 +------------- rstsw ----------------------------------+
+                 +------------- Cf 0.5 pF ------------------------------+
+                 +--- Rf: trim 32/16/8/4/2 pieces, 8 x 4 fixed pieces --+
+  in ------------+--> core (-)     wells ws4..ws0, w1..w8               |
+  vref -------------> core (+) --------- vo ----------------------------+--> buffer --+--> out
+                                                                                     |
+                        divider, one unit a piece, trimmed with the line             |
+  vret ------------------------------------------------------------------------------+
 
   seq (clk, en) --> pd, rst (1.2 V) --> lshift x2 --> bias (pd), rstsw (pd, rst)
+  tau[4:0] (1.2 V) --> lshift x5 --> trim switches of the line and divider
   bias --> core, buffer
 ```
 
@@ -207,6 +212,8 @@ is on the list in `signoff/pending`.
 | `.ci/run` | installs what is missing, then `make test` and both sign-off runs |
 | `make -j4 crossings` | runs the testbenches once at the four crossing corners of `records/mitwell-records.toml`, outside CI |
 | `make wells` | runs the pulse testbench on the schematic with and without the kit's n-well junction on each well |
+| `make tau-codes` | measures the decay at every trim code at tt, slow and fast, and plots it into `doc/plots/tau_codes.png` |
+| `make tau-sweep` | runs the calibrated pulse testbench from -20 to 85 C at slow and fast |
 | `make margins` | prints the saturation margin of every core device and bias replica at tt, slow and fast, on the schematic |
 | `make tolerance` | runs the pulse and linearity testbenches at tt and fast with the simulator's tolerances tightened tenfold |
 | `make flow` | runs the sequencer's OpenROAD flow into `build/flow` and prints its route and slack figures |
