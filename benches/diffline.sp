@@ -13,11 +13,12 @@
 
 vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
-* Run with every trim section in the line
+* Run with every trim section bypassed
 * A bypassed section leaves its body lumped on one node once the bodies are
-* tied to vret, so only code 31 or code 0 gives a uniform line. Code 31
-* holds all 94 pieces.
-.param cdet=5p charge=0.1p tau_code=31
+* tied to vret, so only code 0 or code 31 gives a uniform line. At code 31
+* the wiring of the five switch nodes lumps about 70 fF on the line, while at
+* code 0 those nodes and the bypassed bodies sit at in.
+.param cdet=5p charge=0.1p tau_code=0
 
 * Detector current, 10 ns edges and 20 ns top, and a unit AC drive
 idet 0 in dc 0 ac 1 pwl(0 0 2u 0 2.01u {charge/30n} 2.03u {charge/30n} 2.04u 0)
@@ -38,7 +39,7 @@ set wr_singlescale
 save v(out) v(xdut.vo) v(in) @idet[current]
 
 * Record the discharge and the detector current
-tran 2n 100u 0 10n
+tran 2n 60u 0 10n
 let out = v(out)
 let vo = v(xdut.vo)
 let input = v(in)

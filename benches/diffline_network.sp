@@ -3,8 +3,8 @@
 * The command puts the corner's header and the netlist ahead of this deck
 xnetwork in vo out vret 0 trim trim trim trim trim fbnet
 
-* Hold every trim section in the line, as the discharge runs
-vtrim trim 0 {vdd}
+* Bypass every trim section, as the discharge does
+vtrim trim 0 0
 
 * Ports held at the reference, vo with a unit AC drive
 vin in 0 1.8
@@ -29,7 +29,7 @@ wrdata network_divider.dat divider_current
 
 * Sweep the transfer admittance from vo to in
 * Every well is an AC ground here, because out and vret are both held.
-ac dec 10 10 10meg
+ac dec 10 10 1g
 let admittance_re = real(i(vin))
 let admittance_im = imag(i(vin))
 wrdata network_admittance.dat admittance_re admittance_im

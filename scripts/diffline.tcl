@@ -34,8 +34,10 @@ proc diffline::deck {template header netlist} {
 }
 
 # Run one deck in its own folder
-# A non-zero exit, an error or a warning of a missing vector in the log, or
-# a missing output fails the bench.
+# A non-zero exit, an error, a warning of a missing vector, an operating
+# point left to the transient fallback or a missing output fails the bench.
+# A singular matrix met during gmin stepping is only a step on the way when
+# source stepping then converges, as it does with KLU at fast.
 proc diffline::simulate {folder text outputs} {
     file mkdir $folder
     foreach output $outputs {
@@ -55,7 +57,7 @@ proc diffline::simulate {folder text outputs} {
         measure::fail "cannot run ngspice in $folder: $message"
     }
     foreach line [split [measure::read_text $log] "\n"] {
-        if {[regexp -nocase {\merror\M|aborted|too small|singular|not available} $line]} {
+        if {[regexp -nocase {\merror\M|aborted|too small|source stepping failed|transient op|not available} $line]} {
             measure::fail "ngspice reported in $folder: [string trim $line]"
         }
     }
