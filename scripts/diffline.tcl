@@ -193,9 +193,11 @@ measure::run {
 
     # Write the two other netlists
     lassign [line::tie_bodies $text fbnet rhigh vret] tied count
+    lassign [line::tie_couplings $tied fbnet rhigh vret] tied moved
     set tied_path [file join $folder wells_on_vret.spice]
     measure::write_text $tied_path $tied
-    measure::progress "wells on vret: $count rhigh bodies tied to vret"
+    measure::progress "wells on vret: $count rhigh bodies and $moved coupling\
+        capacitors tied to vret"
     set ideal [line::replace_body $text fbnet [list\
         [format "rfeedback in vo %.9g" $resistance]\
         [format "cfeedback in vo %.9g" $feedback]\

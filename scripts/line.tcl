@@ -416,3 +416,40 @@ proc line::replace_body {text cell body} {
     set index [lsearch -regexp $lines "(?i)^\\s*\\.subckt\\s+$cell\\s"]
     return [join [linsert $lines [expr {$index + 1}] {*}$body] "\n"]
 }
+
+# Move the line's coupling to inner nets onto one port
+# A capacitor between a terminal of the device and an inner net of the cell
+# that is no terminal of it (a well, a divider node) is moved onto the port,
+# because in the unsegmented line those nets stand still like the bodies.
+# Returns the new text and the count of capacitors moved.
+proc line::tie_couplings {text cell device net} {
+    variable terminals {}
+    set collect [list apply {{device words ports} {
+        set end [lsearch -glob $words *=*]
+        if {$end < 0} {
+            set end [llength $words]
+        }
+        if {[string match -nocase x* [lindex $words 0]]
+                && [string equal -nocase [lindex $words $end-1] $device]} {
+            lappend line::terminals {*}[lrange $words 1 2]
+        }
+        return [list [join $words " "] 0]
+    }} $device]
+    rewrite $text $cell $collect
+    if {[llength $terminals] == 0} {
+        measure::fail "the subcircuit $cell has no $device instance"
+    }
+    set move [list apply {{terminals net words ports} {
+        if {![string match -nocase c* [lindex $words 0]] || [llength $words] < 4} {
+            return [list [join $words " "] 0]
+        }
+        lassign [lrange $words 1 2] a b
+        foreach {line other index} [list $a $b 2 $b $a 1] {
+            if {$line in $terminals && $other ni $terminals && $other ni $ports} {
+                return [list [join [lreplace $words $index $index $net] " "] 1]
+            }
+        }
+        return [list [join $words " "] 0]
+    }} $terminals $net]
+    return [rewrite $text $cell $move]
+}

@@ -347,6 +347,51 @@ test line_tie_bodies_refusals {
     expect_refusal {line::tie_bodies $text fbnet rhigh vret} "2 terminals"
 }
 
+# The network with extracted coupling capacitors
+set ::coupled_text {* extracted
+.subckt fbnet in vo out vret vss
+X1 in r1 w1 rhigh l=96.4u w=0.5u
+X2 r1 vo w2 rhigh l=96.4u w=0.5u
+X3 vret t1 vss rppd l=36.65u w=0.5u
+C0 r1 w1 1.5e-16
+C1 t1 r1 2e-17
+C2 r1 vo 1e-17
+C3 in w2 3e-17
+C4 vo out 1e-17
+C5 w1 t1 4e-17
+C6 r1 vss 5e-17
+.ends fbnet
+.subckt bias vdd vss
+X1 vdd a b rhigh l=10u w=0.5u
+C0 a b 1e-15
+.ends bias
+}
+
+test line_tie_couplings {
+    # Line to well and line to divider move, in either order of the nodes;
+    # line to line, port to port, well to divider and line to a port stay
+    lassign [line::tie_couplings $::coupled_text fbnet rhigh vret] text count
+    expect {$count == 3} "$count capacitors moved, expected 3"
+    foreach line {
+        "C0 r1 vret 1.5e-16"
+        "C1 vret r1 2e-17"
+        "C2 r1 vo 1e-17"
+        "C3 in vret 3e-17"
+        "C4 vo out 1e-17"
+        "C5 w1 t1 4e-17"
+        "C6 r1 vss 5e-17"
+        "C0 a b 1e-15"
+        "X1 in r1 w1 rhigh l=96.4u w=0.5u"
+    } {
+        expect {$line in [split $text "\n"]} "missing line: $line"
+    }
+}
+
+test line_tie_couplings_refusals {
+    expect_refusal {line::tie_couplings $::coupled_text core rhigh vret} "no subcircuit core"
+    expect_refusal {line::tie_couplings $::coupled_text fbnet rsil vret} "no rsil"
+}
+
 test line_replace_body {
     set text [line::replace_body $::netlist_text fbnet {"rfeedback in vo 1e7" "cfeedback in vo 5e-13"}]
     set lines [split $text "\n"]
