@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := bias core fbnet buffer rstsw lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := pulse linearity noise loop psrr wake powerdown power startup model diffline logic
+BENCHES := pulse linearity noise loop psrr wake wake_asleep powerdown power startup model diffline logic
 CONFIG := signoff/mitwell.toml
 
 .PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells tolerance flow margins tau-codes tau-sweep FORCE
