@@ -376,23 +376,31 @@ proc line::rewrite {text cell command} {
     return [list [join $result "\n"] $targets]
 }
 
-# Tie the third terminal of every instance of a device to one port
+# Give the nodes of an instance of a device, or nothing for another line
 # Parameters are the words with an equals sign, and the word before them
 # names the device, so the rule holds whatever the instances are called.
+proc line::instance_nodes {words device} {
+    set end [lsearch -glob $words *=*]
+    if {$end < 0} {
+        set end [llength $words]
+    }
+    if {![string match -nocase x* [lindex $words 0]]
+            || ![string equal -nocase [lindex $words $end-1] $device]} {
+        return {}
+    }
+    return [lrange $words 1 $end-2]
+}
+
+# Tie the third terminal of every instance of a device to one port
 proc line::tie_bodies {text cell device net} {
     set command [list apply {{device net words ports} {
         if {$net ni $ports} {
             measure::fail "$net is not a port of the subcircuit ([join $ports { }])"
         }
-        set end [lsearch -glob $words *=*]
-        if {$end < 0} {
-            set end [llength $words]
-        }
-        if {![string match -nocase x* [lindex $words 0]]
-                || ![string equal -nocase [lindex $words $end-1] $device]} {
+        set nodes [line::instance_nodes $words $device]
+        if {$nodes eq ""} {
             return [list [join $words " "] 0]
         }
-        set nodes [lrange $words 1 $end-2]
         if {[llength $nodes] != 3} {
             measure::fail "[lindex $words 0] has [llength $nodes] terminals, expected 3"
         }
@@ -425,14 +433,7 @@ proc line::replace_body {text cell body} {
 proc line::tie_couplings {text cell device net} {
     variable terminals {}
     set collect [list apply {{device words ports} {
-        set end [lsearch -glob $words *=*]
-        if {$end < 0} {
-            set end [llength $words]
-        }
-        if {[string match -nocase x* [lindex $words 0]]
-                && [string equal -nocase [lindex $words $end-1] $device]} {
-            lappend line::terminals {*}[lrange $words 1 2]
-        }
+        lappend line::terminals {*}[lrange [line::instance_nodes $words $device] 0 1]
         return [list [join $words " "] 0]
     }} $device]
     rewrite $text $cell $collect
