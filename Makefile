@@ -81,7 +81,7 @@ clean:
 # share its run folder, so they run in turn; run the benches with -j4 or so.
 CROSSINGS := records/mitwell-records.toml
 CROSSING_CORNERS := slow_cold_3v6 fast_hot_3v0 passives_wcs_ff_cold passives_bcs_ss_hot
-CROSSING_BENCHES := pulse linearity noise loop psrr wake powerdown startup
+CROSSING_BENCHES := pulse linearity noise loop psrr wake wake_asleep powerdown startup
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	@grep -h '^row ' $^

@@ -88,12 +88,17 @@ end
 * The folded cascodes at the bottom of a 0.5 pC pulse
 * A detector current holds vo at 0.69 V, the lowest vo of that pulse at the
 * fast corner, and the cascodes' margins are read there.
+* The values are read at the last point of a second sweep that ends at that
+* current, so the solution stays on the sweep's branch: an op from the rest
+* nodesets found vo at the rail at tt. The margin table refuses a vo that is
+* not at 0.69 V.
 dc idet 0 400n 2n
 meas dc pull when v(xdut.vo) = 0.69
-alter idet dc = $&pull
-op
-let low_vo_v = v(xdut.vo)
-let low_fold_vo_v = v(xdut.xsplit.xcore.fa)
+let pull_step = pull / 100
+dc idet 0 $&pull $&pull_step
+let last = length(v(xdut.vo)) - 1
+let low_vo_v = v(xdut.vo)[last]
+let low_fold_vo_v = v(xdut.xsplit.xcore.fa)[last]
 print low_vo_v low_fold_vo_v
 foreach device m6 m7
   let low_{$device}_id_ua = 1e6 * @n.xdut.xsplit.xcore.x{$device}.nsg13_hv_nmos[ids]

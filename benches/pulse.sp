@@ -9,6 +9,13 @@
 * The noise testbench keeps Sparse, because KLU breaks .noise.
 .options klu
 
+* Shunt every node with 1 Tohm
+* Without it KLU met a singular matrix in gmin stepping at ff with bcs
+* passives below 30 C, and the transient operating point that followed gave
+* a transfer with no decay (doc/notes/calibration-op.md). The shunts leak
+* about 2 pA a node, under 2 mV of vo across the line.
+.options rshunt=1e12
+
 vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 .param cdet=5p charge=0.1p tighten=1 tau_code=10 calibrate=1
@@ -52,7 +59,9 @@ option reltol = $&reltol_run
 * Each trial takes the decay from |H| at 10 Hz and 31.83 kHz, where a single
 * pole a gives |H(10 Hz)/H(f)|^2 = 1 + (2 pi f / a)^2. The bits are tried
 * from the top, each kept while the decay stays at or under 5 us, and the
-* next code up replaces the result where its decay lies nearer 5 us.
+* next code up replaces the result where its decay lies nearer 5 us. A
+* transfer that gives no decay in 0.1 to 100 us (an operating point on the
+* wrong branch, or a dead transfer) ends the run with an error.
 set code = "$&code_given"
 set below = 0
 set above = 0
@@ -65,6 +74,11 @@ if calibrate > 0
     ac lin 3 10 63.65k
     let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * real(frequency[1]))
     echo "trial code $&trial, decay $&decay"
+    let valid = (decay gt 0.1u) and (decay lt 100u)
+    if valid = 0
+      echo "Error: the transfer at code $&trial gives no decay between 0.1 and 100 us"
+      quit 1
+    end
     if decay <= 5u
       set code = "$&trial"
       set below = "$&decay"
@@ -77,6 +91,11 @@ if calibrate > 0
     reset
     ac lin 3 10 63.65k
     let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * real(frequency[1]))
+    let valid = (decay gt 0.1u) and (decay lt 100u)
+    if valid = 0
+      echo "Error: the transfer at code 0 gives no decay between 0.1 and 100 us"
+      quit 1
+    end
     set below = "$&decay"
   end
   if $above > 0
@@ -92,6 +111,11 @@ alterparam tau_code = $code
 reset
 ac lin 3 10 63.65k
 let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * real(frequency[1]))
+let valid = (decay gt 0.1u) and (decay lt 100u)
+if valid = 0
+  echo "Error: the transfer at code $code gives no decay between 0.1 and 100 us"
+  quit 1
+end
 let decay_us = 1e6 * decay
 echo "tau_code = $code"
 echo "decay_us = $&decay_us"

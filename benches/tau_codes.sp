@@ -9,6 +9,13 @@
 * The noise testbench keeps Sparse, because KLU breaks .noise.
 .options klu
 
+* Shunt every node with 1 Tohm
+* Without it KLU met a singular matrix in gmin stepping at ff with bcs
+* passives below 30 C, and the transient operating point that followed gave
+* a transfer with no decay (doc/notes/calibration-op.md). The shunts leak
+* about 2 pA a node, under 2 mV of vo across the line.
+.options rshunt=1e12
+
 vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 .param cdet=5p tau_code=0
@@ -42,6 +49,11 @@ while code < 32
   ac lin 3 10 63.65k
   let decay = sqrt((abs(v(out)[0]) / abs(v(out)[1]))^2 - 1) / (2 * pi * real(frequency[1]))
   echo "code $&code, decay $&decay"
+  let valid = (decay gt 0.1u) and (decay lt 100u)
+  if valid = 0
+    echo "Error: the transfer at code $&code gives no decay between 0.1 and 100 us"
+    quit 1
+  end
   set decays = ( $decays $&decay )
   let code = code + 1
 end

@@ -394,6 +394,11 @@ its parts. Every fix below is built.
        wells are tied to vret, and the line comparison would miss its 0.5 %.
      - Serious
      - Sections most significant nearest ``in``. The distributed-line
-       testbench runs at code 31, every section in the line, and its record
-       is 100 us long for the slow corner's 14 us.
-     - Row line_closed_form at code 31.
+       testbench runs at code 0, every section bypassed, so the bypassed
+       sections and their switches sit at ``in`` and the line in use is the
+       uniform fixed part. Its unsegmented run also moves the wiring
+       coupling from the rhigh terminals to the wells and divider nodes onto
+       ``vret``, which at code 31 had left 0.36 to 0.51 % of peak
+       (``doc/notes/diffline-tied-bodies.md``).
+     - Row line_closed_form at code 0 (0.071 to 0.122 % in the sign-off
+       run).

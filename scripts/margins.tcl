@@ -54,6 +54,19 @@ measure::run {
         measure::progress "read $count values for $corner from $path"
     }
 
+    # Refuse a corner at which vo was not held where the low rows assume
+    # An operating point on another branch (vo at a rail) would give margins
+    # of a state that no pulse reaches.
+    foreach corner $corners {
+        if {![dict exists $values $corner low_vo_v]} {
+            measure::fail "no low_vo_v for $corner"
+        }
+        set held [dict get $values $corner low_vo_v]
+        if {abs($held - 0.69) > 5e-3} {
+            measure::fail [format "vo is held at %.4g V, not 0.69 V, at %s" $held $corner]
+        }
+    }
+
     # Print the table and count the short margins
     puts "| device | role | corner | I_D (uA) | V_DS (V) | V_dsat (V) | margin (mV) |"
     puts "|---|---|---|---|---|---|---|"

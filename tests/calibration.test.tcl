@@ -33,9 +33,15 @@ proc search {fixed step args} {
     puts $channel ".endc"
     puts $channel ".end"
     close $channel
-    set log [exec ngspice -b $deck 2>@1]
+    set status 0
+    if {[catch {exec ngspice -b $deck 2>@1} log options_exec]} {
+        set status [lindex [dict get $options_exec -errorcode] end]
+    }
     if {[dict get $options log]} {
-        return $log
+        return [list $status $log]
+    }
+    if {$status != 0} {
+        error "ngspice ended with status $status"
     }
     set figures {}
     foreach name {tau_code decay_us} {
@@ -94,7 +100,31 @@ test calibration_off_keeps_the_code {
 test calibration_dead_transfer_fails {
     # With no AC drive the decay cannot be formed, and ngspice reports an
     # error, which voids a sign-off run
-    set log [search 3.05e6 0.2e6 drive "dc 0" log 1]
+    lassign [search 3.05e6 0.2e6 drive "dc 0" log 1] status log
     expect {[regexp -line {^Error} $log]} "a dead transfer gave no error"
     expect {![regexp -line {^decay_us = [-0-9.e+]+$} $log]} "a dead transfer printed a decay"
+}
+
+test calibration_decay_out_of_range_fails {
+    # A 1 kohm line on 1 pF decays in 1 ns at code 0 and 32 ns at code 31,
+    # as a transfer from an operating point on the wrong branch may. The
+    # search must end ngspice with an error and print no code.
+    lassign [search 1e3 1e3 log 1] status log
+    expect {$status == 1} "the search ended with status $status, not 1"
+    expect {[regexp -line {^Error: the transfer at code 16 gives no decay} $log]}\
+        "the first trial's missing decay was not reported"
+    expect {![regexp -line {^tau_code = } $log]} "a code was printed after the error"
+    # The same with the search off: the one measurement at the given code
+    lassign [search 1e3 1e3 calibrate 0 code 7 log 1] status log
+    expect {$status == 1} "the measurement at a given code ended with status $status"
+    expect {[regexp -line {^Error: the transfer at code 7 gives no decay} $log]}\
+        "the given code's missing decay was not reported"
+}
+
+test calibration_decay_above_range_fails {
+    # A 1 Gohm line on 1 pF decays in 1 ms: no code of a working macro
+    lassign [search 1e9 1e6 log 1] status log
+    expect {$status == 1} "the search ended with status $status, not 1"
+    expect {[regexp -line {^Error: the transfer at code 16 gives no decay} $log]}\
+        "a decay of 1 ms was not refused"
 }

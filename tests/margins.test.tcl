@@ -1,8 +1,9 @@
 # Margin table tests
 
 # Write an operating-point log
-# Every device gets 10 uA, V_DS 0.5 V and the given margin (default 100 mV).
-proc write_operating {path margins {skip {}}} {
+# Every device gets 10 uA, V_DS 0.5 V and the given margin (default 100 mV),
+# and vo is held at the given level (default 0.69 V) for the low rows.
+proc write_operating {path margins {skip {}} {held 0.69}} {
     set keys {core_m1 core_m2 core_m3 core_m4 core_m5 core_m6 core_m7 core_m8
               core_m9 core_m10 core_m11 bias_mp3 bias_mn3 bias_mp4 bias_mn4
               bias_mn5 bias_mn6 bias_mp5 bias_mp6 bias_mn7 low_m6 low_m7 low_m4}
@@ -18,6 +19,9 @@ proc write_operating {path margins {skip {}}} {
                 lappend lines [format "%s = %.6e" ${key}_$quantity $value]
             }
         }
+    }
+    if {"low_vo_v" ne $skip} {
+        lappend lines [format "low_vo_v = %.10e" $held]
     }
     set channel [open $path w]
     puts $channel "Circuit: * mitwell operating point"
@@ -71,4 +75,23 @@ test margins_garbled_value_fails {
 
 test margins_missing_file_fails {
     expect_failure [run_script margins --corner tt [scratch absent.log]] "the file is missing"
+}
+
+test margins_vo_off_its_level_fails {
+    # vo at the rail, as an operating point on the wrong branch gave at tt
+    write_operating [scratch tt.log] {}
+    write_operating [scratch fast.log] {} {} 3.298
+    expect_failure [run_script margins --corner tt [scratch tt.log] --corner fast [scratch fast.log]]\
+        "vo is held at 3.298 V, not 0.69 V, at fast"
+    write_operating [scratch fast.log] {} {} 0.68
+    expect_failure [run_script margins --corner fast [scratch fast.log] --corner tt [scratch tt.log]]\
+        "vo is held at 0.68 V, not 0.69 V, at fast"
+    write_operating [scratch fast.log] {} {} 0.6904
+    near [dict get [expect_figures [run_script margins --corner fast [scratch fast.log]]\
+        {short_margins}] short_margins] 0 0 short_margins
+}
+
+test margins_missing_held_vo_fails {
+    write_operating [scratch tt.log] {} low_vo_v
+    expect_failure [run_script margins --corner tt [scratch tt.log]] "no low_vo_v for tt"
 }

@@ -41,26 +41,28 @@ in `spice/mitwell.spice`. The model's figures come from the real-number model
 in Icarus, with its parameters from block decks at the same corner, and the
 logic's from the sequencer's RTL in Icarus and the OpenROAD flow. The run is
 `signoff run signoff/mitwell.toml` of 2026-12-23 on the sources of this
-release, as `.ci/run` calls it. It ends `SIGNOFF OPEN`, with the ENC row at
-the fast corner as its one open item.
+release, as `.ci/run` calls it. It ends `SIGNOFF PASS`, in 9.4 minutes on
+8 cores. The benches that depend on the time constant set the trim code
+themselves at each corner and sample, as you would at the part's operating
+point: 10 at tt, 1 at slow and 28 at fast.
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.875 | 1.721 | 2.048 | mV/fC |
-| discharge time constant (judged at tt) | 4.5 to 5.5 | 4.963 | 7.61 | 2.91 | us |
-| residual of the one-exponential fit | at most 1 | 0.047 | 0.074 | 0.017 | % of peak |
-| residual over 5 mismatch samples at tt | at most 1 | 0.055 | | | % of peak |
-| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.052 | 0.051 | 0.051 | % of full scale |
-| ENC at 5 pF, 1 us CR-RC | at most 400 | 340 | 296 | **415, open** | e rms |
-| ENC stretch (tt, gates nothing) | 300 | 340 | | | e rms |
-| phase margin at 0 pF | at least 60 | 71.5 | 72.3 | 70.7 | deg |
-| phase margin at 20 pF | at least 60 | 86.4 | 87.1 | 85.0 | deg |
-| settling after enable, 2 mV band | at most 50 | 15.2 | 15.1 | 16.2 | us |
-| power-down current, 85 C and 3.6 V | at most 100 | 7.1 | 5.0 | 18.9 | nA |
+| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.881 | 1.693 | 2.107 | mV/fC |
+| discharge time constant (judged at tt), calibrated | 4.5 to 5.5 | 5.004 | 5.000 | 5.017 | us |
+| residual of the one-exponential fit | at most 1 | 0.124 | 0.121 | 0.138 | % of peak |
+| residual over 5 mismatch samples at tt | at most 1 | 0.133 | | | % of peak |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.070 | 0.090 | 0.050 | % of full scale |
+| ENC at 5 pF, 1 us CR-RC | at most 400 | 366 | 346 | 377 | e rms |
+| ENC stretch (tt, gates nothing) | 300 | **366, missed** | | | e rms |
+| phase margin at 0 pF | at least 60 | 73.1 | 73.6 | 72.5 | deg |
+| phase margin at 20 pF | at least 60 | 86.6 | 87.3 | 85.1 | deg |
+| settling after enable, 2 mV band | at most 50 | 15.2 | 15.1 | 16.1 | us |
+| power-down current, 85 C and 3.6 V | at most 100 | 12.0 | 5.5 | 53.9 | nA |
 | active power (tt) | at most 1 | 0.541 | | | mW |
 | reference start-up | at most 10 | 3.0 | 3.1 | 1.9 | us |
-| model's charge gain against the transistors | at most 3 | 0.13 | 0.05 | 0.36 | % |
-| extracted discharge against one unsegmented line | at least 1 | 3.40 | 3.12 | 3.87 | % of peak |
+| model's charge gain against the transistors | at most 3 | 0.07 | 0.27 | 0.24 | % |
+| extracted discharge against one unsegmented line, code 0 | at least 1 | 2.85 | 2.46 | 3.33 | % of peak |
 | failed checks of the sequencer's testbench (model and RTL) | 0 | 0 | | | |
 | unknown sequencer outputs in the reset test | 0 | 0 | | | |
 | violations after detailed routing of the sequencer | 0 | 0 | | | |
@@ -71,19 +73,23 @@ The project's own rows of the same run:
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| open-loop gain at rest, Rf as load | at least 70 | 77.3 | 78.7 | 75.1 | dB |
-| vdd pin to `out` at 1 kHz | at most -40 | -46.2 | -46.7 | -44.7 | dB |
-| vdd pin to `out` at 100 kHz | at most -40 | -46.5 | -49.1 | -43.5 | dB |
-| vdd pin to `out` at 1 MHz | at most -40 | -44.3 | -45.2 | -42.4 | dB |
-| 50 mV vdd step through the 1 us CR-RC chain | at most 50 | 16.4 | 13.0 | 22.3 | e per mV |
-| residual at 20 pF, window from 1 us after the peak | at most 1 | 0.061 | 0.071 | 0.060 | % of peak |
-| settling after enable from a long power-down | at most 50 | 15.1 | 15.1 | 16.2 | us |
-| distance of `out` from its baseline after `ready` | at most 2 | 0.083 | 0.101 | 0.031 | mV |
-| the same over 5 mismatch samples at tt | at most 2 | 0.091 | | | mV |
-| start-up over 5 mismatch samples at tt | at most 10 | 3.4 | | | us |
-| settling over 5 mismatch samples at tt | at most 50 | 16.7 | | | us |
-| model's charge gain | 1.6 to 2.4 | 1.872 | 1.720 | 2.041 | mV/fC |
-| every rhigh body on `vret` against the closed-form line | at most 0.5 | 0.183 | 0.158 | 0.205 | % of peak |
+| time constant after calibration | 4.75 to 5.25 | 5.004 | 5.000 | 5.017 | us |
+| the same over 5 mismatch samples at tt | 4.75 to 5.25 | 5.033 to 5.043 | | | us |
+| residual at forced codes 24, 6 and 21 (tt) | at most 1 | 0.237 | | | % of peak |
+| ENC goal (stretch, gates nothing) | at most 380 | 366 | 346 | 377 | e rms |
+| open-loop gain at rest, Rf as load | at least 70 | 77.3 | 78.7 | 75.2 | dB |
+| vdd pin to `out` at 1 kHz | at most -40 | -46.5 | -46.6 | -44.9 | dB |
+| vdd pin to `out` at 100 kHz | at most -40 | -46.2 | -49.6 | -42.0 | dB |
+| vdd pin to `out` at 1 MHz | at most -40 | -44.3 | -45.1 | -42.4 | dB |
+| 50 mV vdd step through the 1 us CR-RC chain | at most 50 | 16.9 | 12.2 | 24.7 | e per mV |
+| residual at 20 pF, window from 1 us after the peak | at most 1 | 0.066 | 0.100 | 0.065 | % of peak |
+| settling after enable from a long power-down | at most 50 | 15.7 | 22.3 | 15.1 | us |
+| distance of `out` from its baseline after `ready` | at most 2 | 0.081 | 0.099 | 0.010 | mV |
+| the same over 5 mismatch samples at tt | at most 2 | 0.085 | | | mV |
+| start-up over 5 mismatch samples at tt | at most 10 | 3.1 | | | us |
+| settling over 5 mismatch samples at tt | at most 50 | 16.5 | | | us |
+| model's charge gain | 1.6 to 2.4 | 1.882 | 1.697 | 2.102 | mV/fC |
+| every rhigh body on `vret` against the closed-form line, code 0 | at most 0.5 | 0.071 | 0.122 | 0.099 | % of peak |
 
 The corners are tt (3.3 V, 27 C), slow (ss, rhigh and MIM at wcs, 3.0 V,
 -20 C, vddd 1.08 V) and fast (ff, bcs, 3.6 V, 85 C, vddd 1.32 V). The
@@ -92,26 +98,28 @@ and sums the currents into vdd, vddd, vref and vret. A mismatch row gives its
 worst sample. The logic rows run once, and the flow times its own slow and
 fast corners.
 
-The same run plants six faults and catches each one:
+The same run plants seven faults and catches each one:
 
 | fault | row that fails | figure |
 |---|---|---|
 | start-up device left open in the bias | startup | 38 us at every corner |
-| follower's n-well on `vdd` | gain | 1.22 to 1.53 mV/fC |
-| the same fault, seen by the model | model's charge gain (own row) | 1.21 to 1.51 mV/fC |
-| well straps tied to the `vret` end of the divider | distributed line | 0.11 to 0.13 % |
+| follower's n-well on `vdd` | gain | 1.20 to 1.57 mV/fC |
+| the same fault, seen by the model | model's charge gain (own row) | 1.20 to 1.56 mV/fC |
+| well straps tied to the `vret` end of the divider | distributed line | 0.07 to 0.11 % |
+| largest trim section's divider switch on the least significant bit | residual at forced codes | 6.08 % at code 24 |
 | sequencer releases the reset one cycle after enable | sequencer testbench | 397 failed checks |
 | sequencer's output register without a reset | reset test | 720 unknown samples |
 
 `signoff run signoff/fbnet.toml` catches the well-strap fault on the residual
 too (see below).
 
-The ENC row is missed at the fast corner, where the feedback network alone
-gives 340 e rms. It stands in `signoff/pending` after three recorded attempts
-(`doc/notes/enc-fast-corner.md`). The datasheet (`doc/datasheet.md`) has the
-other printed figures, the saturation margins, the supply rejection, the
-model's parameters, the distributed-line comparison, the sequencer, the
-crossings and the plots.
+The trim brought ENC at the fast corner from 415 to 377 e rms, because the
+calibrated line there is 11.2 Mohm instead of 6.6 Mohm
+(`doc/notes/enc-fast-corner.md`). `signoff/pending` is empty. The datasheet
+(`doc/datasheet.md`) has the other printed figures, the calibration and its
+procedure, the saturation margins, the supply rejection, the model's
+parameters, the distributed-line comparison, the sequencer, the crossings
+and the plots.
 
 ## Feedback network layout
 
@@ -207,7 +215,7 @@ is on the list in `signoff/pending`.
 | `make layout` | draws the feedback network into `build/layout/fbnet.gds` and prints its wells and area |
 | `make layout-plot` | renders the layout into `doc/plots/fbnet_layout.png` with ImageMagick |
 | `make plots` | redraws `doc/plots/*.png` from the last sign-off run |
-| `signoff run signoff/mitwell.toml` | every testbench at every corner, the mismatch samples, the model, the distributed-line comparison, the sequencer's testbench and flow, and the six planted faults |
+| `signoff run signoff/mitwell.toml` | every testbench at every corner, the mismatch samples, the model, the distributed-line comparison, the sequencer's testbench and flow, and the seven planted faults |
 | `signoff run signoff/fbnet.toml` | DRC, LVS and extraction of the drawn feedback network, its residual row at every corner and its planted fault |
 | `.ci/run` | installs what is missing, then `make test` and both sign-off runs |
 | `make -j4 crossings` | runs the testbenches once at the four crossing corners of `records/mitwell-records.toml`, outside CI |
@@ -218,9 +226,8 @@ is on the list in `signoff/pending`.
 | `make tolerance` | runs the pulse and linearity testbenches at tt and fast with the simulator's tolerances tightened tenfold |
 | `make flow` | runs the sequencer's OpenROAD flow into `build/flow` and prints its route and slack figures |
 
-`signoff run signoff/mitwell.toml` took 7.3 minutes on 8 cores (44 CPU
-minutes), of which the faults took 2 minutes, and `signoff/fbnet.toml` about
-1 minute.
+`signoff run signoff/mitwell.toml` took 9.4 minutes on 8 cores, of which
+the faults took 2.6 minutes, and `signoff/fbnet.toml` about 2 minutes.
 
 ## Layout of the project
 

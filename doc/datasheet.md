@@ -1,8 +1,9 @@
 # mitwell datasheet
 
 mitwell converts a detector charge into a voltage step at `out` that decays
-as a single exponential. The charge gain is about 1.9 mV/fC and the decay time
-constant 5 us at the typical corner. Unless a figure names another run, it
+as a single exponential. The charge gain is about 1.9 mV/fC, and the decay
+time constant is 5 us at every corner once the trim code `tau[4:0]` is set
+for the part's operating point (see Time-constant calibration). Unless a figure names another run, it
 comes from `signoff run signoff/mitwell.toml` of 2026-12-23, the run that the
 README's table gives. That run simulates the feedback network extracted from
 its layout (capacitance only) with the other five blocks as transistor
@@ -14,7 +15,7 @@ model say so.
 You drive `pd` and `rst` from the wake-up sequencer. After `en` rises the
 sequencer lowers `pd` within three clock cycles, releases the reset 150
 cycles (15 us) later and raises `ready` at 500 cycles (50 us). The output
-reaches its baseline within 2 mV some 15 to 17 us after enable, well before
+reaches its baseline within 2 mV some 15 to 23 us after enable, well before
 `ready`. A positive charge into `in` makes `out` fall, and the step
 decays back with Rf Cf.
 
@@ -22,20 +23,24 @@ decays back with Rf Cf.
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.875 | 1.721 | 2.048 | mV/fC |
-| decay time constant | 4.96 | 7.61 | 2.91 | us |
-| residual of the one-exponential fit | 0.047 | 0.074 | 0.017 | % of peak |
-| follower gain | 0.985 | 0.985 | 0.986 | |
+| trim code found by the testbench | 10 | 1 | 28 | |
+| charge gain, 0.1 pC into 5 pF | 1.881 | 1.693 | 2.107 | mV/fC |
+| decay time constant, calibrated | 5.004 | 5.000 | 5.017 | us |
+| residual of the one-exponential fit | 0.124 | 0.121 | 0.138 | % of peak |
+| follower gain | 0.991 | 0.986 | 0.994 | |
 | input offset from vref | 0.02 | 0.00 | 0.03 | mV |
-| settling after enable | 15.2 | 15.1 | 16.2 | us |
-| settling after enable, from a long power-down | 15.1 | 15.1 | 16.2 | us |
-| distance from the baseline once `ready` is high | 0.083 | 0.101 | 0.031 | mV |
+| settling after enable | 15.2 | 15.1 | 16.1 | us |
+| settling after enable, from a long power-down | 15.7 | 22.3 | 15.1 | us |
+| distance from the baseline once `ready` is high | 0.081 | 0.099 | 0.010 | mV |
 | reference start-up | 3.0 | 3.1 | 1.9 | us |
 
-The time constant follows the kit's rhigh corners and its temperature
-coefficient, so it is only held to the specification at tt. Over five
-mismatch samples at tt the input offset spans -0.99 to +0.67 mV, the residual
-0.036 to 0.055 %, start-up 2.8 to 3.4 us and settling 15.1 to 16.7 us.
+The pulse testbench sets the trim code itself at each corner and sample, as
+you would at the operating point, and the gain and the residual are taken at
+that code. The wake, start-up, power and power-down testbenches run at the
+default code 10. Over five mismatch samples at tt every sample chose code 10;
+the calibrated time constant spans 5.033 to 5.043 us, the input offset -2.19
+to +3.06 mV, the residual 0.115 to 0.133 %, start-up 2.90 to 3.09 us and
+settling 15.2 to 16.5 us.
 
 The pulse testbench starts from nodesets at the rest levels, and its
 measurement refuses a record in which `vo` or `in` is not at rest before the
@@ -61,8 +66,13 @@ the level shifters settle from the operating point. `en` rises at 5 us, `pd`
 falls three cycles later and the reset is released at 20 us. `ready` rises at
 55 us. A second run holds `pd` and `rst` high through the operating point,
 so that it starts from the state of a long power-down, with the core's
-floating nodes at their leakage levels. It settles as fast (row
-settle_asleep).
+floating nodes at their leakage levels (row settle_asleep). It runs in a
+testbench of its own with a 1 Tohm shunt on every node, because the
+solver left its operating point unsolved at fast without them
+(`doc/notes/extraction-solver.md`). At slow it settles in 22.3 us against
+15.1 us for the normal wake. At -20 C the shunts conduct more than the
+leakage that they stand beside, so they may set the floating nodes' levels
+there. That cause was not examined further.
 
 ## Ports
 
@@ -74,7 +84,7 @@ settle_asleep).
 | in | input | rests at vref | detector input, takes positive charge |
 | vref | input | 1.80 V | amplifier reference, draws no DC current |
 | vret | input | 1.80 V | divider return, on its own track from the same reference |
-| out | output | rests at 2.35 to 2.54 V | buffer output, falls by 1.7 to 2.0 mV/fC, drives 2 pF |
+| out | output | rests at 2.35 to 2.55 V | buffer output, falls by 1.7 to 2.0 mV/fC, drives 2 pF |
 | pd | input | 1.2 V logic | high powers the macro down |
 | rst | input | 1.2 V logic | high closes the reset switch |
 | tau[4:0] | input | 1.2 V logic, static | time-constant code, one step 1/16 of the line at code 0; 10 gives 5 us at tt |
@@ -82,6 +92,96 @@ settle_asleep).
 Connect `vref` and `vret` to the same reference on separate tracks, because
 `vret` carries the divider's current (a few uA) and `vref` none. The
 sequencer's ports are listed under Sequencer.
+
+## Time-constant calibration
+
+The discharge time constant is Rf Cf, and both follow the kit's corners:
+rhigh by about +-25 % and -2300 ppm/K, the MIM capacitor by about +-10 %.
+Untrimmed, the 10 Mohm line gave 2.9 us at fast and 7.6 us at slow. A
+shaper's pole-zero cancellation is set for one time constant, so the line
+carries a 5-bit trim, and the macro is used calibrated: at its operating
+point you set the code whose time constant lies nearest 5 us.
+
+The line is a fixed part of 32 rhigh pieces (6.24 Mohm at tt as extracted)
+and five trim sections of 32, 16, 8, 4 and 2 pieces at the `in` end, the
+largest nearest `in`. Bit k of `tau[4:0]` high puts the section of 2^(k+1)
+pieces in the line, so code n adds n/16 of the fixed part:
+
+    Rf(n) = Rf_fixed (1 + n/16),   n = 0 to 31
+
+One step is 6.25 % of the fixed part, which is the largest relative step,
+at code 0, so the nearest code lies within about 3 % of 5 us wherever the
+range reaches. The divider that drives the wells is trimmed by the same
+bits with the same ratios, so every well stays at the potential of its
+section's middle at every code. Each section sits over its own n-well with
+a PMOS bypass switch in that well. Five more level shifters take the bits
+to 3.3 V, on the reset gate's filtered rail. The code is static: set it
+before `en` rises, and don't move it during an acquisition window.
+
+![Decay against trim code](plots/tau_codes.png)
+
+`make tau-codes` measured the decay at every code at the three corners
+(2026-12-23, transistors with the extracted network, the same |H| measure
+as the calibration):
+
+| figure | tt | slow | fast | unit |
+|---|---|---|---|---|
+| decay at code 0 | 3.067 | 4.707 | 1.795 | us |
+| decay at code 31 | 9.103 | 13.926 | 5.365 | us |
+| code nearest 5 us | 10 | 1 | 28 | |
+| decay at that code | 4.997 | 4.999 | 5.019 | us |
+| mean step | 0.195 | 0.297 | 0.115 | us |
+| step from code 15 to 16 | 0.219 | 0.331 | 0.136 | us |
+
+The range reaches 5.9 % below 5 us at slow and 7.3 % above it at fast, so
+mismatch and temperature have room at both ends. The step from code 15 to
+16, where the largest section comes in for the four smaller ones, is 11 to
+18 % larger than the mean step. Every step is positive, so the decay rises
+with the code at every corner.
+
+The testbenches calibrate as a user would, and each does it for itself. At
+the operating point, with the macro awake and settled, the search tries the
+bits from the top: it sets the bit, measures the decay, and keeps the bit
+while the decay stays at or under 5 us. After the five bits it compares the
+decay of the code found with that of the next code up, and keeps the one
+nearer 5 us. That is six or seven measurements. The testbenches take the
+decay from the transfer from a detector current to `out`: with one pole at
+1/tau, |H(10 Hz)/H(f)|^2 = 1 + (2 pi f tau)^2, with f = 31.83 kHz. On the
+chip you can equally take it from the fitted decay of a test charge. Any
+measure serves if it is the same at every code. Calibrate again when the
+temperature moves by more than about 10 C, since rhigh moves τ by about
+2.3 % per 10 C, a third of a step.
+
+| figure | limit | tt | slow | fast | unit | source |
+|---|---|---|---|---|---|---|
+| code found by the pulse testbench | | 10 | 1 | 28 | | extracted |
+| calibrated time constant (row tau_calibrated) | 4.75 to 5.25 | 5.004 | 5.000 | 5.017 | us | extracted |
+| the same over 5 mismatch samples at tt | 4.75 to 5.25 | 5.033 to 5.043 | | | us | extracted |
+| Rf at the code found (model bench) | | 10.10 | 9.20 | 11.18 | Mohm | extracted |
+| ENC at the code found (row enc_goal, stretch) | at most 380 | 366 | 346 | 377 | e rms | extracted, .noise |
+
+The residual row holds at the calibrated code at every corner. A row of the
+project's own also runs the pulse testbench at tt at three forced codes, 24,
+6 and 21 (11000, 00110 and 10101), so that every pair of bits differs at
+least once. A bit wired to the wrong section would show as a residual there.
+
+| forced code | 24 | 6 | 21 | unit |
+|---|---|---|---|---|
+| residual (row residual_codes, at most 1) | 0.198 | 0.080 | 0.237 | % of peak |
+
+With the most significant section's divider switch driven by the least
+significant bit (a planted fault), the wells beyond that section sit at the
+wrong potential, and the residual at code 24 rises to 6.1 %, so the row
+fails.
+
+The trim cost the feedback network 9177 um2 of area: the drawn cell grew
+from 12474 to 21651 um2. At the fast corner it cut ENC from 415 to 377 e
+rms, because the calibrated line there is 11.2 Mohm instead of 6.6 Mohm.
+At tt and slow ENC rose, from 340 to 366 and from 296 to 346 e rms. A
+bypassed section stays in the network, and its own thermal noise still
+drives its body capacitance (`doc/notes/trim-bypassed-noise.md`).
+
+TAU_SWEEP_TEXT
 
 ## Results by corner
 
@@ -94,29 +194,33 @@ at that corner, and "logic" the sequencer's RTL in Icarus.
 
 | row | limit | tt | slow | fast | unit | source |
 |---|---|---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.875 | 1.721 | 2.048 | mV/fC | extracted |
-| decay time constant (judged at tt) | 4.5 to 5.5 | 4.963 | 7.61 | 2.91 | us | extracted |
-| residual of the one-exponential fit | at most 1 | 0.047 | 0.074 | 0.017 | % of peak | extracted |
-| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.052 | 0.051 | 0.051 | % of full scale | extracted |
-| ENC at 5 pF, 1 us CR-RC | at most 400 | 340 | 296 | **415, missed** | e rms | extracted, .noise |
-| phase margin at 0 pF | at least 60 | 71.5 | 72.3 | 70.7 | deg | extracted |
-| phase margin at 20 pF | at least 60 | 86.4 | 87.1 | 85.0 | deg | extracted |
-| settling after enable | at most 50 | 15.2 | 15.1 | 16.2 | us | extracted, sequencer co-simulated |
-| power-down current, 85 C and 3.6 V | at most 100 | 7.1 | 5.0 | 18.9 | nA | extracted |
+| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.881 | 1.693 | 2.107 | mV/fC | extracted |
+| decay time constant (judged at tt) | 4.5 to 5.5 | 5.004 | 5.000 | 5.017 | us | extracted, calibrated |
+| residual of the one-exponential fit | at most 1 | 0.124 | 0.121 | 0.138 | % of peak | extracted |
+| residual over 5 mismatch samples at tt | at most 1 | 0.133 | | | % of peak | extracted |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.070 | 0.090 | 0.050 | % of full scale | extracted |
+| ENC at 5 pF, 1 us CR-RC | at most 400 | 366 | 346 | 377 | e rms | extracted, .noise |
+| ENC stretch (tt, gates nothing) | 300 | 366 | | | e rms | extracted, .noise |
+| phase margin at 0 pF | at least 60 | 73.1 | 73.6 | 72.5 | deg | extracted |
+| phase margin at 20 pF | at least 60 | 86.6 | 87.3 | 85.1 | deg | extracted |
+| settling after enable | at most 50 | 15.2 | 15.1 | 16.1 | us | extracted, sequencer co-simulated |
+| power-down current, 85 C and 3.6 V | at most 100 | 12.0 | 5.5 | 53.9 | nA | extracted |
 | active power (tt) | at most 1 | 0.541 | | | mW | extracted |
 | reference start-up | at most 10 | 3.0 | 3.1 | 1.9 | us | extracted |
-| model against transistors, charge gain | at most 3 | 0.13 | 0.05 | 0.36 | % | model and extracted |
-| extracted discharge against one unsegmented line | at least 1 | 3.40 | 3.12 | 3.87 | % of peak | extracted |
+| model against transistors, charge gain | at most 3 | 0.07 | 0.27 | 0.24 | % | model and extracted |
+| extracted discharge against one unsegmented line, code 0 | at least 1 | 2.85 | 2.46 | 3.33 | % of peak | extracted |
 | sequencer testbench, failed checks | 0 | 0 | | | | logic and model |
 | reset test, unknown outputs | 0 | 0 | | | | logic |
 | routed sequencer, violations and worst slack | see Sequencer | | | | | OpenROAD |
 
-The ENC row at the fast corner is open, because the feedback network's own
-noise takes 340 e rms there (see Noise). The rows of the project's own are
-given in their sections: the open-loop gain at rest, the supply rejection,
-the residual at 20 pF, settling from a long power-down, the distance from
-the baseline after `ready`, the model's gain against the gain row's limits,
-and the wells-on-`vret` run against the closed form.
+Every row is met. The decay time constant is the calibrated one at every
+corner; the specification judges it at tt only. The rows of the project's
+own are given in their sections: the calibrated time constant, the residual
+at three trim codes and the ENC goal (Time-constant calibration), the
+open-loop gain at rest, the supply rejection, the residual at 20 pF,
+settling from a long power-down, the distance from the baseline after
+`ready`, the model's gain against the gain row's limits, and the
+wells-on-`vret` run against the closed form.
 
 ### Simulator tolerances
 
@@ -158,7 +262,7 @@ run on the schematics of this release.
 | node | tt | slow | fast | unit |
 |---|---|---|---|---|
 | in, vo at rest | 1.80 | 1.80 | 1.80 | V |
-| out at rest | 2.45 | 2.54 | 2.35 | V |
+| out at rest | 2.46 | 2.55 | 2.35 | V |
 | common source of the input pair | 2.37 | 2.48 | 2.25 | V |
 | fold nodes | 0.41 | 0.35 | 0.50 | V |
 | vbp | 2.42 | 2.07 | 2.78 | V |
@@ -185,9 +289,6 @@ schematic, because a drawn block keeps no device values. Every device at rest
 keeps at least 50 mV, and the cascode stays saturated at the bottom of the
 swing.
 
-read 109 values for tt from build/records/operating_tt.log
-read 109 values for slow from build/records/operating_slow.log
-read 109 values for fast from build/records/operating_fast.log
 | device | role | corner | I_D (uA) | V_DS (V) | V_dsat (V) | margin (mV) |
 |---|---|---|---|---|---|---|
 | core M1 | tail | tt | 109.41 | 0.927 | 0.192 | 735 |
@@ -251,8 +352,8 @@ read 109 values for fast from build/records/operating_fast.log
 | bias MN7 | vcp sink | slow | 0.69 | 1.594 | 0.291 | 1304 |
 | bias MN7 | vcp sink | fast | 1.22 | 2.038 | 0.411 | 1627 |
 | low M6 | folded cascode, vo 0.69 V | tt | 13.43 | 0.286 | 0.130 | 156 |
-| low M6 | folded cascode, vo 0.69 V | slow | 10.41 | 0.348 | 0.111 | 238 |
-| low M6 | folded cascode, vo 0.69 V | fast | 17.51 | 0.201 | 0.156 | 45 |
+| low M6 | folded cascode, vo 0.69 V | slow | 10.41 | 0.348 | 0.111 | 237 |
+| low M6 | folded cascode, vo 0.69 V | fast | 17.50 | 0.201 | 0.156 | 45 |
 | low M7 | folded cascode, vo 0.69 V | tt | 13.32 | 1.734 | 0.128 | 1606 |
 | low M7 | folded cascode, vo 0.69 V | slow | 10.33 | 1.487 | 0.109 | 1377 |
 | low M7 | folded cascode, vo 0.69 V | fast | 17.34 | 1.943 | 0.153 | 1790 |
@@ -266,17 +367,19 @@ reads only ports and top-level nodes.
 
 ## Linearity
 
-The peak output is measured at seven charges from 0.02 to 0.5 pC and compared
-with a fitted line.
+The linearity testbench calibrates the trim code, then measures the peak
+output at seven charges from 0.02 to 0.5 pC and compares it with a fitted
+line.
 
 ![Linearity](plots/linearity.png)
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| largest deviation from the line | 0.052 | 0.051 | 0.051 | % of full scale |
-| spread of the peak per unit charge | 0.22 | 0.25 | 0.19 | % |
-| swing of the output-side fold node | 67 | 62 | 73 | mV |
-| swing of the mirror-side fold node | 972 | 1122 | 781 | mV |
+| trim code found by the testbench | 10 | 1 | 28 | |
+| largest deviation from the line | 0.070 | 0.090 | 0.050 | % of full scale |
+| spread of the peak per unit charge | 0.19 | 0.26 | 0.12 | % |
+| swing of the output-side fold node | 66 | 61 | 73 | mV |
+| swing of the mirror-side fold node | 971 | 1117 | 781 | mV |
 
 A large charge turns off the mirror-side cascode. A clamp (M12 in the core)
 then holds the mirror-side fold node within 0.8 to 1.1 V of its rest level, so
@@ -310,7 +413,7 @@ detector's leakage under 30 nA, or reduce the largest charge.
 ## Stability
 
 The loop is opened at the core output and measured with combined voltage and
-current injection (loop testbench).
+current injection (loop testbench), at the default trim code 10.
 
 ![Loop gain](plots/loop.png)
 
@@ -318,20 +421,20 @@ current injection (loop testbench).
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| phase margin at 0 pF | 71.5 | 72.3 | 70.7 | deg |
-| phase margin at 5 pF | 84.3 | 84.7 | 83.6 | deg |
-| phase margin at 20 pF | 86.4 | 87.1 | 85.0 | deg |
-| crossover at 5 pF | 2.25 | 2.04 | 2.47 | MHz |
-| reset mode, margin at 5 pF | 59.8 | 60.6 | 58.2 | deg |
-| reset mode, margin at 20 pF | 73.6 | 73.8 | 72.7 | deg |
-| open-loop gain at rest, Rf as load (row, at least 70) | 77.3 | 78.7 | 75.1 | dB |
-| open-loop gain at vo = 0.65 V | 73.7 | 76.1 | 65.7 | dB |
+| phase margin at 0 pF | 73.1 | 73.6 | 72.5 | deg |
+| phase margin at 5 pF | 85.0 | 85.3 | 84.5 | deg |
+| phase margin at 20 pF | 86.6 | 87.3 | 85.1 | deg |
+| crossover at 5 pF | 2.22 | 2.02 | 2.42 | MHz |
+| reset mode, margin at 5 pF | 60.0 | 60.7 | 58.4 | deg |
+| reset mode, margin at 20 pF | 73.7 | 73.9 | 72.8 | deg |
+| open-loop gain at rest, Rf as load (row, at least 70) | 77.3 | 78.7 | 75.2 | dB |
+| open-loop gain at vo = 0.65 V | 73.8 | 76.2 | 65.5 | dB |
 
 The open-loop gain is `vo` over the input difference at 10 Hz, with the
 loop closed through the feedback network and driven by a detector current,
 so it reads only ports and top-level nodes and stays valid once the core is
 drawn. At `vo` = 0.65 V, below the lowest `vo` of a 0.5 pC pulse at any
-corner, the gain falls to 66 dB at fast, where the sinks lose part of their
+corner, the gain falls to 65.5 dB at fast, where the sinks lose part of their
 margin. The linearity row holds at every corner.
 
 ## Noise
@@ -339,43 +442,46 @@ margin. The linearity row holds at every corner.
 ENC is computed for the chain that you build behind the macro. The noise
 testbench places a pole-zero-cancelled 1 us CR-RC shaper behind `out`
 (`benches/shaper.inc`, controlled sources and capacitors, so it adds no noise
-and does not load the output). It first finds the macro's decay from |H| of
-the transfer at 10 Hz and 31.83 kHz and sets the shaper's zero on it. ENC is
+and does not load the output). It first calibrates the trim code (see
+Time-constant calibration), then takes the macro's decay at that code from
+|H| of the transfer at 10 Hz and 31.83 kHz and sets the shaper's zero on it. ENC is
 then the `.noise` output at the shaper, integrated from 1 Hz to 100 MHz, over
 the chain's peak per electron from a transient of 0.1 pC through the same
 chain. Ending the sweep at 1 GHz moves the figure by less than 0.001 %
 (`doc/notes/enc-shaper-circuit.md`).
 
 The plot shows the shaped output noise density over the chain's peak per
-electron, so the square of each curve integrates to the square of ENC. About
-95 % of the noise power lies between 1 kHz and 1 MHz at tt and at fast, and
-the band below 1 kHz carries 1 % at tt and 1.5 % at fast.
+electron, so the square of each curve integrates to the square of ENC.
 
 ![Weighted output noise](plots/noise.png)
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| feedback network (Rf, divider, Cf) | 259 | 209 | 340 |
-| input pair | 185 | 177 | 195 |
-| current sinks | 98 | 93 | 102 |
-| bias, vbp (reference core, start-up and filter) | 34 | 23 | 56 |
-| cascode mirror | 45 | 44 | 47 |
+| trim code | 10 | 1 | 28 |
+| feedback network (Rf with its trim, divider, Cf) | 288 | 266 | 294 |
+| input pair | 190 | 185 | 196 |
+| current sinks | 100 | 98 | 103 |
+| bias, vbp (reference core, start-up and filter) | 33 | 31 | 41 |
+| cascode mirror | 46 | 46 | 47 |
 | bias, vcn | 19 | 13 | 27 |
 | bias, vbn | 11 | 8 | 16 |
-| follower | 30 | 32 | 31 |
+| follower | 29 | 32 | 27 |
 | folded cascodes | 10 | 9 | 11 |
-| tail source | 17 | 15 | 18 |
-| reset gate, its rail filter and the level shifters | 2 | 2 | 14 |
+| tail source | 16 | 15 | 18 |
+| reset gate, its rail filter and the level shifters | 2 | 1 | 14 |
 | reference sources | 7 | 7 | 8 |
-| total | 340 | 296 | 415 |
+| total | 366 | 346 | 377 |
 
 All values are e rms at 5 pF. The feedback network's share is the total less
-every named block, because its extracted netlist is flat. The total misses
-the specification's 400 e rms at the fast corner, where the resistor's own
-noise, hot and at its low resistance corner, takes 340 e rms. See
-`doc/notes/enc-fast-corner.md`. The input-referred noise under an ideal CR-RC
-weighting, which does not converge with the sweep's end, is printed beside
-it as `enc_input_referred_e` (358, 318 and 428 e rms).
+every named block, because its extracted netlist is flat. Before the trim
+the network took 259, 209 and 340 e rms, and the total was 340, 296 and
+415 e rms, over the specification's 400 at fast. The calibrated line at fast
+is now 11.2 Mohm instead of 6.6 Mohm, which brings its share down to 294 e
+rms. At tt and slow the share rose although the line in use is as long as
+before, because the bypassed sections still add their noise
+(`doc/notes/trim-bypassed-noise.md`). The input-referred noise under an
+ideal CR-RC weighting, which does not converge with the sweep's end, is
+printed beside it as `enc_input_referred_e` (383, 367 and 391 e rms).
 
 ### Reference noise
 
@@ -387,18 +493,7 @@ pin (`signoff sim records/mitwell-records.toml noise_vref --corner C
 --at vref_noise=0,1e-9,2e-9,5e-9`, extracted network, sources of this
 release) gives:
 
-| noise on vref | ENC at tt | ENC at fast | unit |
-|---|---|---|---|
-| none | 340 | 415 | e rms |
-| 1 nV/rtHz | 342 | 416 | e rms |
-| 2 nV/rtHz | 347 | 421 | e rms |
-| 5 nV/rtHz | 382 | 449 | e rms |
-
-The reference's noise adds in quadrature at 34.5 e rms per nV/rtHz at both
-corners. Keep
-the reference's noise density on `vref` under 0.5 nV/rtHz from 1 kHz to
-1 MHz, which adds 17 e rms in quadrature, under 0.5 e rms at tt. At the fast
-corner every added nV/rtHz widens the miss of the 400 e rms row.
+VREF_NOISE_TABLE
 
 ## Supply rejection
 
@@ -414,7 +509,8 @@ follower's current source hold their gate to vdd through 12.8 pF of
 decoupling on vbp, and the vbp track runs over a vdd shield, so their
 currents do not follow the ripple.
 
-The psrr testbench measures the transfer from the vdd pin to `out`, and
+The psrr testbench calibrates the trim code, then measures the transfer
+from the vdd pin to `out`, and
 passes a 50 mV vdd step through the same 1 us CR-RC chain as the ENC. The
 step's peak over the chain's peak per electron gives the charge that a user
 would see, in electrons per mV of step.
@@ -423,16 +519,19 @@ would see, in electrons per mV of step.
 
 | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| vdd pin to `out`, 1 kHz | at most -40 | -46.2 | -46.7 | -44.7 | dB |
-| vdd pin to `out`, 100 kHz | at most -40 | -46.5 | -49.1 | -43.5 | dB |
-| vdd pin to `out`, 1 MHz | at most -40 | -44.3 | -45.2 | -42.4 | dB |
-| 50 mV vdd step through the chain | at most 50 | 16.4 | 13.0 | 22.3 | e per mV |
+| trim code | | 10 | 1 | 28 | |
+| vdd pin to `out`, 1 kHz | at most -40 | -46.5 | -46.6 | -44.9 | dB |
+| vdd pin to `out`, 100 kHz | at most -40 | -46.2 | -49.6 | -42.0 | dB |
+| vdd pin to `out`, 1 MHz | at most -40 | -44.3 | -45.1 | -42.4 | dB |
+| 50 mV vdd step through the chain | at most 50 | 16.9 | 12.2 | 24.7 | e per mV |
 
 Before the filtered rail the transfer was about -20 dB from 100 kHz to
 1 MHz and the step 320 e per mV. The limits are rows of the project's own,
 at the three frequencies. Between 3 and 10 MHz, above the loop's crossover,
 the transfer rises to about -39 dB at the fast corner, where the shaper's
-weighting is already small.
+weighting is already small. The five trim level shifters run from the same
+filtered rail, because an off bypass switch's gate sits at its shifter's
+high rail and couples onto the line and the wells.
 
 ## Power-down
 
@@ -443,11 +542,17 @@ after the level shifters have switched, at 85 C and 3.6 V.
 
 | pin | tt | slow | fast | unit |
 |---|---|---|---|---|
-| vdd | 0.82 | 0.48 | 2.05 | nA |
-| vddd | 1.82 | 0.17 | 12.18 | nA |
-| vref | 2.14 | 2.11 | 2.15 | nA |
-| vret | 2.32 | 2.21 | 2.55 | nA |
-| sum of magnitudes | 7.1 | 5.0 | 18.9 | nA |
+| vdd | 1.12 | 0.55 | 4.68 | nA |
+| vddd | 6.44 | 0.62 | 43.31 | nA |
+| vref | 2.14 | 2.11 | 2.16 | nA |
+| vret | 2.32 | 2.21 | 3.75 | nA |
+| sum of magnitudes (row powerdown, at most 100) | 12.0 | 5.5 | 53.9 | nA |
+
+The testbench runs at the default code 10, with the `tau` inputs static at
+vddd or vss. The current into vddd is the leakage of the level shifters'
+input stages. The five trim shifters added to the reset and power-down
+shifters raised it from 12.2 to 43.3 nA at fast, and the sum from 18.9 to
+53.9 nA.
 
 ## Real-number model
 
@@ -477,17 +582,20 @@ testbench in ngspice, and measures both with the pulse measurement.
 
 | parameter or figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| RF | 9.999 | 13.905 | 6.554 | Mohm |
+| TAU_CODE, from the macro's own calibration | 10 | 1 | 28 | |
+| RF_FIXED, the line at code 0 | 6.237 | 8.659 | 4.102 | Mohm |
+| RF_STEP, (RF at code 31 - RF_FIXED) / 31 | 0.3859 | 0.5371 | 0.2526 | Mohm |
+| RF = RF_FIXED + TAU_CODE RF_STEP | 10.096 | 9.196 | 11.175 | Mohm |
 | CF, with the open reset gate | 0.5014 | 0.5510 | 0.4518 | pF |
 | GM | 1.141 | 1.030 | 1.257 | mS |
 | GO | 0.056 | 0.048 | 0.067 | uS |
 | C_IN | 1.044 | 1.009 | 1.089 | pF |
 | C_LOAD | 5.50 | 6.04 | 4.96 | pF |
-| A_BUF | 0.9860 | 0.9850 | 0.9863 | |
-| OFFSET | 0.653 | 0.744 | 0.547 | V |
-| charge gain of the model | 1.872 | 1.720 | 2.041 | mV/fC |
-| charge gain of the transistors | 1.875 | 1.721 | 2.048 | mV/fC |
-| difference (row model_gain, at most 3) | 0.13 | 0.05 | 0.36 | % |
+| A_BUF | 0.9911 | 0.9859 | 0.9944 | |
+| OFFSET | 0.656 | 0.745 | 0.552 | V |
+| charge gain of the model | 1.882 | 1.697 | 2.102 | mV/fC |
+| charge gain of the transistors | 1.881 | 1.693 | 2.107 | mV/fC |
+| difference (row model_gain, at most 3) | 0.07 | 0.27 | 0.24 | % |
 
 A row of the project's own holds the model's gain to the gain row's limits
 (1.6 to 2.4 mV/fC). With the follower's n-well tied to `vdd` (a planted
@@ -576,10 +684,21 @@ the 0.1 ns margin to which the flow repairs hold. The flow and its timing took
 ## Feedback network
 
 The drawn network passes DRC and LVS in `signoff run signoff/fbnet.toml`, and
-its extraction is what every figure here simulates. With the well straps tied
-to the `vret` end of the divider (the planted layout fault), the wells stand
-still, the resistor acts as one unsegmented line, and the residual rises to
-1.9 to 3.1 % of peak.
+its extraction is what every figure here simulates. The run of 2026-12-23
+gives:
+
+| check | result | tt | slow | fast |
+|---|---|---|---|---|
+| DRC, kit deck | no violation | | | |
+| LVS | 199 devices and 10 ports match | | | |
+| extracted wiring | 1074 fF | | | |
+| trim code found by the pulse testbench | | 10 | 1 | 28 |
+| residual of the one-exponential fit (at most 1 %) | pass | 0.125 % | 0.121 % | 0.136 % |
+
+The cell is 169.7 by 127.6 um (21651 um2). With the well straps tied to the
+`vret` end of the divider (the planted layout fault), the wells stand still,
+the resistor acts as one unsegmented line, and the residual rises to 1.2 to
+11.2 % of peak over the three corners.
 
 The kit's Magic deck extracts no n-well junction capacitance. `make wells`
 ran the pulse testbench once on the schematic with the kit's n-well junction
@@ -623,7 +742,16 @@ finite gain and rise: at tt it is 2.023, 1.875, 1.828 and 1.755 mV/fC at 0,
 
 ## Distributed-line comparison
 
-The `diffline` testbench shows what the segmented wells buy. It compares the
+The `diffline` testbench shows what the segmented wells buy. It runs at
+trim code 0, where every section is bypassed and the line in use is the
+fixed part of 32 pieces, uniform from end to end. The bypassed sections and
+their switches then all sit at `in`, so in the run with the bodies tied to
+`vret` they load `in` and not the line. At a code in between, a bypassed
+section's body would hang lumped in the middle of the line, and the closed
+form of a uniform line would no longer hold. That run also moves the
+extracted coupling between the rhigh terminals and the wells and divider
+nodes onto `vret` (`doc/notes/diffline-tied-bodies.md`). The testbench
+compares the
 discharge of the macro with the extracted network against the closed form of
 one unsegmented resistor of the same R and stray, over the pulse testbench's
 fit window (from 0.3 us after the peak over five fitted time constants). It
@@ -638,19 +766,19 @@ you can run one corner with
 
 | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| R (`r_mohm`) | | 9.999 | 13.905 | 6.554 | Mohm |
-| stray (`stray_pf`) | | 0.3074 | 0.3073 | 0.3073 | pF |
-| Cf (`cf_pf`) | | 0.5014 | 0.5510 | 0.4518 | pF |
-| slow time constant of the line, ideal amplifier (`line_tau_us`) | | 4.457 | 6.894 | 2.592 | us |
-| the same in the two-pole form (`two_pole_tau_us`) | | 4.434 | 6.867 | 2.575 | us |
-| extracted network against the line (`difference_pct`, row distributed_line) | at least 1 | 3.40 | 3.12 | 3.87 | % of peak |
-| wells on `vret` against the line (`closed_form_gap_pct`, row line_closed_form) | at most 0.5 | 0.183 | 0.158 | 0.205 | % of peak |
-| wells on `vret` against the two-pole form (`two_pole_gap_pct`) | | 1.14 | 1.02 | 1.20 | % of peak |
+| R at code 0 (`r_mohm`) | | 6.237 | 8.659 | 4.102 | Mohm |
+| stray (`stray_pf`) | | 0.2019 | 0.2005 | 0.2046 | pF |
+| Cf (`cf_pf`) | | 0.5015 | 0.5511 | 0.4519 | pF |
+| slow time constant of the line, ideal amplifier (`line_tau_us`) | | 2.907 | 4.469 | 1.705 | us |
+| the same in the two-pole form (`two_pole_tau_us`) | | 2.902 | 4.462 | 1.701 | us |
+| extracted network against the line (`difference_pct`, row distributed_line) | at least 1 | 2.85 | 2.46 | 3.33 | % of peak |
+| wells on `vret` against the line (`closed_form_gap_pct`, row line_closed_form) | at most 0.5 | 0.071 | 0.122 | 0.099 | % of peak |
+| wells on `vret` against the two-pole form (`two_pole_gap_pct`) | | 0.48 | 0.50 | 0.38 | % of peak |
 
-A corner takes 32 to 49 s of CPU on one thread. With the planted layout fault
-(the well straps on the `vret` end of the divider) the extracted discharge
-follows the line, and `difference_pct` falls to 0.11 to 0.13 % at the three
-corners of the sign-off run, so the row fails as it must.
+With the planted layout fault (the well straps on the `vret` end of the
+divider) the extracted discharge follows the line, and `difference_pct`
+falls to 0.07 to 0.11 % at the three corners of the sign-off run, so the
+row fails as it must.
 
 ### How the figures are taken
 
@@ -660,13 +788,14 @@ the slope of the current into `in` as `vo` steps 10 mV either side of it.
 With `out` and `vret` both held, every well is an AC ground, and the transfer
 admittance from `vo` to `in` is jwCf + (1/R) theta/sinh(theta), with
 theta = sqrt(jwRC). Its imaginary part over w is Cf - C/6 at 10 Hz and Cf at
-10 MHz. The stray comes out at 0.307 pF at every corner.
+10 MHz. At code 0 the stray comes out at 0.200 to 0.205 pF.
 
 The closed form is the charge amplifier of the first reference's Section III
 with the line's exact admittance. The macro's own amplifier is not ideal,
 though. Its finite gain-bandwidth shortens every decay by about 1 % and
-slows the line's fast terms, which on their own would leave about 0.8 % of
-peak between the wells-on-`vret` run and the ideal-amplifier closed form.
+slows the line's fast terms, which on their own left about 0.8 % of peak
+between the wells-on-`vret` run and the ideal-amplifier closed form on the
+untrimmed 10 Mohm line (`doc/notes/diffline-closed-form.md`).
 The testbench therefore runs a reference discharge of the macro with `fbnet`
 replaced by an ideal R and Cf of the measured values (and a resistor for the
 divider), and takes its transfers Hvo and Hout from the detector current to
@@ -680,15 +809,15 @@ discharge in the macro.
 One least-squares scale factor over the window takes that prediction onto
 each run, with the baseline from the rest level before the charge. The
 follower's gain and the loop's static error then drop out, and the scale
-factor stays within 0.2 % of 1 for the wells-on-`vret` run. Each gap is the
+factor stays within 0.5 % of 1 for the wells-on-`vret` run. Each gap is the
 largest distance between the run and the scaled prediction over the window,
 in % of the run's own peak.
 
 The two-pole form (the zero at 6/(RC) and the poles
 -3/(RC) [1 +- sqrt(1 - 2C/(3Cf))]) truncates the line's admittance to
-1/(R (1 + sRC/6)). Its slow pole is within 0.7 % of the line's, but its
-single fast pole stands for a series of faster ones, and it misses the line
-by about 1 % of peak early in the window. It is printed for reference and
+1/(R (1 + sRC/6)). Its slow pole is within 0.3 % of the line's at code 0,
+but its single fast pole stands for a series of faster ones, and it misses
+the line by 0.4 to 0.5 % of peak early in the window. It is printed for reference and
 holds no row. See `doc/notes/diffline-closed-form.md`.
 
 ## Crossings
@@ -751,15 +880,16 @@ gate oxide. No row depends on it.
 
 ## Limits of this release
 
-ENC at the fast corner is 415 e rms against the specification's 400 e rms.
-Three recorded attempts and the analysis in `doc/notes/enc-fast-corner.md`
-show it out of reach while the feedback network alone gives 340 e rms there,
-so the row stays open in `signoff/pending` with that figure. Every other row
-of the specification and every row of the project's own is met in the
-sign-off run, and its six planted faults are caught.
+Every row of the specification and every row of the project's own is met
+in the sign-off run, and its seven planted faults are caught. The ENC
+stretch row (300 e rms at tt) is missed at 366 e rms; it gates nothing.
 
-The time constant follows the kit's rhigh and MIM corners (2.9 us at fast,
-7.6 us at slow), so a shaper's pole-zero cancellation must be set for each
-part. The startup testbench reads the reference's device current and the
-linearity testbench saves the fold nodes, so both must move to labelled
-nodes before the bias and the core are drawn.
+The time constant is 5 us only at the calibrated code: the part must be
+calibrated at its operating point, and again when its temperature moves by
+more than about 10 C. The default code 10 gives 5 us at tt only.
+
+The power-down current at fast is 53.9 nA, of which 43 nA flows into vddd,
+which feeds only the seven level shifters. The startup testbench reads the
+reference's device current and the linearity testbench saves the fold
+nodes, so both must move to labelled nodes before the bias and the core are
+drawn.

@@ -41,3 +41,9 @@ at tt, slow and fast. The sinks rose from 79 to 102 e rms at fast and the
 bias terms fell (vbp 81 to 56, vcn 49 to 27, vbn 43 to 16 e rms). The
 feedback network is still 340 e rms there, so the conclusion stands and the
 best figure is now 415 e rms.
+
+With the 5-bit trim of the feedback line the row is met. The calibrated code
+at fast (28) uses 11.2 Mohm of line instead of 6.6 Mohm, the network's share
+falls from 340 to 294 e rms, and the sign-off run named in the README reads
+366, 346 and 377 e rms at tt, slow and fast. The row left
+`signoff/pending`.
