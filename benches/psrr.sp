@@ -14,7 +14,7 @@
 * Without it KLU met a singular matrix in gmin stepping at ff with bcs
 * passives below 30 C, and the transient operating point that followed gave
 * a transfer with no decay (doc/notes/calibration-op.md). The shunts leak
-* about 2 pA a node, under 2 mV of vo across the line.
+* about 2 pA a node, which raises vo at rest by 2 to 4 mV.
 .options rshunt=1e12
 
 .param cdet=5p charge=0.1p supply_step=50m shaper_decay=5u tau_code=10 calibrate=1

@@ -375,8 +375,10 @@ its parts. Every fix below is built.
      - 5 bits: a fixed part of 32 pieces (6.2 Mohm at tt) and sections of
        32, 16, 8, 4 and 2 pieces, so a code step is 1/16 of the fixed
        part and the range spans 2.94 to 1. The corners calibrate to codes
-       10 (tt), 1 (slow) and 28 (fast), with about 6 % of range left at
-       each end.
+       10 (tt), 1 (slow) and 28 (fast); code 0 at slow lies 5.9 % under
+       5 us and code 31 at fast 7.3 % over it (``make tau-codes``). The
+       calibration search ends the run with an error on a trial with no
+       decay (``doc/notes/calibration-op.md``).
      - Rows tau_calibrated and tau_calibrated_mismatch. ``make tau-codes``
        and ``make tau-sweep`` (recorded in the datasheet).
    * - R38

@@ -115,7 +115,13 @@ too (see below).
 
 The trim brought ENC at the fast corner from 415 to 377 e rms, because the
 calibrated line there is 11.2 Mohm instead of 6.6 Mohm
-(`doc/notes/enc-fast-corner.md`). `signoff/pending` is empty. The datasheet
+(`doc/notes/enc-fast-corner.md`).
+
+One figure outside the sign-off is not met: with the kit's n-well junction
+model on each well, which the kit's extraction deck leaves out, the
+residual on the schematic reaches 1.72 % at fast against the 1 % limit
+(`make wells`). It stands in `signoff/pending` as `well_junction_residual`
+(`doc/notes/well-junction-residual.md`). The datasheet
 (`doc/datasheet.md`) has the other printed figures, the calibration and its
 procedure, the saturation margins, the supply rejection, the model's
 parameters, the distributed-line comparison, the sequencer, the crossings
@@ -151,8 +157,8 @@ fast). The run of 2026-12-23 ends `SIGNOFF PASS`.
 |---|---|---|---|---|
 | DRC, kit deck | no violation | | | |
 | LVS | 199 devices and 10 ports match | | | |
-| residual of the one-exponential fit (at most 1%) | pass | 0.125% | 0.121% | 0.135% |
-| residual with the well straps on `vret` (planted fault) | caught, 1.2 to 11% over the corners | | | |
+| residual of the one-exponential fit (at most 1%) | pass | 0.116% | 0.121% | 0.138% |
+| residual with the well straps on `vret` (planted fault) | caught, 1.2 to 11.2% over the corners | | | |
 
 The cell is 169.7 by 127.6 um (21651 um2), with 1074 fF of extracted wiring.
 

@@ -46,8 +46,9 @@ The pulse testbench starts from nodesets at the rest levels, and its
 measurement refuses a record in which `vo` or `in` is not at rest before the
 charge. At the slow corner over five mismatch samples
 (`signoff sim signoff/mitwell.toml pulse --corner slow --samples 5`, extracted
-network) every sample ran, with a residual of 0.080 to 0.098 % and an input
-offset of -0.70 to +1.53 mV.
+network, 2026-12-23) every sample ran and chose code 1, with a calibrated
+time constant of 5.033 to 5.042 us, a residual of 0.119 to 0.126 % and an
+input offset of -1.88 to +2.67 mV.
 
 The reset gate carries half-size dummies on `in`, driven in antiphase, which
 cancel its channel charge when the reset is released. The output step at
@@ -149,8 +150,8 @@ decay from the transfer from a detector current to `out`: with one pole at
 1/tau, |H(10 Hz)/H(f)|^2 = 1 + (2 pi f tau)^2, with f = 31.83 kHz. On the
 chip you can equally take it from the fitted decay of a test charge. Any
 measure serves if it is the same at every code. Calibrate again when the
-temperature moves by more than about 10 C, since rhigh moves τ by about
-2.3 % per 10 C, a third of a step.
+temperature moves by more than about 10 C: the sweep below moves the code
+by one step in 10 to 20 C.
 
 | figure | limit | tt | slow | fast | unit | source |
 |---|---|---|---|---|---|---|
@@ -181,7 +182,24 @@ At tt and slow ENC rose, from 340 to 366 and from 296 to 346 e rms. A
 bypassed section stays in the network, and its own thermal noise still
 drives its body capacitance (`doc/notes/trim-bypassed-noise.md`).
 
-TAU_SWEEP_TEXT
+`make tau-sweep` ran the calibrated pulse testbench from -20 to 85 C at the
+slow corner's process (ss, wcs passives, 3.0 V) and the fast corner's (ff,
+bcs passives, 3.6 V), each run calibrating at its own temperature (2026-12-23,
+transistors with the extracted network):
+
+| temperature | -20 | 0 | 27 | 50 | 85 | C |
+|---|---|---|---|---|---|---|
+| slow: code found | 1 | 2 | 3 | 4 | 6 | |
+| slow: time constant | 5.000 | 5.059 | 5.017 | 5.008 | 5.073 | us |
+| slow: residual | 0.121 | 0.126 | 0.109 | 0.144 | 0.108 | % of peak |
+| fast: code found | 18 | 20 | 22 | 24 | 28 | |
+| fast: time constant | 4.963 | 5.017 | 4.973 | 4.957 | 5.017 | us |
+| fast: residual | 0.192 | 0.145 | 0.063 | 0.044 | 0.138 | % of peak |
+
+The calibrated time constant stays within 1.5 % of 5 us over the whole
+range at both corners, and the code moves by 5 at slow and by 10 at fast
+over the 105 C. A part calibrated at one temperature drifts by about one
+code step in 20 C at slow and in 10 C at fast.
 
 ## Results by corner
 
@@ -230,28 +248,42 @@ peak from a run with a 1 ns step and its decay from a 60 us record with a
 step the peak sat 0.18 % deeper than with 1 ns at any reltol. `make
 tolerance` runs both testbenches at tt and fast once more with reltol and
 every step tightened tenfold (`tighten = 10`), extracted network, sources of
-this release:
+this release (2026-12-23); the calibration search runs in both:
 
 | figure | corner | as signed off | tightened | unit |
 |---|---|---|---|---|
-| charge gain | tt | 1.8745 | 1.8745 | mV/fC |
-| charge gain | fast | 2.0480 | 2.0480 | mV/fC |
-| decay time constant | tt | 4.9633 | 4.9633 | us |
-| residual | tt | 0.0467 | 0.0468 | % of peak |
-| residual | fast | 0.0175 | 0.0187 | % of peak |
-| residual at 20 pF, from 1 us | tt | 0.0610 | 0.0604 | % of peak |
-| residual at 20 pF, from 1 us | fast | 0.0605 | 0.0605 | % of peak |
-| linearity | tt | 0.05164 | 0.05167 | % of full scale |
-| linearity | fast | 0.05139 | 0.05145 | % of full scale |
+| charge gain | tt | 1.8806 | 1.8806 | mV/fC |
+| charge gain | fast | 2.1074 | 2.1073 | mV/fC |
+| calibrated time constant | tt | 5.0036 | 5.0036 | us |
+| calibrated time constant | fast | 5.0169 | 5.0169 | us |
+| residual | tt | 0.1241 | 0.1234 | % of peak |
+| residual | fast | 0.1379 | 0.1372 | % of peak |
+| residual at 20 pF, from 1 us | tt | 0.0659 | 0.0664 | % of peak |
+| residual at 20 pF, from 1 us | fast | 0.0648 | 0.0649 | % of peak |
+| residual at code 24, 6, 21, worst | tt | 0.2372 | 0.2377 | % of peak |
+| linearity | tt | 0.06985 | 0.06988 | % of full scale |
+| linearity | fast | 0.05025 | 0.05031 | % of full scale |
 
-Each figure moves by far less than its limit's margin. The other new
-figures were checked by hand runs of their generated decks: the noise deck at
-fast with reltol 1e-5 and a 0.5 ns step moved ENC by 0.001 %
-(`doc/notes/enc-shaper-circuit.md`), the psrr deck at tt with reltol 1e-5
-and a 1 ns step moved the step figure by 0.14 % and the transfer by under
-0.001 dB (both on the design before the vbp decoupling grew), and the loop
-deck of this release at tt with reltol, abstol and vntol tightened tenfold
-gave the same margins and gains to the printed digits.
+The other testbenches have no tolerance parameter, so their generated decks
+from the sign-off run were run once more by hand, with reltol 1e-5 and the
+step and the largest step of each transient divided by ten (the same deck
+otherwise, same corner, same code):
+
+| testbench | corner | figure | as signed off | tightened | unit |
+|---|---|---|---|---|---|
+| noise | fast | ENC | 376.802 | 376.806 | e rms |
+| psrr | fast | vdd to `out` at 1 kHz, 100 kHz, 1 MHz | -44.898, -42.040, -42.372 | -44.898, -42.040, -42.372 | dB |
+| psrr | fast | 50 mV vdd step | 24.680 | 24.713 | e per mV |
+| loop | tt | phase margin at 0 and 20 pF | 73.057, 86.591 | 73.057, 86.591 | deg |
+| wake | fast | settling after enable | 16.132 | 16.156 | us |
+| wake_asleep | slow | settling from a long power-down | 22.328 | 22.309 | us |
+| powerdown | fast | current into vddd | 43.306 | 43.306 | nA |
+| power | tt | active power | 0.54137 | 0.54136 | mW |
+| startup | tt | reference start-up | 3.004 | 3.020 | us |
+
+Each figure moves by far less than its limit's margin. The model and
+distributed-line commands generate their decks internally and were not run
+tightened in this release.
 
 ## Operating point
 
@@ -389,26 +421,32 @@ n-well sits on the common source, which keeps it off at rest.
 ### Detector leakage
 
 A DC leakage current from the detector flows through Rf, so `vo` rests below
-vref by its drop across Rf (about 10 mV per nA at tt, 14 at slow and 6.6 at
-fast) and a 0.5 pC pulse has less room below it. The linearity testbench
-was run with a DC current into `in` (`signoff sim
+vref by its drop across Rf at the calibrated code (about 10 mV per nA at tt,
+9 at slow and 11 at fast) and a 0.5 pC pulse has less room below it. The
+linearity testbench was run with a DC current into `in` (`signoff sim
 records/mitwell-records.toml linearity_leakage --corner C --samples 0
---at leakage=...`, extracted network, sources of this release):
+--at leakage=...`, extracted network, sources of this release), each run
+calibrating with its leakage applied:
 
 | leakage | tt | slow | fast | unit |
 |---|---|---|---|---|
-| 0 | 0.052 | 0.051 | 0.051 | % of full scale |
-| 10 nA | 0.054 | 0.054 | 0.063 | % of full scale |
-| 20 nA | 0.059 | 0.058 | 0.093 | % of full scale |
-| 30 nA | 0.075 | 0.066 | 0.206 | % of full scale |
-| 35 nA | 0.114 | 0.086 | **0.342** | % of full scale |
-| 40 nA | 0.245 | 0.262 | **0.557** | % of full scale |
-| 45 nA | **0.574** | **0.886** | | % of full scale |
+| 0 | 0.070 | 0.090 | 0.050 | % of full scale |
+| 10 nA | 0.072 | 0.092 | 0.091 | % of full scale |
+| 20 nA | 0.077 | 0.094 | **0.434** | % of full scale |
+| 30 nA | 0.095 | 0.096 | **1.60** | % of full scale |
+| 35 nA | 0.132 | 0.098 | **2.40** | % of full scale |
+| 40 nA | 0.260 | 0.100 | **3.24** | % of full scale |
+| 45 nA | **0.590** | 0.103 | **4.10** | % of full scale |
 
-The linearity stays within the specification's 0.3 % up to 30 nA of leakage
-at every corner (40 nA at tt and slow). Above that the output-side folded
-cascode leaves saturation at the bottom of the largest pulses. Keep the
-detector's leakage under 30 nA, or reduce the largest charge.
+The linearity stays within the specification's 0.3 % up to 10 nA of leakage
+at every corner (40 nA at tt, 45 nA at slow). At fast the row breaks
+between 10 and 20 nA, where `vo` rests 110 to 220 mV low. The untrimmed line
+(6.6 Mohm at fast) broke between 30 and 35 nA, at 200 to 230 mV, where the
+output-side folded cascode left saturation at the bottom of the largest
+pulses; the calibrated line at fast is 11.2 Mohm, so the same drop comes at
+a lower leakage. That cause was not traced again on the trimmed line. Keep
+the detector's leakage under 10 nA for hot parts, or reduce the largest
+charge.
 
 ## Stability
 
@@ -493,7 +531,18 @@ pin (`signoff sim records/mitwell-records.toml noise_vref --corner C
 --at vref_noise=0,1e-9,2e-9,5e-9`, extracted network, sources of this
 release) gives:
 
-VREF_NOISE_TABLE
+| noise on vref | ENC at tt | ENC at fast | unit |
+|---|---|---|---|
+| none | 366 | 377 | e rms |
+| 1 nV/rtHz | 368 | 378 | e rms |
+| 2 nV/rtHz | 373 | 383 | e rms |
+| 5 nV/rtHz | 407 | 415 | e rms |
+
+The reference's noise adds in quadrature at 35 e rms per nV/rtHz at both
+corners (each run calibrates its code, 10 at tt and 28 at fast). The
+400 e rms row leaves room for 3.8 nV/rtHz on `vref` at fast. Keep the
+reference's noise density on `vref` under 0.5 nV/rtHz from 1 kHz to 1 MHz,
+which adds 17 e rms in quadrature, under 0.5 e rms to the total.
 
 ## Supply rejection
 
@@ -693,27 +742,36 @@ gives:
 | LVS | 199 devices and 10 ports match | | | |
 | extracted wiring | 1074 fF | | | |
 | trim code found by the pulse testbench | | 10 | 1 | 28 |
-| residual of the one-exponential fit (at most 1 %) | pass | 0.125 % | 0.121 % | 0.136 % |
+| residual of the one-exponential fit (at most 1 %) | pass | 0.116 % | 0.121 % | 0.138 % |
 
 The cell is 169.7 by 127.6 um (21651 um2). With the well straps tied to the
 `vret` end of the divider (the planted layout fault), the wells stand still,
 the resistor acts as one unsegmented line, and the residual rises to 1.2 to
 11.2 % of peak over the three corners.
 
-The kit's Magic deck extracts no n-well junction capacitance. `make wells`
-ran the pulse testbench once on the schematic with the kit's n-well junction
-model (ddnwpsub, 6.4 by 98.8 um as drawn) on each well, and once without.
+The kit's Magic deck extracts no n-well junction capacitance, so no row of
+the sign-off sees the wells' junctions to the substrate. `make wells` ran the
+pulse testbench on the schematic once with the kit's n-well junction model
+(ddnwpsub) on each of the thirteen wells, sized as drawn, and once without
+(2026-12-23, sources of this release; each run calibrates):
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| residual, no junctions | 0.030 | 0.046 | 0.020 | % of peak |
-| residual, with the junctions | 0.183 | 0.152 | 0.192 | % of peak |
-| time constant, no junctions | 4.948 | 7.586 | 2.900 | us |
-| time constant, with the junctions | 4.945 | 7.583 | 2.900 | us |
+| code found, no junctions | 10 | 1 | 28 | |
+| residual, no junctions | 0.026 | 0.088 | 0.408 | % of peak |
+| residual, with the junctions | 0.666 | 0.013 | **1.718** | % of peak |
+| time constant, no junctions | 4.997 | 4.991 | 5.004 | us |
+| time constant, with the junctions | 4.982 | 4.991 | 4.933 | us |
+| charge gain, no junctions | 1.887 | 1.697 | 2.117 | mV/fC |
+| charge gain, with the junctions | 1.905 | 1.702 | 2.142 | mV/fC |
 
-The junctions move the time constant by less than 0.1 % and leave a term of
-about 0.1 % of peak that decays within a few microseconds, well inside the
-1 % limit.
+With the junctions the residual at fast is 1.72 %, over the specification's
+1 %, and 0.67 % at tt. On the untrimmed network the same record gave 0.18,
+0.15 and 0.19 %. The trim's section wells are larger (ws4 is 2832 um2
+against 460 um2 for a fixed segment), and the extraction that the sign-off
+uses cannot show their load. This miss stays open in `signoff/pending`
+under `well_junction_residual` with its figure; see
+`doc/notes/well-junction-residual.md`.
 
 ### Residual against detector capacitance
 
@@ -725,20 +783,28 @@ that residual to 1 % at 20 pF. The figures come from
 `signoff sim records/mitwell-records.toml pulse --corner C --samples 0
 --at cdet=0,5p,10p,20p` on the sources of this release, extracted network.
 
-| detector | window from the peak | tt | slow | fast | unit |
+| detector | figure | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| 0 pF | 0.3 us | 0.055 | 0.094 | 0.016 | % of peak |
-| 0 pF | 1 us | 0.008 | 0.018 | 0.004 | % of peak |
-| 5 pF | 0.3 us (row residual) | 0.047 | 0.074 | 0.017 | % of peak |
-| 5 pF | 1 us | 0.006 | 0.013 | 0.004 | % of peak |
-| 10 pF | 0.3 us | 0.212 | 0.193 | 0.211 | % of peak |
-| 10 pF | 1 us | 0.007 | 0.012 | 0.005 | % of peak |
-| 20 pF | 0.3 us | 1.07 | 0.92 | 1.36 | % of peak |
-| 20 pF | 1 us (row residual_20pf) | 0.061 | 0.071 | 0.060 | % of peak |
+| 0 pF | code found | 10 | 1 | 27 | |
+| 0 pF | residual, window from 0.3 us | 0.181 | 0.175 | 0.136 | % of peak |
+| 0 pF | residual, window from 1 us | 0.019 | 0.004 | 0.092 | % of peak |
+| 5 pF | code found | 10 | 1 | 28 | |
+| 5 pF | residual, window from 0.3 us (row residual) | 0.124 | 0.121 | 0.138 | % of peak |
+| 5 pF | residual, window from 1 us | 0.015 | 0.002 | 0.084 | % of peak |
+| 10 pF | code found | 10 | 1 | 28 | |
+| 10 pF | residual, window from 0.3 us | 0.283 | 0.349 | 0.108 | % of peak |
+| 10 pF | residual, window from 1 us | 0.016 | 0.005 | 0.082 | % of peak |
+| 20 pF | code found | 11 | 2 | 29 | |
+| 20 pF | residual, window from 0.3 us | 1.11 | 1.38 | 0.66 | % of peak |
+| 20 pF | residual, window from 1 us (row residual_20pf) | 0.066 | 0.100 | 0.065 | % of peak |
 
-The charge gain falls with the detector capacitance through the loop's
-finite gain and rise: at tt it is 2.023, 1.875, 1.828 and 1.755 mV/fC at 0,
-5, 10 and 20 pF.
+Each run calibrates at its own detector capacitance. The lower feedback
+factor at 20 pF moves the |H| measure, so the search picks one code higher
+there, and the fitted time constant comes out at 5.02 to 5.16 us. The charge
+gain falls with the detector capacitance through the loop's finite gain and
+rise: at tt it is 2.002, 1.881, 1.837 and 1.771 mV/fC at 0, 5, 10 and 20 pF.
+The forced-code runs of the same sweep also miss 1 % at 20 pF with the
+window from 0.3 us (1.36 % at code 6, tt), as the calibrated run does.
 
 ## Distributed-line comparison
 
@@ -824,7 +890,8 @@ holds no row. See `doc/notes/diffline-closed-form.md`.
 
 `make -j4 crossings` ran each testbench once at four corners that the
 specification's ranges allow, on the sources of this release (2026-12-23,
-extracted feedback network). The power-down row keeps its own conditions
+extracted feedback network; the pulse, linearity, psrr and wake_asleep
+testbenches again after the last change to their decks). The power-down row keeps its own conditions
 (85 C and 3.6 V) at every corner, so only the process and the passives
 change there.
 
@@ -837,32 +904,38 @@ change there.
 
 | figure | limit | slow_cold_3v6 | fast_hot_3v0 | passives_wcs_ff_cold | passives_bcs_ss_hot | unit |
 |---|---|---|---|---|---|---|
-| charge gain | 1.6 to 2.4 | 1.725 | 2.043 | 1.725 | 2.042 | mV/fC |
-| decay time constant (judged at tt only) | | 7.61 | 2.91 | 7.61 | 2.91 | us |
-| residual | at most 1 | 0.068 | 0.022 | 0.068 | 0.019 | % of peak |
-| residual at 20 pF, from 1 us after the peak | at most 1 | 0.056 | 0.074 | 0.055 | 0.079 | % of peak |
-| linearity | at most 0.3 | 0.051 | 0.051 | 0.048 | 0.059 | % of full scale |
-| ENC | at most 400 | 293 | **417, missed** | 292 | **418, missed** | e rms |
-| phase margin at 0 pF | at least 60 | 72.1 | 70.9 | 72.5 | 70.4 | deg |
-| phase margin at 20 pF | at least 60 | 87.1 | 84.9 | 87.1 | 84.8 | deg |
-| reset mode, margin at 5 pF | | 61.3 | 58.0 | 61.7 | 57.3 | deg |
-| open-loop gain at rest | at least 70 | 79.1 | 74.8 | 79.1 | 74.8 | dB |
-| open-loop gain at vo = 0.65 V | | 76.3 | 66.7 | 76.5 | 64.2 | dB |
-| vdd pin to `out`, 1 kHz | at most -40 | -46.5 | -45.6 | -47.3 | -45.2 | dB |
-| vdd pin to `out`, 100 kHz | at most -40 | -50.0 | -43.2 | -48.4 | -44.3 | dB |
-| vdd pin to `out`, 1 MHz | at most -40 | -46.5 | -41.5 | -45.5 | -42.6 | dB |
-| 50 mV vdd step through the chain | at most 50 | 11.9 | 23.0 | 14.2 | 20.1 | e per mV |
-| settling after enable | at most 50 | 21.0 | 15.1 | 20.1 | 15.1 | us |
-| settling from a long power-down | at most 50 | 18.8 | 15.1 | 17.6 | 15.1 | us |
-| distance from the baseline once `ready` is high | at most 2 | 0.120 | 0.004 | 0.127 | 0.020 | mV |
-| power-down current | at most 100 | 5.0 | 18.9 | 17.9 | 5.0 | nA |
+| charge gain | 1.6 to 2.4 | 1.697 | 2.102 | 1.698 | 2.103 | mV/fC |
+| decay time constant, calibrated | 4.75 to 5.25 | 5.005 | 5.016 | 5.002 | 5.018 | us |
+| residual | at most 1 | 0.109 | 0.084 | 0.114 | 0.094 | % of peak |
+| residual at forced codes 24, 6 and 21, worst | at most 1 | 0.366 | 0.077 | 0.370 | 0.076 | % of peak |
+| residual at 20 pF, from 1 us after the peak | at most 1 | 0.085 | 0.024 | 0.079 | 0.032 | % of peak |
+| linearity | at most 0.3 | 0.090 | 0.046 | 0.085 | 0.047 | % of full scale |
+| ENC | at most 400 | 343 | 379 | 341 | 380 | e rms |
+| phase margin at 0 pF | at least 60 | 73.4 | 72.7 | 73.7 | 72.3 | deg |
+| phase margin at 20 pF | at least 60 | 87.4 | 85.0 | 87.4 | 85.0 | deg |
+| reset mode, margin at 5 pF | | 61.5 | 58.2 | 61.8 | 57.5 | deg |
+| open-loop gain at rest | at least 70 | 79.1 | 74.9 | 79.2 | 74.8 | dB |
+| open-loop gain at vo = 0.65 V | | 76.3 | 66.7 | 76.6 | not solved | dB |
+| vdd pin to `out`, 1 kHz | at most -40 | -46.3 | -45.4 | -47.3 | -45.2 | dB |
+| vdd pin to `out`, 100 kHz | at most -40 | -50.6 | -41.7 | -48.9 | -42.8 | dB |
+| vdd pin to `out`, 1 MHz | at most -40 | -46.4 | -41.5 | -45.4 | -42.6 | dB |
+| 50 mV vdd step through the chain | at most 50 | 11.2 | 25.4 | 13.5 | 22.6 | e per mV |
+| settling after enable | at most 50 | 21.1 | 16.5 | 20.2 | 15.9 | us |
+| settling from a long power-down | at most 50 | 15.1 | 16.5 | 15.1 | 15.9 | us |
+| distance from the baseline once `ready` is high | at most 2 | 0.115 | 0.021 | 0.123 | 0.010 | mV |
+| power-down current | at most 100 | 5.5 | 53.9 | 47.5 | 5.6 | nA |
 | reference start-up | at most 10 | 4.4 | 3.4 | 4.3 | 3.7 | us |
 
-Every block works at every crossing. ENC is missed at the two hot corners for
-the reason given under Noise, and these cases stand with the ENC row in
-`signoff/pending`. An earlier run of the crossings found the linearity at
-passives_bcs_ss_hot at 0.218 %, less than 1.5 times inside the limit, which
-led to the fold-node clamp (`doc/notes/fold-clamp.md`).
+Every block works at every crossing, and every row is met. The time-constant
+benches calibrate at each crossing: the code comes out at 1 where the
+passives are at wcs and cold and at 28 where they are at bcs and hot. The
+open-loop gain at `vo` = 0.65 V at passives_bcs_ss_hot (a printed figure,
+no row) is not given: the operating point with the holding current came
+out with `vo` at 3.30 V, on another branch, so the loop testbench's figure
+there (-31 dB) describes no state that a pulse reaches. An earlier run of
+the crossings found the linearity at passives_bcs_ss_hot at 0.218 %, less
+than 1.5 times inside the limit, which led to the fold-node clamp
+(`doc/notes/fold-clamp.md`).
 
 ## Gate stress
 
@@ -884,9 +957,21 @@ Every row of the specification and every row of the project's own is met
 in the sign-off run, and its seven planted faults are caught. The ENC
 stretch row (300 e rms at tt) is missed at 366 e rms; it gates nothing.
 
+With the kit's n-well junction model placed on the wells of the schematic,
+the residual at fast is 1.72 % against the specification's 1 % (see
+Feedback network). The sign-off's extraction leaves the junctions out, so
+this stands outside it, in `signoff/pending` as `well_junction_residual`.
+
 The time constant is 5 us only at the calibrated code: the part must be
 calibrated at its operating point, and again when its temperature moves by
-more than about 10 C. The default code 10 gives 5 us at tt only.
+more than about 10 C (one code step in 10 C at fast). The default code 10
+gives 5 us at tt only.
+
+A detector leakage over 10 nA breaks the linearity row at fast, where the
+calibrated line is 11.2 Mohm (see Detector leakage).
+
+The open-loop gain with `vo` held at 0.65 V at passives_bcs_ss_hot is not
+given (see Crossings): its operating point settled on another branch.
 
 The power-down current at fast is 53.9 nA, of which 43 nA flows into vddd,
 which feeds only the seven level shifters. The startup testbench reads the

@@ -18,7 +18,10 @@ code 18 (4.94 us) at -20 C.
 Fix: the calibrating testbenches (pulse, linearity, psrr) and the decay
 table (tau_codes) shunt every node with 1 Tohm, as the long power-down
 wake testbench does (`extraction-solver.md`). The shunts draw about 2 pA
-from each node, which moves `vo` by under 2 mV across the line. The search
+from each node, and `vo` rests 2 to 4 mV higher across the line (1.8026 V
+at fast, 1.8039 V at slow). In the sign-off run that followed, every figure
+moved by less than 0.5 % (the time constant at fast from 5.014 to 5.017 us,
+the residual from 0.135 to 0.138 %). The search
 now ends the run with an error when a trial's decay lies outside 0.1 to
 100 us, so a transfer from an unsolved operating point can no longer pick
 a code. Two unit tests in `tests/calibration.test.tcl` hold that.
