@@ -132,10 +132,20 @@ echo "psrr_1k_db = $rejection_1k"
 echo "psrr_100k_db = $rejection_100k"
 echo "psrr_1m_db = $rejection_1meg"
 
+* Write every node's ripple at 1 MHz for the coupling budget
+* make budget weighs each net's coupling onto in by its ripple relative
+* to vdd, read from this file.
+set filetype = ascii
+write psrr_nodes.raw
+
 * Write the rejection curve for the datasheet
-ac dec 10 100 100meg
+ac dec 20 100 100meg
 let rejection_db = db(v(out) / v(vdd))
 wrdata psrr_curve.dat rejection_db
+
+* Find the worst rejection from 1 kHz to 10 MHz
+meas ac psrr_worst_db max rejection_db from=1k to=10meg
+meas ac psrr_worst_hz max_at rejection_db from=1k to=10meg
 
 * Run the known charge, then the supply step
 save v(shaped) v(out) v(vdd)

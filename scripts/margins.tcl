@@ -32,7 +32,8 @@ set devices {
 }
 
 measure::run {
-    set options [measure::arguments $argv {--corner {2 1} --least {1 0}} 0]
+    set options [measure::arguments $argv {--corner {2 1} --least {1 0} --table {1 0}} 0]
+    set table_path [lindex [measure::option $options --table] 0]
     set least 50.0
     if {[dict exists $options --least]} {
         set least [measure::number [measure::option $options --least] --least]
@@ -67,9 +68,9 @@ measure::run {
         }
     }
 
-    # Print the table and count the short margins
-    puts "| device | role | corner | I_D (uA) | V_DS (V) | V_dsat (V) | margin (mV) |"
-    puts "|---|---|---|---|---|---|---|"
+    # Write the table and count the short margins
+    set lines [list "| device | role | corner | I_D (uA) | V_DS (V) | V_dsat (V) | margin (mV) |"]
+    lappend lines "|---|---|---|---|---|---|---|"
     set short 0
     foreach {key role} $devices {
         lassign [split $key _] block device
@@ -90,11 +91,15 @@ measure::run {
                 set mark " (under [format %g $least])"
                 incr short
             }
-            puts [format "| %s %s | %s | %s | %.2f | %.3f | %.3f | %.0f%s |" $block\
+            lappend lines [format "| %s %s | %s | %s | %.2f | %.3f | %.3f | %.0f%s |" $block\
                 [string toupper $device] $role $corner $current $drain $saturation\
                 $margin $mark]
         }
     }
+    if {[catch {measure::write_text $table_path "[join $lines "\n"]\n"} message]} {
+        measure::fail "cannot write $table_path: $message"
+    }
+    measure::progress "wrote $table_path"
     measure::progress "$short margins under [format %g $least] mV at rest or in\
         triode with vo held low"
     measure::figure short_margins $short

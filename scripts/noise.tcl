@@ -115,24 +115,28 @@ measure::run {
     }
 
     # Give the feedback network what the named groups leave
-    # Rounding leaves a few parts in 1e15 of the total where the network is
-    # negligible, so only an excess above 1e-6 of the total is an error.
-    set group {}
-    set worst 0.0
-    foreach f $frequencies left $rest power $powers {
-        set excess [expr {-$left / $power}]
-        if {$excess > $worst} {
-            set worst $excess
-            set worst_frequency $f
+    # A table of totals alone names no group, and then no block is given
+    # the rest.
+    if {[llength $names] > 3} {
+        # Rounding leaves a few parts in 1e15 of the total where the network is
+        # negligible, so only an excess above 1e-6 of the total is an error.
+        set group {}
+        set worst 0.0
+        foreach f $frequencies left $rest power $powers {
+            set excess [expr {-$left / $power}]
+            if {$excess > $worst} {
+                set worst $excess
+                set worst_frequency $f
+            }
+            lappend group [expr {max($left, 0.0)}]
         }
-        lappend group [expr {max($left, 0.0)}]
+        if {$worst > 1e-6} {
+            measure::fail [format "the named groups exceed the total output noise by\
+                %.3g%% at %.4g Hz" [expr {100.0 * $worst}] $worst_frequency]
+        }
+        set value [expr {sqrt([measure::power_integral $frequencies $group]) / $volts_per_electron}]
+        measure::figure enc_feedback_network_e $value
+        measure::progress [format "feedback network, the rest: %.4g e rms, %.1f%% of\
+            the total power" $value [expr {100.0 * ($value / $total) ** 2}]]
     }
-    if {$worst > 1e-6} {
-        measure::fail [format "the named groups exceed the total output noise by\
-            %.3g%% at %.4g Hz" [expr {100.0 * $worst}] $worst_frequency]
-    }
-    set value [expr {sqrt([measure::power_integral $frequencies $group]) / $volts_per_electron}]
-    measure::figure enc_feedback_network_e $value
-    measure::progress [format "feedback network, the rest: %.4g e rms, %.1f%% of\
-        the total power" $value [expr {100.0 * ($value / $total) ** 2}]]
 }

@@ -55,7 +55,7 @@ proc search {fixed step args} {
 
 test calibration_same_search_in_every_bench {
     set reference [calibration_lines pulse.sp]
-    foreach deck {linearity.sp noise.sp psrr.sp} {
+    foreach deck {linearity.sp noise.sp noise_blocks.sp psrr.sp} {
         expect {[calibration_lines $deck] eq $reference} "$deck runs another search"
     }
 }

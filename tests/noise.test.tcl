@@ -299,3 +299,8 @@ test noise_pulse_truncated_fails {
     expect_failure [run_script noise [case shaped_noise.dat] --tau 1e-6 --charge 1e-13\
         --start 2e-6 --pulse [case shaped_pulse_truncated.dat]] "line 160: expected 2 fields, found 1"
 }
+
+test noise_totals_only_name_no_rest {
+    chain_files t -names {}
+    expect_figures [run_chain t] {enc_e enc_input_referred_e peak_mv_fc}
+}
