@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := pulse linearity noise loop psrr wake wake_asleep powerdown power startup model diffline logic
 CONFIG := signoff/mitwell.toml
 
-.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells tolerance flow margins tau-codes tau-sweep FORCE
+.PHONY: all netlists rtl layout layout-plot table test unit plots clean crossings wells tolerance flow margins tau-codes tau-sweep budget noise-blocks enc-cdet FORCE
 
 all: table
 
@@ -38,23 +38,26 @@ build/rtl/model_pulse.vvp: rtl/mitwell_model.sv benches/model_pulse.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# Draw the feedback network
-# Magic runs inside build/layout, so its scratch files stay there.
-layout: build/layout/fbnet.gds
+# Draw the feedback network, the core, the buffer and the reset switch
+# Magic runs inside build/layout, so its scratch files stay there. Each
+# script prints its size, and fbnet's also its wells.
+LAYOUTS := fbnet core buffer rstsw
 
-build/layout/fbnet.gds: layout/fbnet.tcl
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/repairs.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../layout/fbnet.tcl < /dev/null > fbnet.log 2>&1
-	@test -s $@ || { tail -20 build/layout/fbnet.log; echo "no $@"; exit 1; }
-	@grep -E '^(well|fbnet)' build/layout/fbnet.log
+	  ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no $@"; exit 1; }
+	@grep -E '^(well|$*):' build/layout/$*.log
 
-# Render the layout for the documents
-layout-plot: doc/plots/fbnet_layout.png
+# Render each layout for the documents
+layout-plot: $(LAYOUTS:%=doc/plots/%_layout.png)
 
-doc/plots/fbnet_layout.png: build/layout/fbnet.gds layout/plot.tcl
-	tclsh layout/plot.tcl
+doc/plots/%_layout.png: build/layout/%.gds layout/plot.tcl
+	tclsh layout/plot.tcl $*
 
 # Run the sequencer's OpenROAD flow into build/flow and print its figures
 flow: build/xschem/lshift.spice
@@ -137,7 +140,8 @@ margins: $(NETLISTS) FORCE
 	  cp $(MARGIN_RUN)/$$corner/run.log build/records/operating_$$corner.log; \
 	done
 	@tclsh scripts/margins.tcl $(foreach c,$(MARGIN_CORNERS),--corner $(c) build/records/operating_$(c).log) \
-	  | tee build/records/margins.md
+	  --table build/records/margins.md
+	@cat build/records/margins.md
 
 # Measure the decay at every trim code and plot it
 # This is a record for the datasheet, outside CI, with the extracted
@@ -154,7 +158,7 @@ tau-codes: $(NETLISTS) layout FORCE
 	  cp $(TAU_RUN)/$$corner/tau_codes.dat build/records/tau_codes_$$corner.dat; \
 	done | tee build/records/tau_codes.log
 	@test $$(grep -c . build/records/tau_codes.log) -eq 3 || { echo "a tau_codes run printed no figures"; exit 1; }
-	tclsh scripts/plot.tcl --note "make tau-codes of $$(date +%Y-%m-%d), transistors with the extracted feedback network" \
+	tclsh scripts/plot.tcl --note "make tau-codes of $$(date +%Y-%m-%d), transistors with the four drawn blocks extracted" \
 	  --title "Decay against trim code" --x "code" --y "decay (us)" --xrange 0 31 --yrange 0 15 \
 	  --log none $(foreach c,$(TAU_CORNERS),--series $(c) build/records/tau_codes_$(c).dat code decay_us 1 1 0) \
 	  --out build/records/tau_codes.mvg
@@ -171,6 +175,49 @@ tau-sweep: $(NETLISTS) layout build/rtl/mitwell_seq.vvp FORCE
 	done | tee build/records/tau_sweep.log
 	@test $$(grep -c . build/records/tau_sweep.log) -eq 10 || { echo "a tau_sweep run printed no figures"; exit 1; }
 
+# Print the capacitance budgets of the drawn blocks
+# This is a record for the datasheet, outside CI. The weights are each
+# node's ripple relative to vdd at 1 MHz, from the psrr testbench at fast on
+# the calibrated macro with every drawn block extracted, and the
+# capacitances come from the same extraction.
+BUDGET_RUN := build/signoff/mitwell.sim.psrr/spec/psrr/fast
+DRAWN := core buffer rstsw fbnet
+
+budget: $(NETLISTS) layout FORCE
+	@mkdir -p build/records
+	signoff sim $(CONFIG) psrr --corner fast --samples 0 | grep '^psrr fast:'
+	cp $(BUDGET_RUN)/psrr_nodes.raw build/records/psrr_nodes_fast.raw
+	signoff extract $(CONFIG) $(DRAWN)
+	tclsh scripts/budget.tcl --weights build/records/psrr_nodes_fast.raw \
+	  --deck benches/psrr.sp --top spice/mitwell.spice \
+	  $(foreach b,$(DRAWN),--block $(b) x$(b) build/extracted/$(b).spice) \
+	  --wiring in 100 --wiring xdut.xsplit.xcore.fa 50 --wiring xdut.xsplit.xcore.fb 50 \
+	  --wiring xdut.vo 100 --weighted in 0.25 \
+	  $(foreach n,pdh pdhb rsth rsthb trim0 trim1 trim2 trim3 trim4,--control xdut.xsplit.$(n) 0.5) \
+	  --to-ground xdut.xsplit.vbp 5 --wells fbnet 55 0.25 \
+	  --table build/records/budget.md
+
+# Break the noise down by block on the schematic
+# This is a record for the datasheet, outside CI. The breakdown names the
+# devices of the schematic, which an extracted block renumbers.
+noise-blocks: $(NETLISTS) FORCE
+	@mkdir -p build/records
+	@for corner in tt slow fast; do \
+	  signoff sim $(CROSSINGS) noise_blocks --corner $$corner --schematic --samples 0 \
+	    | grep "^noise_blocks $$corner:" || { echo "noise_blocks failed at $$corner"; exit 1; }; \
+	done | tee build/records/noise_blocks.log
+
+# Run the noise against detector capacitance
+# This is a record for the datasheet, outside CI, with every drawn block
+# extracted.
+enc-cdet: $(NETLISTS) layout FORCE
+	@mkdir -p build/records
+	@for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) noise --corner $$corner --samples 0 --at cdet=0,2p,5p,10p,20p \
+	    | grep "^noise $$corner" || { echo "noise failed at $$corner"; exit 1; }; \
+	done | tee build/records/enc_cdet.log
+	@test $$(grep -c . build/records/enc_cdet.log) -eq 15 || { echo "a noise run printed no figures"; exit 1; }
+
 FORCE:
 
 # Redraw the datasheet plots from the last sign-off run
@@ -178,7 +225,7 @@ FORCE:
 RUN := build/signoff/mitwell/spec
 CORNERS := tt slow fast
 RUN_DATE = $(shell date -r build/signoff/mitwell/report.json +%Y-%m-%d)
-NOTE = signoff run signoff/mitwell.toml of $(RUN_DATE), transistors with the extracted feedback network
+NOTE = signoff run signoff/mitwell.toml of $(RUN_DATE), transistors with the four drawn blocks extracted
 PLOT = tclsh scripts/plot.tcl --note "$(NOTE)"
 PLOTS := pulse linearity noise loop loop_phase psrr wake wake_logic
 

@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set gds [file join $root build layout fbnet.gds]
 file mkdir [file dirname $gds]
+source [file join $root layout repairs.tcl]
 
 # Devices, as in xschem/fbnet.sch
 set width 0.5
@@ -112,53 +113,6 @@ proc runs {centres} {
     lappend result $low $high
 }
 
-# Add rectangles (um) to one structure of a GDS file
-proc gds_append {path structure shapes} {
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-    set at 0
-    set inside 0
-    set end -1
-    set scale 0
-    while {$at + 4 <= [string length $data]} {
-        binary scan $data @${at}Sucu length type
-        if {$length < 4} {
-            break
-        }
-        if {$type == 0x03} {
-            binary scan $data @[expr {$at + 12}]Wu word
-            set exponent [expr {(($word >> 56) & 0x7f) - 64}]
-            set metres [expr {($word & 0xffffffffffffff) / 2.0**56 * 16.0**$exponent}]
-            set scale [expr {1e-6 / $metres}]
-        } elseif {$type == 0x06} {
-            set name [string trimright [string range $data [expr {$at + 4}] [expr {$at + $length - 1}]] "\0"]
-            set inside [expr {$name eq $structure}]
-        } elseif {$type == 0x07 && $inside} {
-            set end $at
-            break
-        }
-        incr at $length
-    }
-    if {$end < 0 || $scale == 0} {
-        error "no structure $structure in $path"
-    }
-    set records ""
-    foreach {layer datatype x1 y1 x2 y2} $shapes {
-        set points [lmap value [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-            expr {round($value * $scale)}
-        }]
-        append records [binary format Scc 4 0x08 0x00]
-        append records [binary format SccS 6 0x0d 0x02 $layer]
-        append records [binary format SccS 6 0x0e 0x02 $datatype]
-        append records [binary format SccI10 44 0x10 0x03 $points]
-        append records [binary format Scc 4 0x11 0x00]
-    }
-    set channel [open $path wb]
-    puts -nonewline $channel [string range $data 0 [expr {$end - 1}]]$records[string range $data $end end]
-    close $channel
-}
-
 # Draw one device of each kind
 proc device {cell kind settings} {
     load $cell
@@ -242,7 +196,7 @@ foreach well $floor {
     foreach {low high} [runs $centres] {
         set low [expr {$low - $width / 2.0 - $implant}]
         set high [expr {$high + $width / 2.0 + $implant}]
-        lappend markers 111 0 $low -$reach $high $reach 7 0 $low -$reach $high $reach
+        lappend markers {*}[resistor_marks rhigh $low -$reach $high $reach]
     }
 }
 
@@ -260,8 +214,8 @@ for {set index 0} {$index <= $units + 1} {incr index} {
 }
 set reach [expr {$unit_poly + $implant}]
 foreach {low high} [runs $centres] {
-    lappend markers 111 0 [expr {$low - $width / 2.0 - $implant}] [expr {$unit_y - $reach}] \
-        [expr {$high + $width / 2.0 + $implant}] [expr {$unit_y + $reach}]
+    lappend markers {*}[resistor_marks rppd [expr {$low - $width / 2.0 - $implant}] [expr {$unit_y - $reach}] \
+        [expr {$high + $width / 2.0 + $implant}] [expr {$unit_y + $reach}]]
 }
 
 # Chain the units from vret at the top of the first, top links after even units

@@ -1,12 +1,15 @@
-# Feedback network picture
+# Layout picture of one drawn block: tclsh layout/plot.tcl CELL
+# The picture keeps the cell's aspect, 800 pixels on its longer side.
 
+if {$argc != 1} {
+    puts stderr "usage: tclsh layout/plot.tcl CELL"
+    exit 2
+}
+set top [lindex $argv 0]
 set root [file dirname [file dirname [file normalize [info script]]]]
-set gds [file join $root build layout fbnet.gds]
-set mvg [file join $root build layout fbnet.mvg]
-set png [file join $root doc plots fbnet_layout.png]
-set top fbnet
-set width 800
-set height 608
+set gds [file join $root build layout $top.gds]
+set mvg [file join $root build layout $top.mvg]
+set png [file join $root doc plots ${top}_layout.png]
 
 # Colours by GDS layer, drawn in this order
 set colours {
@@ -154,6 +157,15 @@ foreach {layer points} $polygons {
     }
 }
 set margin 8.0
+set long 800.0
+set aspect [expr {double($upper - $bottom) / double($right - $left)}]
+if {$aspect <= 1.0} {
+    set width [expr {int($long)}]
+    set height [expr {int(round(2 * $margin + ($long - 2 * $margin) * $aspect))}]
+} else {
+    set height [expr {int($long)}]
+    set width [expr {int(round(2 * $margin + ($long - 2 * $margin) / $aspect))}]
+}
 set zoom [expr {min(($width - 2 * $margin) / double($right - $left),
                     ($height - 2 * $margin) / double($upper - $bottom))}]
 proc pixels {points} {

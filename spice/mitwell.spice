@@ -28,10 +28,12 @@ xbuffer vdd vss voload out vbp buffer
 xrstsw in voload vret rsth rsthb pdh pdhb vdd vss vdd_quiet rstsw
 
 * Estimated wire loads between the blocks
-* The feedback network's own wiring comes from its extraction, so these are
-* only the tracks that reach it: about 50 um of shielded input track, 200 um
-* of vo to the network and the buffer, and 400 um of out to the divider end
-* and the port. Every other track is taken at about 0.1 fF/um over substrate.
+* The wiring inside the core, the buffer, the reset switch and the feedback
+* network comes from their extraction, so these are only the tracks between
+* blocks, which the macro's assembly will draw: about 50 um of shielded input
+* track, 200 um of vo to the network and the buffer, and 400 um of out to
+* the divider end and the port. Every other track is taken at about
+* 0.1 fF/um over substrate.
 xwin in vss cparasitic c=10f
 xwvo voload vss cparasitic c=20f
 xwout out vss cparasitic c=40f
