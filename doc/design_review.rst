@@ -347,10 +347,12 @@ its parts. Every fix below is built.
      - The row that must survive drawing is the open-loop gain from the
        loop testbench's ports. The margins are a make target on the
        schematic, and the noise breakdown names schematic blocks only. The
-       startup testbench still reads the reference's device current and
-       the linearity testbench saves the fold nodes, so both must move to
-       labelled nodes before the bias and the core are drawn.
-     - Row open_loop_gain at every corner.
+       fold nodes that the linearity testbench saves are labelled fa and fb
+       in the drawn core's top cell, and so are cs, pa, pb, db, vo and the
+       bias lines. The startup testbench still reads the reference's device
+       current, which holds while the bias is a schematic.
+     - Row open_loop_gain at every corner; row linearity with the core
+       extracted.
    * - R30
      - Over the corners tau runs from 2.9 to 7.6 us, so no user's
        pole-zero cancellation can follow it, and at fast the short line
@@ -358,7 +360,7 @@ its parts. Every fix below is built.
      - Serious
      - A 5-bit trim of the line and the divider (R37), with level shifters
        on the quiet rail. The pulse, linearity, noise and psrr testbenches
-       and the model bench calibrate themselves with one search on |H| at
+       and the model bench calibrate themselves with one search on ``|H|`` at
        10 Hz and 31.83 kHz and run at the code nearest 5 us. Closed line
        switches are 1 um wide, because a 10 um switch's gate charge left
        2 % of residual at code 16 (``doc/notes/trim-bypass-gate.md``). A
@@ -375,8 +377,8 @@ its parts. Every fix below is built.
      - 5 bits: a fixed part of 32 pieces (6.2 Mohm at tt) and sections of
        32, 16, 8, 4 and 2 pieces, so a code step is 1/16 of the fixed
        part and the range spans 2.94 to 1. The corners calibrate to codes
-       10 (tt), 1 (slow) and 28 (fast); code 0 at slow lies 5.9 % under
-       5 us and code 31 at fast 7.3 % over it (``make tau-codes``). The
+       10 (tt), 1 (slow) and 28 (fast); code 0 at slow lies 5.7 % under
+       5 us and code 31 at fast 7.4 % over it (``make tau-codes``). The
        calibration search ends the run with an error on a trial with no
        decay (``doc/notes/calibration-op.md``).
      - Rows tau_calibrated and tau_calibrated_mismatch. ``make tau-codes``
@@ -404,3 +406,76 @@ its parts. Every fix below is built.
        (``doc/notes/diffline-tied-bodies.md``).
      - Row line_closed_form at code 0 (0.071 to 0.122 % in the sign-off
        run).
+
+Review of the plan for the amplifier drawn
+------------------------------------------
+
+Before the core, the buffer and the reset switch were drawn, the plan for
+drawing them was read against the landed design for faults between the parts,
+and the weight of a coupling onto ``in`` was measured on the landed netlists at
+fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R41
+     - The trim's off switches had their gates at the level shifters' high
+       rail, vdd. The largest section's bypass switch puts its gate overlap
+       from vdd onto ``in``, and the divider switches' off gates move the
+       divider nodes, which the wells carry into the line: with 150 fF from
+       vdd onto one divider node psrr_1m at fast read -41.9 dB at w1,
+       -39.9 dB at w2 and -38.1 dB at w4.
+     - Serious
+     - The tau level shifters run from ``vdd_quiet``, the reset gate's
+       filtered rail, whose ripple at 1 MHz is 0.0012 of vdd's. The psrr
+       testbench calibrates like the pulse testbench.
+     - The psrr rows at the calibrated code at every corner.
+   * - R42
+     - A budget of 1 fF from vdd-like nets onto ``in`` was the whole margin
+       of psrr_1m at fast (0.5 fF took it from -42.4 to -41.4 dB, 2 fF to
+       -38.9 dB), counted ``vdd_quiet`` at full weight and left pdhb out.
+     - Serious
+     - The budget is the sum over nets of the capacitance to ``in`` times
+       the net's ripple at 1 MHz relative to vdd, at most 0.25 fF. psrr_1m
+       is also a row with vdd at 3.0 V, the worst point of the supply range
+       at fast. The core's layout fault runs vbp beside ``in`` without its
+       shield.
+     - ``make budget`` (weights from the psrr testbench at fast on the
+       extracted macro, recorded in the datasheet); rows psrr_1m and
+       psrr_1m_3v0 at every corner, and the stretch rows psrr_1m_margin and
+       psrr_1m_3v0_margin at fast (at most -41 dB); the fault
+       vbp_beside_in in ``signoff/core.toml``.
+   * - R43
+     - Block configurations whose rows their drawing cannot move (the
+       buffer's residual, the reset switch's supply step, the core's phase
+       margin) would pass while mitwell fails psrr_1m.
+     - Serious
+     - core and rstsw each carry psrr_1m; the buffer carries the gain row,
+       which moves one for one with the follower's loss.
+     - ``signoff/core.toml``, ``signoff/rstsw.toml`` and
+       ``signoff/buffer.toml``, each run by ``.ci/run``.
+   * - R44
+     - The noise testbench grouped the noise by device names; a drawn block
+       renumbers its devices, the named vectors go missing and the enc rows
+       lose their value at every corner.
+     - Serious
+     - The sign-off noise testbench prints the totals only. The breakdown
+       by block is ``benches/noise_blocks.sp``, run on the schematic by
+       ``make noise-blocks``.
+     - Rows enc at every corner with core, buffer and rstsw extracted;
+       ``make noise-blocks`` recorded in the datasheet; test
+       noise_totals_only_name_no_rest.
+   * - R45
+     - The psrr rows read 1 kHz, 100 kHz and 1 MHz only, while vdd to
+       ``out`` peaks between 3 and 10 MHz at fast.
+     - Minor
+     - The psrr testbench prints the worst vdd to ``out`` from 1 kHz to
+       10 MHz (``psrr_worst_db``) and its frequency (``psrr_worst_hz``);
+       the datasheet plots the curve at the three corners.
+     - The psrr testbench's printed figures in the sign-off run.

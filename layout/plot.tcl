@@ -11,7 +11,8 @@ set gds [file join $root build layout $top.gds]
 set mvg [file join $root build layout $top.mvg]
 set png [file join $root doc plots ${top}_layout.png]
 
-# Colours by GDS layer, drawn in this order
+# Colours by GDS layer, drawn in this order: NWell, Activ, GatPoly, the
+# resistor layer, Metal1 to Metal4, Metal5, TopMetal1 and the MIM
 set colours {
     31 "#9fd89f80"
     1  "#3a9a3a"
@@ -19,6 +20,7 @@ set colours {
     128 "#d04040"
     8  "#4060d0a0"
     10 "#30b0c0a0"
+    30 "#e060e0a0"
     50 "#c04090a0"
     67 "#d0b03090"
     126 "#e08020a0"

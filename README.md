@@ -34,35 +34,37 @@ the input.
 
 ## Results
 
-Every analog figure below simulates the feedback network as extracted from
-its layout (`layout/fbnet.tcl`, capacitance only), with the other five leaves
-as transistor schematics and the estimated loads of the tracks between blocks
-in `spice/mitwell.spice`. The model's figures come from the real-number model
+Four of the six leaves are drawn: the feedback network, the core, the
+buffer and the reset switch (`layout/*.tcl`). The bias and the level
+shifters remain transistor schematics. Every analog figure below simulates
+the four drawn blocks as extracted from their layouts (capacitance only),
+with the bias and the level shifters as schematics and the estimated loads
+of the tracks between blocks in `spice/mitwell.spice`. The model's figures come from the real-number model
 in Icarus, with its parameters from block decks at the same corner, and the
 logic's from the sequencer's RTL in Icarus and the OpenROAD flow. The run is
 `signoff run signoff/mitwell.toml` of 2026-12-23 on the sources of this
-release, as `.ci/run` calls it. It ends `SIGNOFF PASS`, in 9.4 minutes on
-8 cores. The benches that depend on the time constant set the trim code
+release, as `.ci/run` calls it. It ends `SIGNOFF PASS`, in 19.4 minutes on
+8 cores that another simulation job shared. The benches that depend on the time constant set the trim code
 themselves at each corner and sample, as you would at the part's operating
 point: 10 at tt, 1 at slow and 28 at fast.
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.881 | 1.693 | 2.107 | mV/fC |
-| discharge time constant (judged at tt), calibrated | 4.5 to 5.5 | 5.004 | 5.000 | 5.017 | us |
-| residual of the one-exponential fit | at most 1 | 0.124 | 0.121 | 0.138 | % of peak |
-| residual over 5 mismatch samples at tt | at most 1 | 0.133 | | | % of peak |
-| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.070 | 0.090 | 0.050 | % of full scale |
-| ENC at 5 pF, 1 us CR-RC | at most 400 | 366 | 346 | 377 | e rms |
-| ENC stretch (tt, gates nothing) | 300 | **366, missed** | | | e rms |
-| phase margin at 0 pF | at least 60 | 73.1 | 73.6 | 72.5 | deg |
-| phase margin at 20 pF | at least 60 | 86.6 | 87.3 | 85.1 | deg |
-| settling after enable, 2 mV band | at most 50 | 15.2 | 15.1 | 16.1 | us |
-| power-down current, 85 C and 3.6 V | at most 100 | 12.0 | 5.5 | 53.9 | nA |
+| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.884 | 1.696 | 2.113 | mV/fC |
+| discharge time constant (judged at tt), calibrated | 4.5 to 5.5 | 5.006 | 5.005 | 5.017 | us |
+| residual of the one-exponential fit | at most 1 | 0.116 | 0.117 | 0.149 | % of peak |
+| residual over 5 mismatch samples at tt | at most 1 | 0.122 | | | % of peak |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.076 | 0.088 | 0.052 | % of full scale |
+| ENC at 5 pF, 1 us CR-RC | at most 400 | 358 | 338 | 366 | e rms |
+| ENC stretch (tt, gates nothing) | 300 | **358, missed** | | | e rms |
+| phase margin at 0 pF | at least 60 | 68.6 | 69.4 | 67.8 | deg |
+| phase margin at 20 pF | at least 60 | 86.5 | 87.3 | 85.1 | deg |
+| settling after enable, 2 mV band | at most 50 | 4.1 | 5.7 | 15.3 | us |
+| power-down current, 85 C and 3.6 V | at most 100 | 10.7 | 4.2 | 50.0 | nA |
 | active power (tt) | at most 1 | 0.541 | | | mW |
-| reference start-up | at most 10 | 3.0 | 3.1 | 1.9 | us |
-| model's charge gain against the transistors | at most 3 | 0.07 | 0.27 | 0.24 | % |
-| extracted discharge against one unsegmented line, code 0 | at least 1 | 2.85 | 2.46 | 3.33 | % of peak |
+| reference start-up | at most 10 | 3.1 | 3.4 | 1.9 | us |
+| model's charge gain against the transistors | at most 3 | 0.09 | 0.15 | 0.47 | % |
+| extracted discharge against one unsegmented line, code 0 | at least 1 | 2.83 | 2.46 | 3.32 | % of peak |
 | failed checks of the sequencer's testbench (model and RTL) | 0 | 0 | | | |
 | unknown sequencer outputs in the reset test | 0 | 0 | | | |
 | violations after detailed routing of the sequencer | 0 | 0 | | | |
@@ -73,23 +75,25 @@ The project's own rows of the same run:
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| time constant after calibration | 4.75 to 5.25 | 5.004 | 5.000 | 5.017 | us |
-| the same over 5 mismatch samples at tt | 4.75 to 5.25 | 5.033 to 5.043 | | | us |
-| residual at forced codes 24, 6 and 21 (tt) | at most 1 | 0.237 | | | % of peak |
-| ENC goal (stretch, gates nothing) | at most 380 | 366 | 346 | 377 | e rms |
+| time constant after calibration | 4.75 to 5.25 | 5.006 | 5.005 | 5.017 | us |
+| the same over 5 mismatch samples at tt | 4.75 to 5.25 | 5.026 to 5.052 | | | us |
+| residual at forced codes 24, 6 and 21 (tt) | at most 1 | 0.227 | | | % of peak |
+| ENC goal (stretch, gates nothing) | at most 380 | 358 | 338 | 366 | e rms |
 | open-loop gain at rest, Rf as load | at least 70 | 77.3 | 78.7 | 75.2 | dB |
-| vdd pin to `out` at 1 kHz | at most -40 | -46.5 | -46.6 | -44.9 | dB |
-| vdd pin to `out` at 100 kHz | at most -40 | -46.2 | -49.6 | -42.0 | dB |
-| vdd pin to `out` at 1 MHz | at most -40 | -44.3 | -45.1 | -42.4 | dB |
-| 50 mV vdd step through the 1 us CR-RC chain | at most 50 | 16.9 | 12.2 | 24.7 | e per mV |
-| residual at 20 pF, window from 1 us after the peak | at most 1 | 0.066 | 0.100 | 0.065 | % of peak |
-| settling after enable from a long power-down | at most 50 | 15.7 | 22.3 | 15.1 | us |
-| distance of `out` from its baseline after `ready` | at most 2 | 0.081 | 0.099 | 0.010 | mV |
-| the same over 5 mismatch samples at tt | at most 2 | 0.085 | | | mV |
-| start-up over 5 mismatch samples at tt | at most 10 | 3.1 | | | us |
-| settling over 5 mismatch samples at tt | at most 50 | 16.5 | | | us |
-| model's charge gain | 1.6 to 2.4 | 1.882 | 1.697 | 2.102 | mV/fC |
-| every rhigh body on `vret` against the closed-form line, code 0 | at most 0.5 | 0.071 | 0.122 | 0.099 | % of peak |
+| vdd pin to `out` at 1 kHz | at most -40 | -46.7 | -46.6 | -44.9 | dB |
+| vdd pin to `out` at 100 kHz | at most -40 | -55.5 | -62.3 | -49.1 | dB |
+| vdd pin to `out` at 1 MHz | at most -40 | -45.3 | -44.6 | -45.2 | dB |
+| the same with vdd at 3.0 V | at most -40 | -44.7 | -44.6 | -44.2 | dB |
+| the same at fast, 3.6 V and 3.0 V, 1 dB inside (stretch) | at most -41 | | | -45.2, -44.2 | dB |
+| 50 mV vdd step through the 1 us CR-RC chain | at most 50 | 5.6 | 5.7 | 11.4 | e per mV |
+| residual at 20 pF, window from 1 us after the peak | at most 1 | 0.058 | 0.092 | 0.078 | % of peak |
+| settling after enable from a long power-down | at most 50 | 16.7 | 22.7 | 15.1 | us |
+| distance of `out` from its baseline after `ready` | at most 2 | 0.077 | 0.079 | 0.015 | mV |
+| the same over 5 mismatch samples at tt | at most 2 | 0.079 | | | mV |
+| start-up over 5 mismatch samples at tt | at most 10 | 3.2 | | | us |
+| settling over 5 mismatch samples at tt | at most 50 | 4.2 | | | us |
+| model's charge gain | 1.6 to 2.4 | 1.883 | 1.698 | 2.103 | mV/fC |
+| every rhigh body on `vret` against the closed-form line, code 0 | at most 0.5 | 0.067 | 0.121 | 0.099 | % of peak |
 
 The corners are tt (3.3 V, 27 C), slow (ss, rhigh and MIM at wcs, 3.0 V,
 -20 C, vddd 1.08 V) and fast (ff, bcs, 3.6 V, 85 C, vddd 1.32 V). The
@@ -105,23 +109,26 @@ The same run plants seven faults and catches each one:
 | start-up device left open in the bias | startup | 38 us at every corner |
 | follower's n-well on `vdd` | gain | 1.20 to 1.57 mV/fC |
 | the same fault, seen by the model | model's charge gain (own row) | 1.20 to 1.56 mV/fC |
-| well straps tied to the `vret` end of the divider | distributed line | 0.07 to 0.11 % |
-| largest trim section's divider switch on the least significant bit | residual at forced codes | 6.08 % at code 24 |
+| well straps tied to the `vret` end of the divider | distributed line | 0.07 to 0.12 % |
+| largest trim section's divider switch on the least significant bit | residual at forced codes | 6.03 % at code 24 |
 | sequencer releases the reset one cycle after enable | sequencer testbench | 397 failed checks |
 | sequencer's output register without a reset | reset test | 720 unknown samples |
 
 `signoff run signoff/fbnet.toml` catches the well-strap fault on the residual
 too (see below).
 
-The trim brought ENC at the fast corner from 415 to 377 e rms, because the
-calibrated line there is 11.2 Mohm instead of 6.6 Mohm
-(`doc/notes/enc-fast-corner.md`).
+The trim brought ENC at the fast corner from 415 to 377 e rms with the
+amplifier as schematics, because the calibrated line there is 11.2 Mohm
+instead of 6.6 Mohm (`doc/notes/enc-fast-corner.md`); with the amplifier
+drawn it is 366 e rms.
 
-One figure outside the sign-off is not met: with the kit's n-well junction
-model on each well, which the kit's extraction deck leaves out, the
+Three figures outside the sign-off are not met. With the kit's n-well
+junction model on each well, which the kit's extraction deck leaves out, the
 residual on the schematic reaches 1.72 % at fast against the 1 % limit
-(`make wells`). It stands in `signoff/pending` as `well_junction_residual`
-(`doc/notes/well-junction-residual.md`). The datasheet
+(`make wells`); it stands in `signoff/pending` as `well_junction_residual`
+(`doc/notes/well-junction-residual.md`). Two capacitance budgets of the
+drawn blocks are missed by what the kit's Magic deck adds (see Amplifier
+layout). The datasheet
 (`doc/datasheet.md`) has the other printed figures, the calibration and its
 procedure, the saturation margins, the supply rejection, the model's
 parameters, the distributed-line comparison, the sequencer, the crossings
@@ -145,8 +152,8 @@ cell.
 ![fbnet layout](doc/plots/fbnet_layout.png)
 
 The picture shows the n-wells (light green), the resistor bodies (red), the
-n-tap strips and the ring (dark green), Metal1 (blue), Metal2 (cyan), Metal4
-(magenta), Metal5 and TopMetal1 (yellow and orange) and Cf (purple).
+n-tap strips and the ring (dark green), Metal1 (blue), Metal2 (cyan), Metal3
+(pink), Metal4 (magenta), Metal5 and TopMetal1 (yellow and orange) and Cf (purple).
 
 `signoff run signoff/fbnet.toml` checks the drawn network alone and simulates
 the pulse testbench with it extracted and the other blocks as schematics. The
@@ -173,6 +180,42 @@ The cell is 169.7 by 127.6 um (21651 um2), with 1074 fF of extracted wiring.
 
 The kit's Magic deck extracts no n-well junction capacitance, so the residual
 above leaves the well junctions out.
+
+## Amplifier layout
+
+The core, the buffer and the reset switch are drawn by `layout/core.tcl`,
+`layout/buffer.tcl` and `layout/rstsw.tcl` on the kit's own device
+generators, each track where the floorplan puts it; the four scripts share
+the kit's GDS repairs in `layout/repairs.tcl`. In the core, the input pair
+stands in two rows, A B B A over B A A B, in one n-well on `cs`, with the
+`in` and vref tracks on Metal3 between vss shields over a vss Metal2 sheet;
+the vbp track runs over a vdd sheet; C1's Metal5 plate is on vss and C2's on
+vdd. The datasheet's section The drawn amplifier gives the floorplans, the
+pictures and the capacitance budgets.
+
+![core layout](doc/plots/core_layout.png)
+
+Each block has a configuration of its own, with the block as its only cell,
+so the other leaves stay schematics there. Each run below is of 2026-12-23
+and ends `SIGNOFF PASS`.
+
+| block | size | area | configuration | row at tt, slow and fast | figures |
+|---|---|---|---|---|---|
+| core | 178.3 by 189.2 um | 33731 um2 | `signoff/core.toml` | psrr_1m, at most -40 dB | -45.4, -44.9, -45.2 dB |
+| buffer | 30.1 by 32.0 um | 980 um2 | `signoff/buffer.toml` | gain, 1.6 to 2.4 mV/fC | 1.887, 1.697, 2.117 mV/fC |
+| rstsw | 204.7 by 91.4 um | 18727 um2 | `signoff/rstsw.toml` | psrr_1m, at most -40 dB | -44.2, -45.1, -42.3 dB |
+
+The core's planted fault runs vbp along both sides of the `in` track in
+place of its vss shields, 95 um beside `in` at minimum spacing with no vdd
+sheet under it; psrr_1m then reads -29.8 dB at fast, and the run catches it.
+The buffer's run plants the follower's n-well on `vdd`, in the schematic and
+the drawing alike, and its gain falls to 1.21 to 1.57 mV/fC. The reset
+switch's run plants no fault.
+
+Two of the plan's capacitance budgets are missed, both by capacitance that
+the kit's Magic deck adds to gate areas and MIM top plates: 100.5 fF on
+`vo` against 100 fF, and 8.24 fF from vbp to vss against 5 fF (`make
+budget`). They stand in `signoff/pending` with the drawings tried.
 
 ## Sequencer flow
 
@@ -216,31 +259,40 @@ is on the list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, draws the feedback network, compiles the sequencer, runs every testbench at tt and prints its figures |
-| `make test` | runs the unit tests of the measurement scripts and builds the netlists, the sequencer and the layout; CI calls it |
-| `make layout` | draws the feedback network into `build/layout/fbnet.gds` and prints its wells and area |
-| `make layout-plot` | renders the layout into `doc/plots/fbnet_layout.png` with ImageMagick |
+| `make` | netlists the schematics, draws the four drawn blocks, compiles the sequencer, runs every testbench at tt and prints its figures |
+| `make test` | runs the unit tests of the measurement scripts and builds the netlists, the sequencer and the layouts; CI calls it |
+| `make layout` | draws the feedback network, the core, the buffer and the reset switch into `build/layout/BLOCK.gds` and prints their areas |
+| `make layout-plot` | renders each layout into `doc/plots/BLOCK_layout.png` with ImageMagick |
 | `make plots` | redraws `doc/plots/*.png` from the last sign-off run |
 | `signoff run signoff/mitwell.toml` | every testbench at every corner, the mismatch samples, the model, the distributed-line comparison, the sequencer's testbench and flow, and the seven planted faults |
 | `signoff run signoff/fbnet.toml` | DRC, LVS and extraction of the drawn feedback network, its residual row at every corner and its planted fault |
-| `.ci/run` | installs what is missing, then `make test` and both sign-off runs |
+| `signoff run signoff/core.toml` | DRC, LVS and extraction of the drawn core, psrr_1m at every corner with the core extracted, and its planted fault |
+| `signoff run signoff/buffer.toml` | DRC, LVS and extraction of the drawn buffer, and the gain row at every corner with the buffer extracted |
+| `signoff run signoff/rstsw.toml` | DRC, LVS and extraction of the drawn reset switch, and psrr_1m at every corner with it extracted |
+| `.ci/run` | installs what is missing, then `make test` and the five sign-off runs, the four drawn blocks' one after another beside the macro's |
 | `make -j4 crossings` | runs the testbenches once at the four crossing corners of `records/mitwell-records.toml`, outside CI |
 | `make wells` | runs the pulse testbench on the schematic with and without the kit's n-well junction on each well |
 | `make tau-codes` | measures the decay at every trim code at tt, slow and fast, and plots it into `doc/plots/tau_codes.png` |
 | `make tau-sweep` | runs the calibrated pulse testbench from -20 to 85 C at slow and fast |
 | `make margins` | prints the saturation margin of every core device and bias replica at tt, slow and fast, on the schematic |
+| `make budget` | extracts the four drawn blocks and prints the capacitance budgets on `in`, the fold nodes, `vo` and vbp beside their limits |
+| `make noise-blocks` | breaks the ENC down by block at tt, slow and fast, on the schematic |
+| `make enc-cdet` | runs the noise testbench at 0, 2, 5, 10 and 20 pF at tt, slow and fast, with the drawn blocks extracted |
 | `make tolerance` | runs the pulse and linearity testbenches at tt and fast with the simulator's tolerances tightened tenfold |
 | `make flow` | runs the sequencer's OpenROAD flow into `build/flow` and prints its route and slack figures |
 
-`signoff run signoff/mitwell.toml` took 9.4 minutes on 8 cores, of which
-the faults took 2.6 minutes, and `signoff/fbnet.toml` about 2 minutes.
+`signoff run signoff/mitwell.toml` took 19.4 minutes on 8 cores shared with
+another simulation job, of which the faults took 4.5 minutes; with only the
+feedback network drawn it had taken 9.4 minutes. `signoff/fbnet.toml`,
+`signoff/core.toml`, `signoff/buffer.toml` and `signoff/rstsw.toml` take
+about 1 to 3 minutes each.
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics: bias, core, fbnet, buffer, rstsw, lshift |
-| `layout/` | Magic script of the feedback network and the script that renders it |
+| `layout/` | Magic scripts of the feedback network, the core, the buffer and the reset switch, their shared GDS repairs, and the script that renders them |
 | `spice/mitwell.spice` | the macro above the leaves, with the estimated loads of the tracks between blocks |
 | `rtl/` | wake-up sequencer and the real-number model |
 | `flow/` | configuration, constraints and hooks of the sequencer's OpenROAD flow |

@@ -5,17 +5,19 @@ as a single exponential. The charge gain is about 1.9 mV/fC, and the decay
 time constant is 5 us at every corner once the trim code `tau[4:0]` is set
 for the part's operating point (see Time-constant calibration). Unless a figure names another run, it
 comes from `signoff run signoff/mitwell.toml` of 2026-12-23, the run that the
-README's table gives. That run simulates the feedback network extracted from
-its layout (capacitance only) with the other five blocks as transistor
-schematics, and each plot below names it too. Figures of the real-number
-model say so.
+README's table gives. That run simulates the feedback network, the core, the
+buffer and the reset switch extracted from their layouts (capacitance only),
+with the bias and the level shifters as transistor schematics, and each plot
+below names it too. Records that were run before the core, the buffer and the
+reset switch were drawn, with only the feedback network extracted, say so.
+Figures of the real-number model say so.
 
 ## Normal operation
 
 You drive `pd` and `rst` from the wake-up sequencer. After `en` rises the
 sequencer lowers `pd` within three clock cycles, releases the reset 150
 cycles (15 us) later and raises `ready` at 500 cycles (50 us). The output
-reaches its baseline within 2 mV some 15 to 23 us after enable, well before
+reaches its baseline within 2 mV some 4 to 23 us after enable, well before
 `ready`. A positive charge into `in` makes `out` fall, and the step
 decays back with Rf Cf.
 
@@ -24,35 +26,42 @@ decays back with Rf Cf.
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
 | trim code found by the testbench | 10 | 1 | 28 | |
-| charge gain, 0.1 pC into 5 pF | 1.881 | 1.693 | 2.107 | mV/fC |
-| decay time constant, calibrated | 5.004 | 5.000 | 5.017 | us |
-| residual of the one-exponential fit | 0.124 | 0.121 | 0.138 | % of peak |
+| charge gain, 0.1 pC into 5 pF | 1.884 | 1.696 | 2.113 | mV/fC |
+| decay time constant, calibrated | 5.006 | 5.005 | 5.017 | us |
+| residual of the one-exponential fit | 0.116 | 0.117 | 0.149 | % of peak |
 | follower gain | 0.991 | 0.986 | 0.994 | |
 | input offset from vref | 0.02 | 0.00 | 0.03 | mV |
-| settling after enable | 15.2 | 15.1 | 16.1 | us |
-| settling after enable, from a long power-down | 15.7 | 22.3 | 15.1 | us |
-| distance from the baseline once `ready` is high | 0.081 | 0.099 | 0.010 | mV |
-| reference start-up | 3.0 | 3.1 | 1.9 | us |
+| settling after enable | 4.1 | 5.7 | 15.3 | us |
+| settling after enable, from a long power-down | 16.7 | 22.7 | 15.1 | us |
+| distance from the baseline once `ready` is high | 0.077 | 0.079 | 0.015 | mV |
+| reference start-up | 3.1 | 3.4 | 1.9 | us |
 
 The pulse testbench sets the trim code itself at each corner and sample, as
 you would at the operating point, and the gain and the residual are taken at
 that code. The wake, start-up, power and power-down testbenches run at the
 default code 10. Over five mismatch samples at tt every sample chose code 10;
-the calibrated time constant spans 5.033 to 5.043 us, the input offset -2.19
-to +3.06 mV, the residual 0.115 to 0.133 %, start-up 2.90 to 3.09 us and
-settling 15.2 to 16.5 us.
+the calibrated time constant spans 5.026 to 5.052 us, the input offset -0.34
+to +0.19 mV, the residual 0.091 to 0.122 %, start-up 3.00 to 3.17 us and
+settling 4.1 to 4.2 us. With the core as a schematic the offset spanned
+-2.19 to +3.06 mV: there the input pair is one device of 40 fingers, drawn
+it is 40 devices, each with its own mismatch sample. Which of the two the
+kit's mismatch model gets right was not examined.
 
 The pulse testbench starts from nodesets at the rest levels, and its
 measurement refuses a record in which `vo` or `in` is not at rest before the
 charge. At the slow corner over five mismatch samples
 (`signoff sim signoff/mitwell.toml pulse --corner slow --samples 5`, extracted
-network, 2026-12-23) every sample ran and chose code 1, with a calibrated
+network, 2026-12-23, before the amplifier was drawn) every sample ran and chose code 1, with a calibrated
 time constant of 5.033 to 5.042 us, a residual of 0.119 to 0.126 % and an
 input offset of -1.88 to +2.67 mV.
 
 The reset gate carries half-size dummies on `in`, driven in antiphase, which
-cancel its channel charge when the reset is released. The output step at
-release is a few mV, so the output settles within about 16 us of enable. The
+cancel its channel charge when the reset is released. With the reset switch
+drawn, the output step at release is 1.0 mV at tt, 0.3 mV at slow and 1.9 mV
+at fast, inside the 2 mV band, so the output settles within 4 to 6 us of
+enable at tt and slow. At fast a brief excursion just past the band after the
+release sets the figure at 15.3 us. On the schematic the steps were 2.1, 0.0
+and 3.0 mV and the output settled 15 to 16 us after enable. The
 reset gate's PMOS wells and the rst level shifter run from a filtered copy of
 vdd (10 Mohm and 10 pF), which a PMOS bypass ties to vdd while rst is
 asserted and for about 0.5 us after the release. Supply ripple therefore does
@@ -70,8 +79,8 @@ so that it starts from the state of a long power-down, with the core's
 floating nodes at their leakage levels (row settle_asleep). It runs in a
 testbench of its own with a 1 Tohm shunt on every node, because the
 solver left its operating point unsolved at fast without them
-(`doc/notes/extraction-solver.md`). At slow it settles in 22.3 us against
-15.1 us for the normal wake. At -20 C the shunts conduct more than the
+(`doc/notes/extraction-solver.md`). At slow it settles in 22.7 us against
+5.7 us for the normal wake. At -20 C the shunts conduct more than the
 leakage that they stand beside, so they may set the floating nodes' levels
 there. That cause was not examined further.
 
@@ -122,19 +131,19 @@ before `en` rises, and don't move it during an acquisition window.
 ![Decay against trim code](plots/tau_codes.png)
 
 `make tau-codes` measured the decay at every code at the three corners
-(2026-12-23, transistors with the extracted network, the same |H| measure
-as the calibration):
+(2026-12-23, transistors with the four drawn blocks extracted, the same |H|
+measure as the calibration):
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| decay at code 0 | 3.067 | 4.707 | 1.795 | us |
-| decay at code 31 | 9.103 | 13.926 | 5.365 | us |
+| decay at code 0 | 3.072 | 4.713 | 1.800 | us |
+| decay at code 31 | 9.109 | 13.933 | 5.371 | us |
 | code nearest 5 us | 10 | 1 | 28 | |
-| decay at that code | 4.997 | 4.999 | 5.019 | us |
+| decay at that code | 5.003 | 5.005 | 5.025 | us |
 | mean step | 0.195 | 0.297 | 0.115 | us |
 | step from code 15 to 16 | 0.219 | 0.331 | 0.136 | us |
 
-The range reaches 5.9 % below 5 us at slow and 7.3 % above it at fast, so
+The range reaches 5.7 % below 5 us at slow and 7.4 % above it at fast, so
 mismatch and temperature have room at both ends. The step from code 15 to
 16, where the largest section comes in for the four smaller ones, is 11 to
 18 % larger than the mean step. Every step is positive, so the decay rises
@@ -156,10 +165,10 @@ by one step in 10 to 20 C.
 | figure | limit | tt | slow | fast | unit | source |
 |---|---|---|---|---|---|---|
 | code found by the pulse testbench | | 10 | 1 | 28 | | extracted |
-| calibrated time constant (row tau_calibrated) | 4.75 to 5.25 | 5.004 | 5.000 | 5.017 | us | extracted |
-| the same over 5 mismatch samples at tt | 4.75 to 5.25 | 5.033 to 5.043 | | | us | extracted |
+| calibrated time constant (row tau_calibrated) | 4.75 to 5.25 | 5.006 | 5.005 | 5.017 | us | extracted |
+| the same over 5 mismatch samples at tt | 4.75 to 5.25 | 5.026 to 5.052 | | | us | extracted |
 | Rf at the code found (model bench) | | 10.10 | 9.20 | 11.18 | Mohm | extracted |
-| ENC at the code found (row enc_goal, stretch) | at most 380 | 366 | 346 | 377 | e rms | extracted, .noise |
+| ENC at the code found (row enc_goal, stretch) | at most 380 | 358 | 338 | 366 | e rms | extracted, .noise |
 
 The residual row holds at the calibrated code at every corner. A row of the
 project's own also runs the pulse testbench at tt at three forced codes, 24,
@@ -168,16 +177,16 @@ least once. A bit wired to the wrong section would show as a residual there.
 
 | forced code | 24 | 6 | 21 | unit |
 |---|---|---|---|---|
-| residual (row residual_codes, at most 1) | 0.198 | 0.080 | 0.237 | % of peak |
+| residual (row residual_codes, at most 1) | 0.193 | 0.071 | 0.227 | % of peak |
 
 With the most significant section's divider switch driven by the least
 significant bit (a planted fault), the wells beyond that section sit at the
-wrong potential, and the residual at code 24 rises to 6.1 %, so the row
+wrong potential, and the residual at code 24 rises to 6.0 %, so the row
 fails.
 
 The trim cost the feedback network 9177 um2 of area: the drawn cell grew
 from 12474 to 21651 um2. At the fast corner it cut ENC from 415 to 377 e
-rms, because the calibrated line there is 11.2 Mohm instead of 6.6 Mohm.
+rms (both with the amplifier as schematics), because the calibrated line there is 11.2 Mohm instead of 6.6 Mohm.
 At tt and slow ENC rose, from 340 to 366 and from 296 to 346 e rms. A
 bypassed section stays in the network, and its own thermal noise still
 drives its body capacitance (`doc/notes/trim-bypassed-noise.md`).
@@ -185,7 +194,7 @@ drives its body capacitance (`doc/notes/trim-bypassed-noise.md`).
 `make tau-sweep` ran the calibrated pulse testbench from -20 to 85 C at the
 slow corner's process (ss, wcs passives, 3.0 V) and the fast corner's (ff,
 bcs passives, 3.6 V), each run calibrating at its own temperature (2026-12-23,
-transistors with the extracted network):
+transistors with the extracted network, before the amplifier was drawn):
 
 | temperature | -20 | 0 | 27 | 50 | 85 | C |
 |---|---|---|---|---|---|---|
@@ -206,33 +215,36 @@ code step in 20 C at slow and in 10 C at fast.
 Every row below holds at tt (3.3 V, 27 C), slow (ss, rhigh and MIM at wcs,
 3.0 V, -20 C, vddd 1.08 V) and fast (ff, bcs, 3.6 V, 85 C, vddd 1.32 V)
 unless it names fewer corners. The source column says what was simulated:
-"extracted" is the transistor schematics with the extracted feedback network,
+"extracted" is the feedback network, core, buffer and reset switch extracted
+from their layouts with the bias and level shifters as transistor schematics,
 "model" the real-number model in Icarus with parameters from the block decks
 at that corner, and "logic" the sequencer's RTL in Icarus.
 
 | row | limit | tt | slow | fast | unit | source |
 |---|---|---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.881 | 1.693 | 2.107 | mV/fC | extracted |
-| decay time constant (judged at tt) | 4.5 to 5.5 | 5.004 | 5.000 | 5.017 | us | extracted, calibrated |
-| residual of the one-exponential fit | at most 1 | 0.124 | 0.121 | 0.138 | % of peak | extracted |
-| residual over 5 mismatch samples at tt | at most 1 | 0.133 | | | % of peak | extracted |
-| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.070 | 0.090 | 0.050 | % of full scale | extracted |
-| ENC at 5 pF, 1 us CR-RC | at most 400 | 366 | 346 | 377 | e rms | extracted, .noise |
-| ENC stretch (tt, gates nothing) | 300 | 366 | | | e rms | extracted, .noise |
-| phase margin at 0 pF | at least 60 | 73.1 | 73.6 | 72.5 | deg | extracted |
-| phase margin at 20 pF | at least 60 | 86.6 | 87.3 | 85.1 | deg | extracted |
-| settling after enable | at most 50 | 15.2 | 15.1 | 16.1 | us | extracted, sequencer co-simulated |
-| power-down current, 85 C and 3.6 V | at most 100 | 12.0 | 5.5 | 53.9 | nA | extracted |
+| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.884 | 1.696 | 2.113 | mV/fC | extracted |
+| decay time constant (judged at tt) | 4.5 to 5.5 | 5.006 | 5.005 | 5.017 | us | extracted, calibrated |
+| residual of the one-exponential fit | at most 1 | 0.116 | 0.117 | 0.149 | % of peak | extracted |
+| residual over 5 mismatch samples at tt | at most 1 | 0.122 | | | % of peak | extracted |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.076 | 0.088 | 0.052 | % of full scale | extracted |
+| ENC at 5 pF, 1 us CR-RC | at most 400 | 358 | 338 | 366 | e rms | extracted, .noise |
+| ENC stretch (tt, gates nothing) | 300 | 358 | | | e rms | extracted, .noise |
+| phase margin at 0 pF | at least 60 | 68.6 | 69.4 | 67.8 | deg | extracted |
+| phase margin at 20 pF | at least 60 | 86.5 | 87.3 | 85.1 | deg | extracted |
+| settling after enable | at most 50 | 4.1 | 5.7 | 15.3 | us | extracted, sequencer co-simulated |
+| power-down current, 85 C and 3.6 V | at most 100 | 10.7 | 4.2 | 50.0 | nA | extracted |
 | active power (tt) | at most 1 | 0.541 | | | mW | extracted |
-| reference start-up | at most 10 | 3.0 | 3.1 | 1.9 | us | extracted |
-| model against transistors, charge gain | at most 3 | 0.07 | 0.27 | 0.24 | % | model and extracted |
-| extracted discharge against one unsegmented line, code 0 | at least 1 | 2.85 | 2.46 | 3.33 | % of peak | extracted |
+| reference start-up | at most 10 | 3.1 | 3.4 | 1.9 | us | extracted |
+| model against transistors, charge gain | at most 3 | 0.09 | 0.15 | 0.47 | % | model and extracted |
+| extracted discharge against one unsegmented line, code 0 | at least 1 | 2.83 | 2.46 | 3.32 | % of peak | extracted |
 | sequencer testbench, failed checks | 0 | 0 | | | | logic and model |
 | reset test, unknown outputs | 0 | 0 | | | | logic |
 | routed sequencer, violations and worst slack | see Sequencer | | | | | OpenROAD |
 
 Every row is met. The decay time constant is the calibrated one at every
-corner; the specification judges it at tt only. The rows of the project's
+corner; the specification judges it at tt only. The section The drawn
+amplifier gives every row before and after the core, the buffer and the
+reset switch were drawn. The rows of the project's
 own are given in their sections: the calibrated time constant, the residual
 at three trim codes and the ENC goal (Time-constant calibration), the
 open-loop gain at rest, the supply rejection, the residual at 20 pF,
@@ -247,25 +259,30 @@ peak from a run with a 1 ns step and its decay from a 60 us record with a
 10 ns step, and the linearity testbench steps by 0.5 ns, because with a 10 ns
 step the peak sat 0.18 % deeper than with 1 ns at any reltol. `make
 tolerance` runs both testbenches at tt and fast once more with reltol and
-every step tightened tenfold (`tighten = 10`), extracted network, sources of
-this release (2026-12-23); the calibration search runs in both:
+every step tightened tenfold (`tighten = 10`); the calibration search runs
+in both. The pulse rows below are of this release's sources with the four
+drawn blocks extracted (2026-12-23). With the blocks extracted, the
+tightened linearity run at tt did not finish within the sign-off's
+30-minute time-out, so the linearity rows are those of the run before the
+amplifier was drawn, with only the feedback network extracted:
 
 | figure | corner | as signed off | tightened | unit |
 |---|---|---|---|---|
-| charge gain | tt | 1.8806 | 1.8806 | mV/fC |
-| charge gain | fast | 2.1074 | 2.1073 | mV/fC |
-| calibrated time constant | tt | 5.0036 | 5.0036 | us |
-| calibrated time constant | fast | 5.0169 | 5.0169 | us |
-| residual | tt | 0.1241 | 0.1234 | % of peak |
-| residual | fast | 0.1379 | 0.1372 | % of peak |
-| residual at 20 pF, from 1 us | tt | 0.0659 | 0.0664 | % of peak |
-| residual at 20 pF, from 1 us | fast | 0.0648 | 0.0649 | % of peak |
-| residual at code 24, 6, 21, worst | tt | 0.2372 | 0.2377 | % of peak |
+| charge gain | tt | 1.8845 | 1.8845 | mV/fC |
+| charge gain | fast | 2.1126 | 2.1126 | mV/fC |
+| calibrated time constant | tt | 5.0063 | 5.0064 | us |
+| calibrated time constant | fast | 5.0171 | 5.0171 | us |
+| residual | tt | 0.1155 | 0.1178 | % of peak |
+| residual | fast | 0.1493 | 0.1492 | % of peak |
+| residual at 20 pF, from 1 us | tt | 0.0580 | 0.0583 | % of peak |
+| residual at 20 pF, from 1 us | fast | 0.0782 | 0.0787 | % of peak |
+| residual at code 24, 6, 21, worst | tt | 0.2266 | 0.2298 | % of peak |
 | linearity | tt | 0.06985 | 0.06988 | % of full scale |
 | linearity | fast | 0.05025 | 0.05031 | % of full scale |
 
 The other testbenches have no tolerance parameter, so their generated decks
-from the sign-off run were run once more by hand, with reltol 1e-5 and the
+from the sign-off run before the amplifier was drawn (feedback network
+extracted, 2026-12-23) were run once more by hand, with reltol 1e-5 and the
 step and the largest step of each transient divided by ten (the same deck
 otherwise, same corner, same code):
 
@@ -280,6 +297,12 @@ otherwise, same corner, same code):
 | powerdown | fast | current into vddd | 43.306 | 43.306 | nA |
 | power | tt | active power | 0.54137 | 0.54136 | mW |
 | startup | tt | reference start-up | 3.004 | 3.020 | us |
+
+The noise and psrr testbenches of this release's sign-off run were run once
+more the same way at fast, with the four blocks extracted: ENC moved from
+365.854 to 365.857 e rms, vdd to `out` at 1 kHz, 100 kHz and 1 MHz and its
+worst (-44.878, -49.067, -45.181 and -37.00 dB) by less than 0.001 dB, and
+the supply step from 11.426 to 11.427 e per mV.
 
 Each figure moves by far less than its limit's margin. The model and
 distributed-line commands generate their decks internally and were not run
@@ -408,10 +431,12 @@ line.
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
 | trim code found by the testbench | 10 | 1 | 28 | |
-| largest deviation from the line | 0.070 | 0.090 | 0.050 | % of full scale |
-| spread of the peak per unit charge | 0.19 | 0.26 | 0.12 | % |
-| swing of the output-side fold node | 66 | 61 | 73 | mV |
-| swing of the mirror-side fold node | 971 | 1117 | 781 | mV |
+| largest deviation from the line | 0.076 | 0.088 | 0.052 | % of full scale |
+| spread of the peak per unit charge | 0.22 | 0.25 | 0.15 | % |
+| swing of the output-side fold node | 70 | 64 | 76 | mV |
+| swing of the mirror-side fold node | 986 | 1133 | 801 | mV |
+
+The fold nodes are read at the labels fa and fb of the drawn core.
 
 A large charge turns off the mirror-side cascode. A clamp (M12 in the core)
 then holds the mirror-side fold node within 0.8 to 1.1 V of its rest level, so
@@ -425,8 +450,8 @@ vref by its drop across Rf at the calibrated code (about 10 mV per nA at tt,
 9 at slow and 11 at fast) and a 0.5 pC pulse has less room below it. The
 linearity testbench was run with a DC current into `in` (`signoff sim
 records/mitwell-records.toml linearity_leakage --corner C --samples 0
---at leakage=...`, extracted network, sources of this release), each run
-calibrating with its leakage applied:
+--at leakage=...`, extracted network, 2026-12-23, before the amplifier was
+drawn), each run calibrating with its leakage applied:
 
 | leakage | tt | slow | fast | unit |
 |---|---|---|---|---|
@@ -459,14 +484,20 @@ current injection (loop testbench), at the default trim code 10.
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| phase margin at 0 pF | 73.1 | 73.6 | 72.5 | deg |
-| phase margin at 5 pF | 85.0 | 85.3 | 84.5 | deg |
-| phase margin at 20 pF | 86.6 | 87.3 | 85.1 | deg |
-| crossover at 5 pF | 2.22 | 2.02 | 2.42 | MHz |
-| reset mode, margin at 5 pF | 60.0 | 60.7 | 58.4 | deg |
-| reset mode, margin at 20 pF | 73.7 | 73.9 | 72.8 | deg |
+| phase margin at 0 pF | 68.6 | 69.4 | 67.8 | deg |
+| crossover at 0 pF | 11.0 | 9.9 | 12.1 | MHz |
+| phase margin at 5 pF | 84.7 | 85.0 | 84.2 | deg |
+| phase margin at 20 pF | 86.5 | 87.3 | 85.1 | deg |
+| crossover at 5 pF | 2.38 | 2.15 | 2.60 | MHz |
+| reset mode, margin at 5 pF | 60.7 | 61.4 | 59.3 | deg |
+| reset mode, margin at 20 pF | 74.0 | 74.1 | 73.2 | deg |
 | open-loop gain at rest, Rf as load (row, at least 70) | 77.3 | 78.7 | 75.2 | dB |
-| open-loop gain at vo = 0.65 V | 73.8 | 76.2 | 65.5 | dB |
+| open-loop gain at vo = 0.65 V | 73.8 | 76.2 | 65.7 | dB |
+
+Drawing the core took the margin at 0 pF down by about 4.5 deg (73.1, 73.6
+and 72.5 deg on the schematic). The extracted pair has less gate
+capacitance than the schematic's (see The drawn amplifier), so at 0 pF the
+feedback factor and the crossover rise, towards the folding pole.
 
 The open-loop gain is `vo` over the input difference at 10 Hz, with the
 loop closed through the feedback network and driven by a detector current,
@@ -493,12 +524,24 @@ electron, so the square of each curve integrates to the square of ENC.
 
 ![Weighted output noise](plots/noise.png)
 
+| figure | limit | tt | slow | fast | unit |
+|---|---|---|---|---|---|
+| trim code | | 10 | 1 | 28 | |
+| ENC at 5 pF (row enc) | at most 400 | 357.6 | 338.2 | 365.9 | e rms |
+| input-referred, ideal CR-RC weighting | | 373.1 | 358.4 | 378.7 | e rms |
+
+The sign-off's noise testbench prints the totals only, because a drawn
+block's devices are renumbered in its extraction. The breakdown by block
+comes from `make noise-blocks` (2026-12-23, sources of this release), which
+runs `benches/noise_blocks.sp` with every leaf as a transistor schematic,
+the feedback network included:
+
 | source | tt | slow | fast |
 |---|---|---|---|
 | trim code | 10 | 1 | 28 |
-| feedback network (Rf with its trim, divider, Cf) | 288 | 266 | 294 |
+| feedback network (Rf with its trim, divider, Cf) | 284 | 263 | 291 |
 | input pair | 190 | 185 | 196 |
-| current sinks | 100 | 98 | 103 |
+| current sinks | 100 | 97 | 103 |
 | bias, vbp (reference core, start-up and filter) | 33 | 31 | 41 |
 | cascode mirror | 46 | 46 | 47 |
 | bias, vcn | 19 | 13 | 27 |
@@ -508,18 +551,25 @@ electron, so the square of each curve integrates to the square of ENC.
 | tail source | 16 | 15 | 18 |
 | reset gate, its rail filter and the level shifters | 2 | 1 | 14 |
 | reference sources | 7 | 7 | 8 |
-| total | 366 | 346 | 377 |
+| core capacitors, bias vcp, supply | 0.2 | 0.2 | 0.2 |
+| total, every leaf a schematic | 363 | 343 | 374 |
 
-All values are e rms at 5 pF. The feedback network's share is the total less
-every named block, because its extracted netlist is flat. Before the trim
-the network took 259, 209 and 340 e rms, and the total was 340, 296 and
-415 e rms, over the specification's 400 at fast. The calibrated line at fast
-is now 11.2 Mohm instead of 6.6 Mohm, which brings its share down to 294 e
-rms. At tt and slow the share rose although the line in use is as long as
-before, because the bypassed sections still add their noise
+All values are e rms at 5 pF; they add in quadrature. The network's share
+is what the named groups leave, since its netlist names no groups. The totals lie 5
+to 8 e rms above the sign-off's, which simulates the four drawn blocks
+extracted: the schematic's devices carry the kit's pre-layout estimate of
+gate capacitance, which raises the input capacitance and with it the pair's
+share (see The drawn amplifier). With only the feedback network extracted,
+before the amplifier was drawn, the sign-off gave 366, 346 and 377 e rms.
+
+Before the trim the network took 259, 209 and 340 e rms, and the total was
+340, 296 and 415 e rms, over the specification's 400 at fast. The calibrated
+line at fast is now 11.2 Mohm instead of 6.6 Mohm, which brings its share
+down to 291 e rms. At tt and slow the share rose although the line in use is
+as long as before, because the bypassed sections still add their noise
 (`doc/notes/trim-bypassed-noise.md`). The input-referred noise under an
-ideal CR-RC weighting, which does not converge with the sweep's end, is
-printed beside it as `enc_input_referred_e` (383, 367 and 391 e rms).
+ideal CR-RC weighting does not converge with the sweep's end, so it is
+printed for reference only.
 
 ### Reference noise
 
@@ -528,8 +578,8 @@ These figures assume a quiet reference: the testbenches feed `vref` and
 Noise on `vref` enters at the amplifier's input like the pair's own series
 noise. A recorded run with a white noise source in series with the `vref`
 pin (`signoff sim records/mitwell-records.toml noise_vref --corner C
---at vref_noise=0,1e-9,2e-9,5e-9`, extracted network, sources of this
-release) gives:
+--at vref_noise=0,1e-9,2e-9,5e-9`, extracted network, 2026-12-23, before the
+amplifier was drawn) gives:
 
 | noise on vref | ENC at tt | ENC at fast | unit |
 |---|---|---|---|
@@ -559,7 +609,9 @@ decoupling on vbp, and the vbp track runs over a vdd shield, so their
 currents do not follow the ripple.
 
 The psrr testbench calibrates the trim code, then measures the transfer
-from the vdd pin to `out`, and
+from the vdd pin to `out` from 100 Hz to 100 MHz, prints it at 1 kHz,
+100 kHz and 1 MHz and its worst value from 1 kHz to 10 MHz with the
+frequency at which it lies (on the sweep's grid of 20 points a decade), and
 passes a 50 mV vdd step through the same 1 us CR-RC chain as the ENC. The
 step's peak over the chain's peak per electron gives the charge that a user
 would see, in electrons per mV of step.
@@ -569,16 +621,27 @@ would see, in electrons per mV of step.
 | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
 | trim code | | 10 | 1 | 28 | |
-| vdd pin to `out`, 1 kHz | at most -40 | -46.5 | -46.6 | -44.9 | dB |
-| vdd pin to `out`, 100 kHz | at most -40 | -46.2 | -49.6 | -42.0 | dB |
-| vdd pin to `out`, 1 MHz | at most -40 | -44.3 | -45.1 | -42.4 | dB |
-| 50 mV vdd step through the chain | at most 50 | 16.9 | 12.2 | 24.7 | e per mV |
+| vdd pin to `out`, 1 kHz | at most -40 | -46.7 | -46.6 | -44.9 | dB |
+| vdd pin to `out`, 100 kHz | at most -40 | -55.5 | -62.3 | -49.1 | dB |
+| vdd pin to `out`, 1 MHz | at most -40 | -45.3 | -44.6 | -45.2 | dB |
+| the same with vdd at 3.0 V (row psrr_1m_3v0) | at most -40 | -44.7 | -44.6 | -44.2 | dB |
+| worst from 1 kHz to 10 MHz | | -37.6 | -37.8 | -37.0 | dB |
+| at | | 6.3 | 5.6 | 6.3 | MHz |
+| worst from 1 kHz to 10 MHz, vdd at 3.0 V | | -37.2 | -37.8 | -36.3 | dB |
+| 50 mV vdd step through the chain | at most 50 | 5.6 | 5.7 | 11.4 | e per mV |
 
 Before the filtered rail the transfer was about -20 dB from 100 kHz to
 1 MHz and the step 320 e per mV. The limits are rows of the project's own,
-at the three frequencies. Between 3 and 10 MHz, above the loop's crossover,
-the transfer rises to about -39 dB at the fast corner, where the shaper's
-weighting is already small. The five trim level shifters run from the same
+at the three frequencies; the slow corner runs at 3.0 V already. Two
+stretch rows hold psrr_1m 1 dB inside its limit at fast, at 3.6 V and at
+3.0 V (at most -41 dB): they read -45.2 and -44.2 dB, 5.2 and 4.2 dB
+inside the -40 dB limit. Between 3 and 10 MHz, above the loop's crossover
+at 5 pF, the transfer rises to its worst, -36.3 to -37.8 dB, where the
+shaper's weighting is already small. On the schematics it was -39.0 dB at
+5.6 MHz at fast on the same sweep, and the same with the feedback network
+and the reset switch extracted; the drawn core and buffer raise it (-37.2
+and -38.6 dB with either alone extracted beside the feedback network,
+`signoff sim` at fast on copies of the configuration). The five trim level shifters run from the same
 filtered rail, because an off bypass switch's gate sits at its shifter's
 high rail and couples onto the line and the wells.
 
@@ -591,17 +654,17 @@ after the level shifters have switched, at 85 C and 3.6 V.
 
 | pin | tt | slow | fast | unit |
 |---|---|---|---|---|
-| vdd | 1.12 | 0.55 | 4.68 | nA |
-| vddd | 6.44 | 0.62 | 43.31 | nA |
-| vref | 2.14 | 2.11 | 2.16 | nA |
-| vret | 2.32 | 2.21 | 3.75 | nA |
-| sum of magnitudes (row powerdown, at most 100) | 12.0 | 5.5 | 53.9 | nA |
+| vdd | 1.10 | 0.54 | 3.40 | nA |
+| vddd | 6.44 | 0.62 | 43.28 | nA |
+| vref | 1.49 | 1.48 | 1.49 | nA |
+| vret | 1.65 | 1.56 | 1.86 | nA |
+| sum of magnitudes (row powerdown, at most 100) | 10.7 | 4.2 | 50.0 | nA |
 
 The testbench runs at the default code 10, with the `tau` inputs static at
 vddd or vss. The current into vddd is the leakage of the level shifters'
 input stages. The five trim shifters added to the reset and power-down
 shifters raised it from 12.2 to 43.3 nA at fast, and the sum from 18.9 to
-53.9 nA.
+53.9 nA (with the amplifier as schematics; drawn, the sum is 50.0 nA).
 
 ## Real-number model
 
@@ -638,17 +701,21 @@ testbench in ngspice, and measures both with the pulse measurement.
 | CF, with the open reset gate | 0.5014 | 0.5510 | 0.4518 | pF |
 | GM | 1.141 | 1.030 | 1.257 | mS |
 | GO | 0.056 | 0.048 | 0.067 | uS |
-| C_IN | 1.044 | 1.009 | 1.089 | pF |
-| C_LOAD | 5.50 | 6.04 | 4.96 | pF |
+| C_IN | 0.591 | 0.574 | 0.614 | pF |
+| C_LOAD | 5.52 | 6.06 | 4.98 | pF |
 | A_BUF | 0.9911 | 0.9859 | 0.9944 | |
 | OFFSET | 0.656 | 0.745 | 0.552 | V |
-| charge gain of the model | 1.882 | 1.697 | 2.102 | mV/fC |
-| charge gain of the transistors | 1.881 | 1.693 | 2.107 | mV/fC |
-| difference (row model_gain, at most 3) | 0.07 | 0.27 | 0.24 | % |
+| charge gain of the model | 1.883 | 1.698 | 2.103 | mV/fC |
+| charge gain of the transistors | 1.884 | 1.696 | 2.113 | mV/fC |
+| difference (row model_gain, at most 3) | 0.09 | 0.15 | 0.47 | % |
+
+GM, GO, C_IN and C_LOAD come from the extracted core, A_BUF and OFFSET from
+the extracted buffer. With the core as a schematic C_IN was 1.044, 1.009
+and 1.089 pF (see The drawn amplifier).
 
 A row of the project's own holds the model's gain to the gain row's limits
 (1.6 to 2.4 mV/fC). With the follower's n-well tied to `vdd` (a planted
-fault) A_BUF falls to about 0.72 and the model's gain to 1.21 to 1.51 mV/fC,
+fault) A_BUF falls to about 0.72 and the model's gain to 1.20 to 1.56 mV/fC,
 so that row fails at every corner, as the transistors' gain row does.
 
 ## Sequencer
@@ -730,6 +797,236 @@ The setup slack is large because the period is 100 ns. The fast hold slack is
 the 0.1 ns margin to which the flow repairs hold. The flow and its timing took
 70 s in the sign-off run, on 2 cores.
 
+## The drawn amplifier
+
+Four of the six leaves are drawn, each by one Magic Tcl script on the kit's
+own device generators: the feedback network (`layout/fbnet.tcl`), the core
+(`layout/core.tcl`), the buffer (`layout/buffer.tcl`) and the reset switch
+(`layout/rstsw.tcl`). They share `layout/repairs.tcl`, the GDS repairs that
+the kit's generators need (EXTBlock on rppd and rhigh, nSD on rhigh). The bias
+and the level shifters remain transistor schematics. `make layout` draws the
+four blocks, and every row of the sign-off simulates them extracted
+(capacitance only). The estimated loads in `spice/mitwell.spice` stand only
+for the tracks between blocks, which the macro's assembly draws later.
+
+| block | size | area | DRC and LVS | own configuration and its row |
+|---|---|---|---|---|
+| fbnet | 169.6 x 127.5 um | 21651 um2 | pass | `signoff/fbnet.toml`, residual |
+| core | 178.3 x 189.2 um | 33731 um2 | pass | `signoff/core.toml`, psrr_1m |
+| buffer | 30.1 x 32.0 um | 980 um2 | pass | `signoff/buffer.toml`, gain |
+| rstsw | 204.7 x 91.4 um | 18727 um2 | pass | `signoff/rstsw.toml`, psrr_1m |
+
+The areas are the sign-off's `area_um2` figures. Each block configuration
+lists its block as the only cell, so the other leaves stay schematics there,
+and runs DRC, LVS, the extraction and its row at tt, slow and fast.
+
+![core layout](plots/core_layout.png)
+
+The core. The input pair stands in two rows, A B B A over B A A B, each unit
+ten 25 um fingers, with an off dummy at each row end, in one n-well on `cs`.
+The `in` and vref gate tracks run on Metal3 in the channel between the rows,
+of equal length, each between vss shields and over a vss Metal2 sheet. The
+sinks lie A B B A between dummies below, the folded cascodes above them,
+and the PMOS mirror with its cascodes in one vdd well to the right. The tail
+sits above the pair in its own vdd well, and its gate runs up to vbp on
+Metal3 over a vdd Metal2 sheet. C1 (60 x 60 um, top plate `vo`, Metal5 plate
+vss), C2 (98 x 50 um, top plate vbp, Metal5 plate vdd, over a vdd n-well) and
+C3 (50 x 50 um, vbn and vss) lie beside the transistors, not over them.
+
+![buffer layout](plots/buffer_layout.png)
+
+The buffer. The follower, eight 25 um fingers, in its own n-well tied to
+`out` by an L-shaped tap, and its current source beside it in a vdd well,
+with the vbp track over a vdd Metal1 plate; a substrate ring around both
+(`doc/notes/buffer-layout.md`).
+
+![rstsw layout](plots/rstsw_layout.png)
+
+The reset switch. The reset PMOS and its half-size dummy side by side in one
+n-well on `vdd_quiet`, the NMOS and its dummy likewise, with equal finger
+widths and gate tracks; the power-down switches; the bypass in its own vdd
+well; the rail filter's and the delay's rhigh pieces over the substrate; and
+the rail's two MIMs. The `in` strips keep their contacts over their top
+0.7 um only (`doc/notes/rstsw-layout.md`).
+
+![fbnet layout](plots/fbnet_layout.png)
+
+The pictures show the n-wells (light green), the active areas, taps and
+substrate rings (dark green), gate poly and resistor bodies (red), Metal1
+(blue), Metal2 (cyan), Metal3 (pink), Metal4 (magenta), Metal5 and
+TopMetal1 (yellow and orange) and the MIMs (purple).
+
+### Budgets
+
+`make budget` (2026-12-23, sources of this release) extracts the four drawn
+blocks with `signoff extract` and prints each capacitance budget of the plan
+beside its limit, block by block and summed. Each net's weight is its ripple
+at 1 MHz relative to vdd's, read from `psrr_nodes.raw` of a run of the psrr
+testbench at fast on the calibrated macro with the four blocks extracted
+(`signoff sim signoff/mitwell.toml psrr --corner fast`, code 28). It printed:
+
+| budget | core | buffer | rstsw | fbnet | sum | limit | met |
+|---|---|---|---|---|---|---|---|
+| wiring on in (fF) | 69.4 | 0 | 12.4 | 7.14 | 88.9 | 100 | yes |
+| wiring on xcore.fa (fF) | 45 | 0 | 0 | 0 | 45 | 50 | yes |
+| wiring on xcore.fb (fF) | 47.8 | 0 | 0 | 0 | 47.8 | 50 | yes |
+| wiring on vo (fF) | 36 | 33.2 | 13.9 | 17.4 | 101 | 100 | no |
+| weighted coupling onto in (fF) | 0.103 | 0 | 0.00708 | 0.0106 | 0.121 | 0.25 | yes |
+| pdh onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
+| pdhb onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
+| rsth onto in (fF) | 0 | 0 | 0.282 | 0 | 0.282 | 0.5 | yes |
+| rsthb onto in (fF) | 0 | 0 | 0.362 | 0 | 0.362 | 0.5 | yes |
+| trim0 onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
+| trim1 onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
+| trim2 onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
+| trim3 onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
+| trim4 onto in (fF) | 0 | 0 | 0 | 0.0211 | 0.0211 | 0.5 | yes |
+| vbp to vss (fF) | 7.81 | 0.428 | 0 | 0 | 8.24 | 5 | no |
+| vdd-following nets onto fbnet's inner nodes, weighted (fF) | 0 | 0 | 0 | 0 | 0 | 0.25 | yes |
+
+The largest weighted couplings onto `in` that it listed are `cs` in the core
+(51.9 fF at a weight of 0.0016, 0.084 fF), fa (1.7 fF at 0.0099, 0.017 fF)
+and `vo` in fbnet and rstsw (1.63 and 1.08 fF at 0.0055). The weighted sum,
+0.121 fF, is half its budget.
+
+Two budgets are missed, both by capacitance that the kit's Magic deck adds:
+
+- `vo`, 100.5 fF against 100 fF. 26 fF of the buffer's 33.2 fF lies
+  between `vo` and `out`: the deck counts the follower's gate area over its
+  well as poly capacitance on top of the model's own gate capacitance, and
+  `out` follows `vo` with a gain of 0.99, so it loads `vo` by about 0.3 fF.
+  About 8 fF of the core's 36 fF is C1's top plate to the substrate (below).
+- vbp to vss, 8.24 fF against 5 fF. The deck gives a MIM's top plate a
+  capacitance to the substrate that no Metal5 plate under it removes: a lone
+  98 x 50 um unit read 10.5 fF with its Metal5 plate reaching 0, 3 and 9 um
+  past the top plate. Beside C2's 7.3 pF, 7.8 fF moves vbp's ripple by 0.1 %.
+
+Both stay open in `signoff/pending` with the three drawings tried for each
+(`doc/notes/core-layout.md`). The same deck gives every MOS gate's area as
+capacitance to its well or substrate (pending row `gate_area_capacitance`),
+which is most of the core's 51.9 fF from `in` to `cs`.
+
+### Supply rejection with the amplifier drawn
+
+psrr_1m stays at least 1 dB inside its limit at fast: -45.2 dB at 3.6 V and
+-44.2 dB at 3.0 V, 5.2 and 4.2 dB inside -40 dB (stretch rows
+psrr_1m_margin and psrr_1m_3v0_margin, at most -41 dB). On the schematic,
+with only the feedback network extracted, the same testbench gave -42.4 and
+-41.5 dB.
+
+The core's planted layout fault runs vbp on Metal3 along both sides of the
+`in` track, in place of its two vss shields, at the minimum spacing to
+`in`'s via pads and with no vdd sheet under it. The `in` track in the core is
+46.8 um long, so the two sides and the loop round its end give 95 um beside
+`in`, the most that the track allows, and the extracted coupling from vbp
+onto `in` rises from none to about 14 fF. LVS still matches. In
+`signoff run signoff/core.toml` (2026-12-23) psrr_1m reads -45.4, -44.9 and
+-45.2 dB at tt, slow and fast without the fault, and -29.8 dB at fast with
+it: the clean core passes by 5.2 dB and the fault fails by 10.2 dB.
+
+### Every row before and after
+
+"Before" is the sign-off run of 2026-12-23 on the sources before the core,
+the buffer and the reset switch were drawn, with only the feedback network
+extracted; "after" is this release's sign-off run with the four blocks
+extracted. Mismatch rows give their worst sample, the logic and flow rows
+their one run.
+
+| row | limit | tt before | tt after | slow before | slow after | fast before | fast after | unit |
+|---|---|---|---|---|---|---|---|---|
+| charge gain | 1.6 to 2.4 | 1.881 | 1.884 | 1.693 | 1.696 | 2.107 | 2.113 | mV/fC |
+| decay time constant (judged at tt) | 4.5 to 5.5 | 5.004 | 5.006 |  |  |  |  | us |
+| residual of the one-exponential fit | at most 1 | 0.124 | 0.116 | 0.121 | 0.117 | 0.138 | 0.149 | % of peak |
+| the same, 5 mismatch samples at tt | at most 1 | 0.133 | 0.122 |  |  |  |  | % of peak |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.070 | 0.076 | 0.090 | 0.088 | 0.050 | 0.052 | % of full scale |
+| ENC at 5 pF | at most 400 | 366.0 | 357.6 | 346.0 | 338.2 | 377.0 | 365.9 | e rms |
+| ENC stretch (tt) | 300 | 366.0 | 357.6 |  |  |  |  | e rms |
+| phase margin at 0 pF | at least 60 | 73.1 | 68.6 | 73.6 | 69.4 | 72.5 | 67.8 | deg |
+| phase margin at 20 pF | at least 60 | 86.6 | 86.5 | 87.3 | 87.3 | 85.1 | 85.1 | deg |
+| settling after enable | at most 50 | 15.2 | 4.1 | 15.1 | 5.7 | 16.1 | 15.3 | us |
+| power-down current, 85 C and 3.6 V | at most 100 | 12.0 | 10.7 | 5.5 | 4.2 | 53.9 | 50.0 | nA |
+| active power (tt) | at most 1 | 0.541 | 0.541 |  |  |  |  | mW |
+| reference start-up | at most 10 | 3.0 | 3.1 | 3.1 | 3.4 | 1.9 | 1.9 | us |
+| model against transistors, charge gain | at most 3 | 0.07 | 0.09 | 0.27 | 0.15 | 0.24 | 0.47 | % |
+| extracted discharge against one unsegmented line | at least 1 | 2.85 | 2.83 | 2.46 | 2.46 | 3.33 | 3.32 | % of peak |
+| sequencer testbench, failed checks | 0 | 0 | 0 |  |  |  |  |  |
+| reset test, unknown outputs | 0 | 0 | 0 |  |  |  |  |  |
+| sequencer, violations after routing | 0 | 0 | 0 |  |  |  |  |  |
+| setup slack, slow Liberty | at least 0 | 79.06 | 79.06 |  |  |  |  | ns |
+| hold slack, slow Liberty | at least 0 | 0.238 | 0.238 |  |  |  |  | ns |
+| setup slack, fast Liberty | at least 0 | 79.55 | 79.55 |  |  |  |  | ns |
+| hold slack, fast Liberty | at least 0 | 0.103 | 0.103 |  |  |  |  | ns |
+| time constant after calibration | 4.75 to 5.25 | 5.004 | 5.006 | 5.000 | 5.005 | 5.017 | 5.017 | us |
+| the same, 5 mismatch samples at tt (farthest from 5 us) | 4.75 to 5.25 | 5.043 | 5.052 |  |  |  |  | us |
+| residual at forced codes 24, 6 and 21 (tt) | at most 1 | 0.237 | 0.227 |  |  |  |  | % of peak |
+| ENC goal (stretch) | at most 380 | 366.0 | 357.6 | 346.0 | 338.2 | 377.0 | 365.9 | e rms |
+| open-loop gain at rest | at least 70 | 77.3 | 77.3 | 78.7 | 78.7 | 75.2 | 75.2 | dB |
+| vdd to out at 1 kHz | at most -40 | -46.5 | -46.7 | -46.6 | -46.6 | -44.9 | -44.9 | dB |
+| vdd to out at 100 kHz | at most -40 | -46.2 | -55.5 | -49.6 | -62.3 | -42.0 | -49.1 | dB |
+| vdd to out at 1 MHz | at most -40 | -44.3 | -45.3 | -45.1 | -44.6 | -42.4 | -45.2 | dB |
+| the same with vdd at 3.0 V | at most -40 |  | -44.7 |  | -44.6 |  | -44.2 | dB |
+| psrr_1m at fast, stretch | at most -41 |  |  |  |  |  | -45.2 | dB |
+| psrr_1m_3v0 at fast, stretch | at most -41 |  |  |  |  |  | -44.2 | dB |
+| 50 mV vdd step through the chain | at most 50 | 16.9 | 5.6 | 12.2 | 5.7 | 24.7 | 11.4 | e per mV |
+| residual at 20 pF, from 1 us | at most 1 | 0.066 | 0.058 | 0.100 | 0.092 | 0.065 | 0.078 | % of peak |
+| settling from a long power-down | at most 50 | 15.7 | 16.7 | 22.3 | 22.7 | 15.1 | 15.1 | us |
+| distance from the baseline after ready | at most 2 | 0.081 | 0.077 | 0.099 | 0.079 | 0.010 | 0.015 | mV |
+| the same, 5 mismatch samples at tt | at most 2 | 0.085 | 0.079 |  |  |  |  | mV |
+| start-up, 5 mismatch samples at tt | at most 10 | 3.1 | 3.2 |  |  |  |  | us |
+| settling, 5 mismatch samples at tt | at most 50 | 16.5 | 4.2 |  |  |  |  | us |
+| model's charge gain | 1.6 to 2.4 | 1.882 | 1.883 | 1.697 | 1.698 | 2.102 | 2.103 | mV/fC |
+| wells on vret against the closed form | at most 0.5 | 0.071 | 0.067 | 0.122 | 0.121 | 0.099 | 0.099 | % of peak |
+
+The row with vdd at 3.0 V and the two stretch rows came with the drawing,
+so they have no figure before it.
+
+What moved, and why, from runs with one block extracted at a time (copies of
+the configuration, `signoff sim` at one corner):
+
+- ENC fell by 8 to 11 e rms and the phase margin at 0 pF by about 4.5 deg.
+  vdd to `out` improved by 7 to 13 dB at 100 kHz, and at 1 MHz by 2.8 dB
+  at fast and 1.0 dB at tt, while at slow it moved 0.5 dB the other way.
+  ENC and the supply rejection move with the core alone (357.6 e rms at tt
+  and -45.3 dB at 1 MHz at fast with only the core extracted; the loop was
+  not run block by block). The kit's transistor models carry a pre-layout
+  estimate of the gate's overlap, fringe and charge length
+  (`pre_layout = 1`, the default, in the schematic), which an extracted
+  netlist sets to 0 because it gives the wiring itself. The model bench
+  reads the core's input capacitance C_IN as 0.591 pF at tt extracted
+  against 1.044 pF on the schematic. A smaller input capacitance lowers the
+  series noise at the shaper and raises the feedback factor at 0 pF, and
+  with it the crossover (11.0 MHz at tt); whether it also accounts for the
+  supply rejection was not shown by a run. Removing the 51.9 fF from `in`
+  to `cs` from the extracted core moved neither ENC (357.1 e rms) nor
+  psrr_1m (-45.3 dB).
+- Settling after enable fell from 15.2 to 4.1 us at tt and from 15.1 to
+  5.7 us at slow, from the reset switch alone (4.10 us at tt with only it
+  extracted). The extracted switch leaves a release step of 1.0 mV at tt
+  and 0.3 mV at slow, inside the 2 mV band, where the schematic left 2.1 mV
+  at tt.
+- The offset over mismatch samples shrank (see Normal operation), and the
+  supply step fell from 24.7 to 11.4 e per mV at fast (12.4 with only the
+  core extracted).
+
+### ENC against detector capacitance
+
+`make enc-cdet` (2026-12-23, sources of this release) ran the noise
+testbench at each detector capacitance with the four blocks extracted, each
+run calibrating its own code:
+
+| detector capacitance | 0 | 2 | 5 | 10 | 20 | pF |
+|---|---|---|---|---|---|---|
+| ENC at tt | 295.7 | 312.7 | 357.6 | 459.5 | 690.4 | e rms |
+| ENC at slow | 275.6 | 293.2 | 338.2 | 437.2 | 657.2 | e rms |
+| ENC at fast | 304.1 | 318.2 | 365.9 | 475.0 | 723.4 | e rms |
+
+A least-squares line through the five points has a slope of 20.2 e per pF
+at tt, 19.5 at slow and 21.6 at fast; from 10 to 20 pF, where the
+capacitance's share dominates, the slope is 23.1, 22.0 and 24.8 e per pF.
+Read off the line between 5 and 10 pF, the 400 e rms limit holds up to about
+6.5 pF at fast. The code found moves by one at 0 pF at fast (27) and at
+20 pF at every corner (11, 2 and 29); the cause was not examined.
+
 ## Feedback network
 
 The drawn network passes DRC and LVS in `signoff run signoff/fbnet.toml`, and
@@ -781,7 +1078,8 @@ a fit window that opens 0.3 us after the peak. The pulse testbench therefore
 also fits from 1 us after the peak, and a row of the project's own holds
 that residual to 1 % at 20 pF. The figures come from
 `signoff sim records/mitwell-records.toml pulse --corner C --samples 0
---at cdet=0,5p,10p,20p` on the sources of this release, extracted network.
+--at cdet=0,5p,10p,20p` (2026-12-23, extracted network, before the amplifier
+was drawn). The row itself, at 20 pF, is in the sign-off run above.
 
 | detector | figure | tt | slow | fast | unit |
 |---|---|---|---|---|---|
@@ -837,13 +1135,13 @@ you can run one corner with
 | Cf (`cf_pf`) | | 0.5015 | 0.5511 | 0.4519 | pF |
 | slow time constant of the line, ideal amplifier (`line_tau_us`) | | 2.907 | 4.469 | 1.705 | us |
 | the same in the two-pole form (`two_pole_tau_us`) | | 2.902 | 4.462 | 1.701 | us |
-| extracted network against the line (`difference_pct`, row distributed_line) | at least 1 | 2.85 | 2.46 | 3.33 | % of peak |
-| wells on `vret` against the line (`closed_form_gap_pct`, row line_closed_form) | at most 0.5 | 0.071 | 0.122 | 0.099 | % of peak |
-| wells on `vret` against the two-pole form (`two_pole_gap_pct`) | | 0.48 | 0.50 | 0.38 | % of peak |
+| extracted network against the line (`difference_pct`, row distributed_line) | at least 1 | 2.83 | 2.46 | 3.32 | % of peak |
+| wells on `vret` against the line (`closed_form_gap_pct`, row line_closed_form) | at most 0.5 | 0.067 | 0.121 | 0.099 | % of peak |
+| wells on `vret` against the two-pole form (`two_pole_gap_pct`) | | 0.49 | 0.52 | 0.37 | % of peak |
 
 With the planted layout fault (the well straps on the `vret` end of the
 divider) the extracted discharge follows the line, and `difference_pct`
-falls to 0.07 to 0.11 % at the three corners of the sign-off run, so the
+falls to 0.07 to 0.12 % at the three corners of the sign-off run, so the
 row fails as it must.
 
 ### How the figures are taken
@@ -889,8 +1187,8 @@ holds no row. See `doc/notes/diffline-closed-form.md`.
 ## Crossings
 
 `make -j4 crossings` ran each testbench once at four corners that the
-specification's ranges allow, on the sources of this release (2026-12-23,
-extracted feedback network; the pulse, linearity, psrr and wake_asleep
+specification's ranges allow (2026-12-23, extracted feedback network, before
+the amplifier was drawn; the pulse, linearity, psrr and wake_asleep
 testbenches again after the last change to their decks). The power-down row keeps its own conditions
 (85 C and 3.6 V) at every corner, so only the process and the passives
 change there.
@@ -954,8 +1252,18 @@ gate oxide. No row depends on it.
 ## Limits of this release
 
 Every row of the specification and every row of the project's own is met
-in the sign-off run, and its seven planted faults are caught. The ENC
-stretch row (300 e rms at tt) is missed at 366 e rms; it gates nothing.
+in the sign-off run, with the feedback network, the core, the buffer and the
+reset switch extracted. The ENC stretch row (300 e rms at tt) is missed at
+358 e rms; it gates nothing. The bias and the level shifters are still
+schematics, and the tracks between the blocks are estimated loads.
+
+Two capacitance budgets of the drawn blocks are missed, on `vo` (100.5 fF
+against 100 fF) and from vbp to vss (8.24 fF against 5 fF), both by
+capacitance that the kit's Magic deck adds to gate areas and MIM top plates
+(see The drawn amplifier). They stay in `signoff/pending`.
+
+The worst supply rejection lies between 5 and 7 MHz, -36.3 dB at fast with
+vdd at 3.0 V; no row holds it.
 
 With the kit's n-well junction model placed on the wells of the schematic,
 the residual at fast is 1.72 % against the specification's 1 % (see
@@ -973,8 +1281,7 @@ calibrated line is 11.2 Mohm (see Detector leakage).
 The open-loop gain with `vo` held at 0.65 V at passives_bcs_ss_hot is not
 given (see Crossings): its operating point settled on another branch.
 
-The power-down current at fast is 53.9 nA, of which 43 nA flows into vddd,
+The power-down current at fast is 50.0 nA, of which 43 nA flows into vddd,
 which feeds only the seven level shifters. The startup testbench reads the
-reference's device current and the linearity testbench saves the fold
-nodes, so both must move to labelled nodes before the bias and the core are
-drawn.
+reference's device current, so it must move to a labelled node before the
+bias is drawn.
