@@ -196,16 +196,17 @@ proc gate_y {unit} {
     expr {([lindex [dict get $unit bar] 0] + [lindex [dict get $unit bar] 1]) / 2.0}
 }
 
-# Connect a row's strips: sources to one bus, drains by role, dummies to a third
-# roles holds one of dummy, a or b per unit; buses maps each net to its bus y.
-proc connect {units roles source drains dummy buses} {
+# Connect a row's strips: sources and drains by role, dummies to a third net
+# roles holds one of dummy, a or b per unit; sources and drains map a role to
+# its net, and buses maps each net to its bus y.
+proc connect {units roles sources drains dummy buses} {
     foreach unit $units role $roles {
         set k 0
         foreach x [dict get $unit strips] {
             if {$role eq "dummy"} {
                 drop $unit $x [dict get $buses $dummy]
             } elseif {$k % 2 == 0} {
-                drop $unit $x [dict get $buses $source]
+                drop $unit $x [dict get $buses [dict get $sources $role]]
             } else {
                 drop $unit $x [dict get $buses [dict get $drains $role]]
             }
@@ -282,8 +283,8 @@ set upper_buses [dict create cs [expr {$upper_top + $bus_offset}] \
     fa [expr {$upper_top + $bus_offset + $bus_pitch}] fb [expr {$upper_top + $bus_offset + 2 * $bus_pitch}]]
 set lower_buses [dict create cs [expr {$pair_bottom - $bus_offset}] \
     fa [expr {$pair_bottom - $bus_offset - $bus_pitch}] fb [expr {$pair_bottom - $bus_offset - 2 * $bus_pitch}]]
-connect $upper $top_roles cs {a fa b fb} cs $upper_buses
-connect $lower $bottom_roles cs {a fa b fb} cs $lower_buses
+connect $upper $top_roles {a cs b cs} {a fa b fb} cs $upper_buses
+connect $lower $bottom_roles {a cs b cs} {a fa b fb} cs $lower_buses
 
 # Gate stubs from each bar to its track, offset so the rows' stubs never meet
 set holes {}
@@ -397,7 +398,7 @@ set fold_buses [dict create vss 24.4 fa 26.0 fb 27.6 vo 29.2 db 30.8]
 set roles {dummy a b b a dummy}
 set sinks [row sg13_hv_nmos $sink_finger $sink_length bottom $sink_bottom $sink_left \
     [list 1 $sink_unit $sink_unit $sink_unit $sink_unit 1]]
-connect $sinks $roles vss {a fa b fb} vss $fold_buses
+connect $sinks $roles {a vss b vss} {a fa b fb} vss $fold_buses
 set vbn_y [gate_y [lindex $sinks 1]]
 foreach unit [lrange $sinks 1 end-1] {
     stack [dict get $unit x] $vbn_y via1
@@ -406,17 +407,7 @@ set sink_right [dict get [lindex $sinks end] right]
 
 # Folded cascodes, sources down to the fold buses and drains to vo and db
 set cascodes [row sg13_hv_nmos $cascode_finger $cascode_length top $cascode_bottom $cascode_left {1 1 1 1 1 1}]
-foreach unit $cascodes role $roles {
-    lassign [dict get $unit strips] source drain
-    if {$role eq "dummy"} {
-        drop $unit $source [dict get $fold_buses vss]
-        drop $unit $drain [dict get $fold_buses vss]
-        tie $unit
-    } else {
-        drop $unit $source [dict get $fold_buses [expr {$role eq "a" ? "fa" : "fb"}]]
-        drop $unit $drain [dict get $fold_buses [expr {$role eq "a" ? "vo" : "db"}]]
-    }
-}
+connect $cascodes $roles {a fa b fb} {a vo b db} vss $fold_buses
 set vcn_y [gate_y [lindex $cascodes 1]]
 foreach unit [lrange $cascodes 1 end-1] {
     stack [dict get $unit x] $vcn_y via1
@@ -448,27 +439,8 @@ set upper_width [expr {$upper_length + $contact_pitch + 0.3}]
 set upper_left [expr {$mirror_left + ($mirror_width - $upper_width) / 2.0}]
 set cascodes_upper [row sg13_hv_pmos $upper_finger $upper_length bottom $upper_bottom $upper_left {1 1 1 1 1 1} \
     [expr {$mirror_width + $unit_gap - $upper_width}]]
-foreach unit $mirror role $roles {
-    lassign [dict get $unit strips] source drain
-    drop $unit $source [dict get $mirror_buses vdd]
-    if {$role eq "dummy"} {
-        drop $unit $drain [dict get $mirror_buses vdd]
-        tie $unit
-    } else {
-        drop $unit $drain [dict get $mirror_buses [expr {$role eq "a" ? "pa" : "pb"}]]
-    }
-}
-foreach unit $cascodes_upper role $roles {
-    lassign [dict get $unit strips] source drain
-    if {$role eq "dummy"} {
-        drop $unit $source [dict get $mirror_buses vdd]
-        drop $unit $drain [dict get $mirror_buses vdd]
-        tie $unit
-    } else {
-        drop $unit $source [dict get $mirror_buses [expr {$role eq "a" ? "pa" : "pb"}]]
-        drop $unit $drain [dict get $mirror_buses [expr {$role eq "a" ? "vo" : "db"}]]
-    }
-}
+connect $mirror $roles {a vdd b vdd} {a pa b pb} vdd $mirror_buses
+connect $cascodes_upper $roles {a pa b pb} {a vo b db} vdd $mirror_buses
 set db_gate_y [gate_y [lindex $mirror 1]]
 foreach unit [lrange $mirror 1 end-1] {
     stack [dict get $unit x] $db_gate_y via1
@@ -488,7 +460,7 @@ rect nwell [expr {$mirror_tap - 1.5}] [expr {$upper_bottom - $well_margin}] \
 # Tail, drains down to cs and sources to vdd, in its own vdd well
 set tail_buses [dict create cs [expr {$tail_bottom - 2.8}] vdd [expr {$tail_bottom - 1.2}]]
 set tail [lindex [row sg13_hv_pmos $tail_finger $tail_length top $tail_bottom $tail_left $tail_fingers] 0]
-connect [list $tail] {a} vdd {a cs} vdd $tail_buses
+connect [list $tail] {a} {a vdd} {a cs} vdd $tail_buses
 set tail_right [dict get $tail right]
 set tail_top [dict get $tail top]
 set tail_tap [expr {$tail_left - $tap_space}]

@@ -230,12 +230,10 @@ measure::run {
                 continue
             }
             foreach node [list $a $b] {
-                if {![string match xdut.xsplit.$instance.* $node] && $node ne "0"
-                        && ![dict exists $ripple $node]} {
-                    measure::fail "no ripple for $node of $cell in $weights_path"
-                }
                 if {[string match xdut.xsplit.$instance.* $node]} {
                     dict set internal $node $cell
+                } elseif {$node ne "0" && ![dict exists $ripple $node]} {
+                    measure::fail "no ripple for $node of $cell in $weights_path"
                 }
                 dict set wiring $cell $node [expr {[lookup $wiring [list $cell $node] 0.0] + $value}]
             }
@@ -257,16 +255,23 @@ measure::run {
         expr {[dict get $ripple $node] / $supply}
     }
 
-    # Sum the capacitance between a node and the nodes that a test picks
-    proc coupling {cell node test} {
+    # List a node's neighbours in one block, each with its capacitance
+    proc neighbours {cell node} {
         global pairs
-        set total 0.0
+        set result {}
         dict for {key value} [lookup $pairs [list $cell] {}] {
             set index [lsearch -exact $key $node]
-            if {$index < 0} {
-                continue
+            if {$index >= 0} {
+                lappend result [lindex $key [expr {1 - $index}]] $value
             }
-            set other [lindex $key [expr {1 - $index}]]
+        }
+        return $result
+    }
+
+    # Sum the capacitance between a node and the nodes that a test picks
+    proc coupling {cell node test} {
+        set total 0.0
+        foreach {other value} [neighbours $cell $node] {
             set total [expr {$total + [apply $test $other] * $value}]
         }
         return $total
@@ -302,12 +307,8 @@ measure::run {
     # Report the largest weighted couplings of each block
     foreach cell $blocks {
         set terms {}
-        dict for {key value} [lookup $pairs [list $cell] {}] {
-            set index [lsearch -exact $key $in_node]
-            if {$index >= 0} {
-                set other [lindex $key [expr {1 - $index}]]
-                lappend terms [list $other $value [expr {[weight $other] * $value}]]
-            }
+        foreach {other value} [neighbours $cell $in_node] {
+            lappend terms [list $other $value [expr {[weight $other] * $value}]]
         }
         foreach term [lrange [lsort -real -decreasing -index 2 $terms] 0 4] {
             lassign $term other value weighted

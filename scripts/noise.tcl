@@ -87,6 +87,7 @@ measure::run {
 
     # Integrate each group
     set used {input_referred feedback_network}
+    set groups 0
     set rest $powers
     foreach name $names density $columns {
         if {$name in {frequency onoise_total inoise_total}} {
@@ -101,6 +102,7 @@ measure::run {
             measure::fail "two groups give the figure name enc_${clean}_e"
         }
         lappend used $clean
+        incr groups
         set group {}
         set remaining {}
         foreach value $density left $rest {
@@ -117,7 +119,7 @@ measure::run {
     # Give the feedback network what the named groups leave
     # A table of totals alone names no group, and then no block is given
     # the rest.
-    if {[llength $names] > 3} {
+    if {$groups > 0} {
         # Rounding leaves a few parts in 1e15 of the total where the network is
         # negligible, so only an excess above 1e-6 of the total is an error.
         set group {}
