@@ -193,7 +193,7 @@ budget: $(NETLISTS) layout FORCE
 	  $(foreach b,$(DRAWN),--block $(b) x$(b) build/extracted/$(b).spice) \
 	  --wiring in 100 --wiring xdut.xsplit.xcore.fa 50 --wiring xdut.xsplit.xcore.fb 50 \
 	  --wiring xdut.vo 100 --weighted in 0.25 \
-	  $(foreach n,pdh pdhb rsth rsthb trim0 trim1 trim2 trim3 trim4,--control xdut.xsplit.$(n) 0.5) \
+	  $(foreach n,pdh pdhb rsth rsthb trim0 trim1 trim2 trim3 trim4 trim0b trim1b trim2b trim3b trim4b,--control xdut.xsplit.$(n) 0.5) \
 	  --to-ground xdut.xsplit.vbp 5 --wells fbnet 55 0.25 \
 	  --table build/records/budget.md
 

@@ -14,10 +14,9 @@
 vsupply vsupply 0 {vdd}
 xdut vdd vddd 0 in vref vret out pd rst tau0 tau1 tau2 tau3 tau4 mitwell
 * Run with every trim section bypassed
-* A bypassed section leaves its body lumped on one node once the bodies are
-* tied to vret, so only code 0 or code 31 gives a uniform line. At code 31
-* the wiring of the five switch nodes lumps about 70 fF on the line, while at
-* code 0 those nodes and the bypassed bodies sit at in.
+* At code 0 every section floats and the five switch nodes sit at in, so the
+* line is the fixed part alone. At code 31 the wiring of those nodes and
+* their closed series switches lump tens of fF along the line.
 .param cdet=5p charge=0.1p tau_code=0
 
 * Detector current, 10 ns edges and 20 ns top, and a unit AC drive

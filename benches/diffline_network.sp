@@ -1,10 +1,11 @@
 * mitwell feedback network alone, for the distributed-line comparison
 
 * The command puts the corner's header and the netlist ahead of this deck
-xnetwork in vo out vret 0 trim trim trim trim trim fbnet
+xnetwork in vo out vret 0 trim trim trim trim trim trimb trimb trimb trimb trimb fbnet
 
 * Bypass every trim section, as the discharge does
 vtrim trim 0 0
+vtrimb trimb 0 {vdd}
 
 * Ports held at the reference, vo with a unit AC drive
 vin in 0 1.8

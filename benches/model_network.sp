@@ -3,8 +3,9 @@
 * feedback capacitance is taken with both, and every well at AC ground.
 
 * Network between held nodes
-xnet in vo out vret 0 trim trim trim trim trim fbnet
+xnet in vo out vret 0 trim trim trim trim trim trimb trimb trimb trimb trimb fbnet
 vtrim trim 0 {trim_level}
+vtrimb trimb 0 {vdd - trim_level}
 .param trim_level=0
 .csparam supply={vdd}
 xswitch in vo vret rsth rsthb pdh pdhb vdd 0 vdd rstsw

@@ -479,3 +479,10 @@ fast.
        10 MHz (``psrr_worst_db``) and its frequency (``psrr_worst_hz``);
        the datasheet plots the curve at the three corners.
      - The psrr testbench's printed figures in the sign-off run.
+   * - R46
+     - At slow process and 85 C, bypassed sections at ``in`` add their
+       thermal noise through their bodies: 407 e rms.
+     - Serious
+     - Series switches cut bypassed sections off the line; ties hold them
+       at their wells.
+     - Row enc_hot.

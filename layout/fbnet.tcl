@@ -12,6 +12,8 @@ set unit_length 18.19
 set cap_side 18.2
 set switch_length 0.45
 set line_switch_width 1.0
+set series_switch_width 0.5
+set tie_switch_width 0.5
 set divider_finger_width 10.0
 set divider_fingers 4
 
@@ -30,9 +32,14 @@ set well_half 31.05
 set strip_half 28.65
 set switch_offset 2.3
 set switch_reach 4.8
-set line_switch_y 32.8
+set series_switch_y 32.8
+set series_reach 0.9
+set series_wire_y 34.6
+set line_switch_y 36.1
 set divider_switch_y -38.6
-set trim_top 35.0
+set tie_switch_y -32.8
+set tie_offset 0.5
+set trim_top 38.3
 set trim_bottom -45.0
 set divider_top -47.1
 set trim_offset 0.8
@@ -83,6 +90,28 @@ proc drop {x from link} {
         [expr {$x + 0.15}] [expr {max($link, $landing) + 0.15}]
 }
 
+# Join a section's end piece to a series switch beside it, and the switch's
+# other side to a line node on Metal2 above. The switch sits right of the
+# piece at the section's start (side 1) and left of it at its end (side -1).
+proc series {piece side node} {
+    global series_switch_y series_reach series_wire_y piece_contact finger_pitch
+    set y $series_switch_y
+    set x [expr {$piece + $side * $series_reach}]
+    place fbnet_series_switch $x $y
+    set contact [expr {$finger_pitch / 2.0}]
+    rect m1 [expr {$piece - 0.15}] [expr {$piece_contact - 0.15}] [expr {$piece + 0.15}] [expr {$y + 0.085}]
+    rect m1 [expr {min($piece - 0.15, $x - $side * 0.265)}] [expr {$y - 0.275}] \
+        [expr {max($piece + 0.15, $x - $side * 0.265)}] [expr {$y + 0.085}]
+    set column [expr {$x - $side * $contact}]
+    rect m2 [expr {$column - 0.1}] [expr {$y - 0.615}] [expr {$column + 0.1}] [expr {$y + 0.125}]
+    set column [expr {$x + $side * $contact}]
+    rect m2 [expr {$column - 0.1}] [expr {$y - 0.315}] [expr {$column + 0.1}] [expr {$series_wire_y + 0.15}]
+    rect m2 [expr {min($column, $node) - 0.15}] [expr {$series_wire_y - 0.15}] \
+        [expr {max($column, $node) + 0.15}] [expr {$series_wire_y + 0.15}]
+    rect m1 [expr {$x - 0.15}] [expr {$y + 0.3}] [expr {$x + 0.15}] [expr {$y + 1.2}]
+    return $x
+}
+
 proc piece_x {index} {
     lindex $::piece_xs $index
 }
@@ -129,6 +158,8 @@ device fbnet_cmim cap_cmim [list w $cap_side l $cap_side doports 0]
 # reaches its trim line on Metal1 above the device.
 set switch [list l $switch_length guard 0 topc 1 botc 0 viagate 0 doports 0]
 device fbnet_line_switch sg13_hv_pmos [dict merge $switch [list w $line_switch_width nf 1]]
+device fbnet_series_switch sg13_hv_pmos [dict merge $switch [list w $series_switch_width nf 1]]
+device fbnet_tie_switch sg13_hv_pmos [dict merge $switch [list w $tie_switch_width nf 1 viagate 100 viasrc 0 viadrn 0]]
 device fbnet_divider_switch sg13_hv_pmos [dict merge $switch \
     [list w $divider_finger_width nf $divider_fingers conn_gates 1]]
 
@@ -201,7 +232,19 @@ foreach well $floor {
 }
 
 # Chain the pieces, bottom links after even pieces and top links after odd ones
+# A trim section's end pieces go to its series switches instead.
+set cuts {}
+foreach well $floor {
+    dict with well {
+        if {$bit ne ""} {
+            lappend cuts [expr {$first - 1}] [expr {$first + $pieces - 1}]
+        }
+    }
+}
 for {set index 0} {$index < $count - 1} {incr index} {
+    if {$index in $cuts} {
+        continue
+    }
     set y [expr {$index % 2 ? $piece_contact : -$piece_contact}]
     strap [piece_x $index] [piece_x [expr {$index + 1}]] $y
 }
@@ -246,10 +289,17 @@ foreach well $floor {
     }
 }
 
-# Place the bypass switches right of each trim strip
-# The line switch joins the section's end nodes above the pieces, and the
-# divider switch joins the section's end units below them.
-set trims {}
+# Place the switches of each trim section
+# The series switches cut the section's end pieces from the line nodes, and
+# the line switch joins those nodes above them. The divider switch joins the
+# section's end units below the pieces.
+set lines {}
+foreach well $floor {
+    if {[dict get $well bit] eq ""} {
+        set first_fixed [dict get $well first]
+        break
+    }
+}
 foreach well $floor gap_left [concat {{}} $gaps] gap_right $gaps {
     dict with well {
         if {$bit eq ""} {
@@ -257,26 +307,59 @@ foreach well $floor gap_left [concat {{}} $gaps] gap_right $gaps {
         }
         set x [expr {$strip + $switch_offset}]
         set trim_x [expr {$gap_right - $trim_offset}]
+        set complement_x [expr {$left - $well_space / 2.0 + $trim_offset}]
+        set first_x [piece_x $first]
+        set last_x [piece_x [expr {$first + $pieces - 1}]]
+        set start [expr {$gap_left eq "" ? $first_x : $gap_left}]
+
+        # Series switches, gates on the complement line
+        set gate [expr {$series_switch_y + 1.05}]
+        series $first_x 1 $start
+        set end [series $last_x -1 $gap_right]
+        rect m1 [expr {$complement_x - 0.3}] [expr {$gate - 0.15}] [expr {$end + 0.15}] [expr {$gate + 0.15}]
+        stack $complement_x $gate {via1 via2 via3}
+        lappend lines trim${bit}b $complement_x $gate
+        if {$gap_left eq ""} {
+            stack $start $series_wire_y via1
+        }
+
+        # Line nodes in the gaps, down to the first fixed piece after the last section
+        foreach node [list $gap_left $gap_right] {
+            if {$node ne ""} {
+                rect m2 [expr {$node - 0.15}] [expr {$series_wire_y - 0.15}] \
+                    [expr {$node + 0.15}] [expr {$line_switch_y + 0.15}]
+            }
+        }
+        if {$first + $pieces == $first_fixed} {
+            strap $gap_right [piece_x $first_fixed] $piece_contact
+            drop $gap_right $series_wire_y $piece_contact
+        }
 
         # Line switch
         set y $line_switch_y
         place fbnet_line_switch $x $y
         set contact [expr {$finger_pitch / 2.0}]
         if {$gap_left eq ""} {
-            set start [piece_x 0]
             stack $start $y via1
-        } else {
-            set start $gap_left
-            drop $start $y $piece_contact
         }
         rect m2 [expr {$start - 0.15}] [expr {$y - 0.15}] [expr {$x - $contact + 0.1}] [expr {$y + 0.15}]
         rect m2 [expr {$x + $contact - 0.1}] [expr {$y - 0.15}] [expr {$gap_right + 0.15}] [expr {$y + 0.15}]
-        drop $gap_right $y $piece_contact
         set gate [expr {$y + 1.3}]
         rect m1 [expr {$x - 0.15}] [expr {$y + 0.65}] [expr {$x + 0.15}] [expr {$gate + 0.15}]
         rect m1 [expr {$x - 0.15}] [expr {$gate - 0.15}] [expr {$trim_x + 0.3}] [expr {$gate + 0.15}]
         stack $trim_x $gate {via1 via2 via3}
-        lappend trims $bit $trim_x $gate
+        lappend lines trim$bit $trim_x $gate
+
+        # Tie switch below the first pieces, from their bottom link to the strip's tap
+        # Its gate reaches the divider switch's trim stack on Metal2.
+        set tie [expr {$first_x + $tie_offset}]
+        set y $tie_switch_y
+        place fbnet_tie_switch $tie $y
+        rect m1 [expr {$tie - 0.7}] [expr {$y - 0.275}] [expr {$tie - 0.4}] [expr {0.15 - $piece_contact}]
+        rect m1 [expr {$tie + 0.265}] [expr {$y - 0.275}] [expr {$strip + 0.17}] [expr {$y + 0.085}]
+        set wire [expr {$y + 0.9}]
+        rect m2 [expr {$tie - 0.115}] [expr {$y + 0.23}] [expr {$tie + 0.115}] [expr {$wire + 0.15}]
+        rect m2 [expr {$tie - 0.115}] [expr {$wire - 0.15}] [expr {$trim_x + 0.3}] [expr {$wire + 0.15}]
 
         # Divider switch: drains joined below, sources above, gate bar on top
         # With no bottom gate contact the generator sets the device 0.095 low.
@@ -315,7 +398,7 @@ set return_low [expr {$trim_top + 1.8}]
 set cap_bottom [expr {$trim_top + 2.6}]
 place fbnet_cmim $cap_x [expr {$cap_bottom + $cap_half}]
 set x [piece_x 0]
-rect m1 [expr {$x - 0.15}] [expr {$piece_contact - 0.15}] [expr {$x + 0.15}] $input_y
+rect m1 [expr {$x - 0.15}] [expr {$series_wire_y - 0.3}] [expr {$x + 0.15}] $input_y
 stack $x $input_y {via1 via2 via3 via4}
 rect via5 [expr {$x - 0.73}] [expr {$input_y - 0.73}] [expr {$x + 0.73}] [expr {$input_y + 0.73}]
 tag in m6 [expr {$x - 1.05}] [expr {$input_y - 1.05}] [expr {$x + 1.05}] [expr {$cap_bottom + 1.5}]
@@ -360,11 +443,11 @@ foreach {index side} [list 0 [expr {$inner_left - 0.3}] [expr {$units + 1}] [exp
     strap [unit_x $index] $side $unit_bottom
 }
 
-# Run each trim line down on Metal4 to its pin at the bottom edge
+# Run each trim line and its complement down on Metal4 to pins at the bottom edge
 set pin [expr {$inner_bottom + 0.3}]
-foreach {bit x high} $trims {
+foreach {name x high} $lines {
     rect m4 [expr {$x - 0.15}] $pin [expr {$x + 0.15}] [expr {$high + 0.3}]
-    tag trim$bit m4 [expr {$x - 0.3}] $pin [expr {$x + 0.3}] [expr {$pin + 1.0}]
+    tag $name m4 [expr {$x - 0.3}] $pin [expr {$x + 0.3}] [expr {$pin + 1.0}]
 }
 
 # Write the GDS with the implants that Magic leaves out

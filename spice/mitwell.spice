@@ -23,7 +23,7 @@ xtau4shift vdd_quiet vddd vss tau4 trim4 trim4b lshift
 * Analog blocks
 xbias vdd vss pdh pdhb vbp vbn vcn vcp bias
 xcore vdd vss in vref vo vbp vbn vcn vcp core
-xfbnet in voload out vret vss trim0 trim1 trim2 trim3 trim4 fbnet
+xfbnet in voload out vret vss trim0 trim1 trim2 trim3 trim4 trim0b trim1b trim2b trim3b trim4b fbnet
 xbuffer vdd vss voload out vbp buffer
 xrstsw in voload vret rsth rsthb pdh pdhb vdd vss vdd_quiet rstsw
 
@@ -56,5 +56,10 @@ xwtrim1 trim1 vss cparasitic c=20f
 xwtrim2 trim2 vss cparasitic c=20f
 xwtrim3 trim3 vss cparasitic c=20f
 xwtrim4 trim4 vss cparasitic c=20f
+xwtrim0b trim0b vss cparasitic c=20f
+xwtrim1b trim1b vss cparasitic c=20f
+xwtrim2b trim2b vss cparasitic c=20f
+xwtrim3b trim3b vss cparasitic c=20f
+xwtrim4b trim4b vss cparasitic c=20f
 
 .ends mitwell_split

@@ -14,26 +14,31 @@ C {iopin.sym} -400 -220 0 0 {name=p7 lab=trim1}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=trim2}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=trim3}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=trim4}
+C {iopin.sym} -400 -100 0 0 {name=p11 lab=trim0b}
+C {iopin.sym} -400 -70 0 0 {name=p12 lab=trim1b}
+C {iopin.sym} -400 -40 0 0 {name=p13 lab=trim2b}
+C {iopin.sym} -400 -10 0 0 {name=p14 lab=trim3b}
+C {iopin.sym} -400 20 0 0 {name=p15 lab=trim4b}
 T {Segmented feedback resistor with a 5-bit trim, well divider, Cf} -400 -660 0 0 0.4 0.4 {}
 T {Rf: trim sections of 32, 16, 8, 4 and 2 pieces from in, then 8 fixed segments of 4 pieces} 0 -600 0 0 0.2 0.2 {}
 T {every piece 193.7 kohm, sized on the model width, body on its own section's well} 0 -575 0 0 0.2 0.2 {}
 T {fixed part 6.20 Mohm, one step 0.387 Mohm (1/16 of it), so codes 0 to 31 span 6.20 to 18.2 Mohm} 0 -550 0 0 0.2 0.2 {}
 T {a high trim line opens its bypasses, so a code bit of 1 puts the section in the line} 0 -525 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 -450 0 0 {name=RS4[31:0] w=0.5u l=59.7u model=rhigh body=ws4 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 -480 0 1 {name=l1 sig_type=std_logic lab=in,s4n[30:0]}
-C {lab_pin.sym} 100 -420 0 1 {name=l2 sig_type=std_logic lab=s4n[30:0],n4}
+C {lab_pin.sym} 100 -480 0 1 {name=l1 sig_type=std_logic lab=p4a,s4n[30:0]}
+C {lab_pin.sym} 100 -420 0 1 {name=l2 sig_type=std_logic lab=s4n[30:0],p4b}
 C {sg13g2_pr/rhigh.sym} 260 -450 0 0 {name=RS3[15:0] w=0.5u l=59.7u model=rhigh body=ws3 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 -480 0 1 {name=l3 sig_type=std_logic lab=n4,s3n[14:0]}
-C {lab_pin.sym} 260 -420 0 1 {name=l4 sig_type=std_logic lab=s3n[14:0],n3}
+C {lab_pin.sym} 260 -480 0 1 {name=l3 sig_type=std_logic lab=p3a,s3n[14:0]}
+C {lab_pin.sym} 260 -420 0 1 {name=l4 sig_type=std_logic lab=s3n[14:0],p3b}
 C {sg13g2_pr/rhigh.sym} 420 -450 0 0 {name=RS2[7:0] w=0.5u l=59.7u model=rhigh body=ws2 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 -480 0 1 {name=l5 sig_type=std_logic lab=n3,s2n[6:0]}
-C {lab_pin.sym} 420 -420 0 1 {name=l6 sig_type=std_logic lab=s2n[6:0],n2}
+C {lab_pin.sym} 420 -480 0 1 {name=l5 sig_type=std_logic lab=p2a,s2n[6:0]}
+C {lab_pin.sym} 420 -420 0 1 {name=l6 sig_type=std_logic lab=s2n[6:0],p2b}
 C {sg13g2_pr/rhigh.sym} 580 -450 0 0 {name=RS1[3:0] w=0.5u l=59.7u model=rhigh body=ws1 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 580 -480 0 1 {name=l7 sig_type=std_logic lab=n2,s1n[2:0]}
-C {lab_pin.sym} 580 -420 0 1 {name=l8 sig_type=std_logic lab=s1n[2:0],n1}
+C {lab_pin.sym} 580 -480 0 1 {name=l7 sig_type=std_logic lab=p1a,s1n[2:0]}
+C {lab_pin.sym} 580 -420 0 1 {name=l8 sig_type=std_logic lab=s1n[2:0],p1b}
 C {sg13g2_pr/rhigh.sym} 740 -450 0 0 {name=RS0[1:0] w=0.5u l=59.7u model=rhigh body=ws0 spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 740 -480 0 1 {name=l9 sig_type=std_logic lab=n1,s0n0}
-C {lab_pin.sym} 740 -420 0 1 {name=l10 sig_type=std_logic lab=s0n0,n0}
+C {lab_pin.sym} 740 -480 0 1 {name=l9 sig_type=std_logic lab=p0a,s0n0}
+C {lab_pin.sym} 740 -420 0 1 {name=l10 sig_type=std_logic lab=s0n0,p0b}
 T {bypass switches on the section's own well; at 1 um a closed switch puts under 2 fF of gate on the line} 0 -380 0 0 0.2 0.2 {}
 T {10 um switches put 14 fF each mid-line and left 2% of residual at code 16; the 9 kohm each is calibrated out} 0 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 -300 0 0 {name=MS4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -61,6 +66,84 @@ C {lab_pin.sym} 740 -330 0 1 {name=l27 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 740 -270 0 1 {name=l28 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 700 -300 0 0 {name=l29 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 740 -300 0 1 {name=l30 sig_type=std_logic lab=ws0}
+T {series switches at both ends of every section, on the complement, so a bypassed section leaves the line} 900 -395 0 0 0.2 0.2 {}
+T {0.5 um keeps a closed switch's gate near 1 fF on the line; its 20 kohm at tt is calibrated out} 900 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -450 0 0 {name=MA4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -480 0 1 {name=l121 sig_type=std_logic lab=in}
+C {lab_pin.sym} 920 -420 0 1 {name=l122 sig_type=std_logic lab=p4a}
+C {lab_pin.sym} 880 -450 0 0 {name=l123 sig_type=std_logic lab=trim4b}
+C {lab_pin.sym} 920 -450 0 1 {name=l124 sig_type=std_logic lab=ws4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MB4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l125 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 920 -270 0 1 {name=l126 sig_type=std_logic lab=p4b}
+C {lab_pin.sym} 880 -300 0 0 {name=l127 sig_type=std_logic lab=trim4b}
+C {lab_pin.sym} 920 -300 0 1 {name=l128 sig_type=std_logic lab=ws4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -450 0 0 {name=MA3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -480 0 1 {name=l129 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 1080 -420 0 1 {name=l130 sig_type=std_logic lab=p3a}
+C {lab_pin.sym} 1040 -450 0 0 {name=l131 sig_type=std_logic lab=trim3b}
+C {lab_pin.sym} 1080 -450 0 1 {name=l132 sig_type=std_logic lab=ws3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -300 0 0 {name=MB3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -330 0 1 {name=l133 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1080 -270 0 1 {name=l134 sig_type=std_logic lab=p3b}
+C {lab_pin.sym} 1040 -300 0 0 {name=l135 sig_type=std_logic lab=trim3b}
+C {lab_pin.sym} 1080 -300 0 1 {name=l136 sig_type=std_logic lab=ws3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -450 0 0 {name=MA2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 -480 0 1 {name=l137 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1240 -420 0 1 {name=l138 sig_type=std_logic lab=p2a}
+C {lab_pin.sym} 1200 -450 0 0 {name=l139 sig_type=std_logic lab=trim2b}
+C {lab_pin.sym} 1240 -450 0 1 {name=l140 sig_type=std_logic lab=ws2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -300 0 0 {name=MB2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 -330 0 1 {name=l141 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1240 -270 0 1 {name=l142 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 1200 -300 0 0 {name=l143 sig_type=std_logic lab=trim2b}
+C {lab_pin.sym} 1240 -300 0 1 {name=l144 sig_type=std_logic lab=ws2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -450 0 0 {name=MA1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 -480 0 1 {name=l145 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1400 -420 0 1 {name=l146 sig_type=std_logic lab=p1a}
+C {lab_pin.sym} 1360 -450 0 0 {name=l147 sig_type=std_logic lab=trim1b}
+C {lab_pin.sym} 1400 -450 0 1 {name=l148 sig_type=std_logic lab=ws1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -300 0 0 {name=MB1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 -330 0 1 {name=l149 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1400 -270 0 1 {name=l150 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 1360 -300 0 0 {name=l151 sig_type=std_logic lab=trim1b}
+C {lab_pin.sym} 1400 -300 0 1 {name=l152 sig_type=std_logic lab=ws1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -450 0 0 {name=MA0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -480 0 1 {name=l153 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1560 -420 0 1 {name=l154 sig_type=std_logic lab=p0a}
+C {lab_pin.sym} 1520 -450 0 0 {name=l155 sig_type=std_logic lab=trim0b}
+C {lab_pin.sym} 1560 -450 0 1 {name=l156 sig_type=std_logic lab=ws0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -300 0 0 {name=MB0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -330 0 1 {name=l157 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 1560 -270 0 1 {name=l158 sig_type=std_logic lab=p0b}
+C {lab_pin.sym} 1520 -300 0 0 {name=l159 sig_type=std_logic lab=trim0b}
+C {lab_pin.sym} 1560 -300 0 1 {name=l160 sig_type=std_logic lab=ws0}
+T {a tie holds a bypassed section at its own well, a DC path that leaves the line out} 1700 -395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=MT4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -330 0 1 {name=l161 sig_type=std_logic lab=ws4}
+C {lab_pin.sym} 1720 -270 0 1 {name=l162 sig_type=std_logic lab=s4n[30]}
+C {lab_pin.sym} 1680 -300 0 0 {name=l163 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 1720 -300 0 1 {name=l164 sig_type=std_logic lab=ws4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -300 0 0 {name=MT3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 -330 0 1 {name=l165 sig_type=std_logic lab=ws3}
+C {lab_pin.sym} 1880 -270 0 1 {name=l166 sig_type=std_logic lab=s3n[14]}
+C {lab_pin.sym} 1840 -300 0 0 {name=l167 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 1880 -300 0 1 {name=l168 sig_type=std_logic lab=ws3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -300 0 0 {name=MT2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2040 -330 0 1 {name=l169 sig_type=std_logic lab=ws2}
+C {lab_pin.sym} 2040 -270 0 1 {name=l170 sig_type=std_logic lab=s2n[6]}
+C {lab_pin.sym} 2000 -300 0 0 {name=l171 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 2040 -300 0 1 {name=l172 sig_type=std_logic lab=ws2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -300 0 0 {name=MT1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2200 -330 0 1 {name=l173 sig_type=std_logic lab=ws1}
+C {lab_pin.sym} 2200 -270 0 1 {name=l174 sig_type=std_logic lab=s1n[2]}
+C {lab_pin.sym} 2160 -300 0 0 {name=l175 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 2200 -300 0 1 {name=l176 sig_type=std_logic lab=ws1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2340 -300 0 0 {name=MT0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 -330 0 1 {name=l177 sig_type=std_logic lab=ws0}
+C {lab_pin.sym} 2360 -270 0 1 {name=l178 sig_type=std_logic lab=s0n0}
+C {lab_pin.sym} 2320 -300 0 0 {name=l179 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 2360 -300 0 1 {name=l180 sig_type=std_logic lab=ws0}
 T {fixed segments} 0 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 -170 0 0 {name=RF1[3:0] w=0.5u l=59.7u model=rhigh body=w1 spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -200 0 1 {name=l31 sig_type=std_logic lab=n0,f1n[2:0]}

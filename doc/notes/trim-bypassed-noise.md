@@ -1,27 +1,43 @@
 # Noise of the bypassed trim sections
 
-With the trim in place, ENC reads 366, 346 and 377 e rms at tt, slow and
-fast in the sign-off run named in the README (noise testbench, extracted
-network), against 340 and 296 e rms at tt and slow for the untrimmed 10 Mohm
-line. The feedback network's share at tt rose from 259 to 288 e rms although
-the line in use is as long. The schematic runs that first showed it read
-363, 343 and 374 e rms.
+ENC at the slow corner's process and passives (ss, wcs) at 85 C and 3.0 V
+read 407.1 e rms against the specification's 400 (noise testbench, the four
+drawn blocks extracted, calibrated code 6). The sign-off ran the slow
+process only at -20 C, where its calibrated line is longest, so the row
+enc_hot now holds the enc figure at 85 C at every process corner.
 
-Cause: a bypassed section still stands in the network. Its switch shorts
-its two ends, and its well sits at the divider node of the same potential,
-so it carries no signal. Its own thermal noise, though, drives its body
-capacitance to the well, and the noise current returns through its ends
-into the line. That is the square-root-of-f noise of a shorted RC line, and
-it is largest for a long section next to `in`. The calibrated code at tt
-(10) bypasses the 32-piece section at `in` (6.2 Mohm, about 190 fF), and the
-code at slow (1) bypasses the four largest sections. At fast the calibrated
-code (28) bypasses only the two smallest sections, whose RC of about 40 ns
-puts their noise above the shaper's band, so the fast corner gains the full
-benefit of the longer line.
+Cause: a bypassed section stayed in the network. Its switch shorted its two
+ends and its well sat at the divider node of the same potential, so it
+carried no signal, but its own thermal noise drove its body capacitance to
+the well and returned through its ends into the line. At code 6 the 32- and
+16-piece sections next to `in` were bypassed. `noise_blocks` on the
+schematic at slow and 85 C (total 413.5 e rms) gave 99.9 e rms from the
+32-piece section, 37.8 from the 16-piece one and 29.8 from the closed bypass
+switches, and the sections' 280 fF of body also sat on `in`, which raised
+the input pair's and the sinks' share.
 
-No fix is built. Every corner stays under the specification's 400 e rms,
-and the fast corner, which set the limit, improves from 415 to 377 e rms
-(extracted network).
-Tying a bypassed section's well to its own line node would keep the noise
-inside the section, but the wells rest about 0.65 V above the line on the
-divider, so such a tie would need the divider's tap opened as well.
+Attempts, each with `noise_blocks` at slow and 85 C on the schematic:
+
+1. The least significant section next to `in`, so that the large bypassed
+   sections collapse a quarter of the way along the line: 426.9 e rms. Their
+   bodies then hang on one line node whose wells are AC grounds, and the
+   noise of the active sections between that node and `in` rose from 143
+   and 92 to 200 and 151 e rms. Not kept.
+2. A series switch of 1 um at each end of every section, on the complement
+   of its bit, so that a bypassed section leaves the line: 390.3 e rms. The
+   residual at forced code 21 (tt) rose from 0.024 to 0.289 % of peak,
+   because six closed switches then put about 2 fF of gate each on the
+   middle of the line.
+3. The same with 0.5 um series switches: 389.1 e rms, and 0.136 % at code
+   21. Drawn and extracted, its operating point then failed at tt and slow
+   at code 16: a section cut off at both ends had no DC path, gmin pulled
+   it towards 0 V, and the rhigh model left its range.
+
+Fix: attempt 3, with a tie switch on each section's own bit that holds a
+bypassed section at its well. The tie closes the section's noise loop
+through the well alone, so the line sees neither the noise nor the body.
+With the series switches and the ties drawn and extracted, the noise
+testbench reads 384.8 e rms at slow and 85 C and 372.1 e rms at tt and 85 C,
+and 333.2 and 312.8 e rms at tt and slow (`signoff sim signoff/mitwell.toml
+noise`, 2026-12-24). The datasheet gives the sign-off figures, the
+breakdown and the crossings of supply and temperature.

@@ -23,3 +23,10 @@ Not fixed. The row stays in `signoff/pending` as `well_junction_residual`
 with its figure. A fix must keep the divider at 300 kohm or more at every
 code (the follower's load) while lowering the taps' resistance at the long
 codes, or drive the wells from a buffer; neither was tried.
+
+With a series switch at each end of every trim section and a tie that holds
+a bypassed section at its well, `make wells` (2026-12-24) gives 0.58, 0.08
+and 1.56 % at tt, slow and fast with the junctions, against 0.004, 0.013 and
+0.24 % without them. The trim wells grew to 83.3 um in height to hold the
+switches, and the junction models in `benches/pulse_wells.sp` follow that
+size. The miss stands.
