@@ -209,12 +209,13 @@ noise-blocks: $(NETLISTS) FORCE
 
 # Run the noise against detector capacitance
 # This is a record for the datasheet, outside CI, with every drawn block
-# extracted.
+# extracted. The enc_hot row adds each point again at 85 C, which the
+# record leaves out.
 enc-cdet: $(NETLISTS) layout FORCE
 	@mkdir -p build/records
 	@for corner in tt slow fast; do \
 	  signoff sim $(CONFIG) noise --corner $$corner --samples 0 --at cdet=0,2p,5p,10p,20p \
-	    | grep "^noise $$corner" || { echo "noise failed at $$corner"; exit 1; }; \
+	    | grep -E "^noise $$corner cdet=[^ ]+:" || { echo "noise failed at $$corner"; exit 1; }; \
 	done | tee build/records/enc_cdet.log
 	@test $$(grep -c . build/records/enc_cdet.log) -eq 15 || { echo "a noise run printed no figures"; exit 1; }
 
