@@ -351,15 +351,22 @@ foreach well $floor gap_left [concat {{}} $gaps] gap_right $gaps {
         lappend lines trim$bit $trim_x $gate
 
         # Tie switch below the first pieces, from their bottom link to the strip's tap
-        # Its gate reaches the divider switch's trim stack on Metal2.
+        # Its gate reaches the trim line on a stack of its own, above the
+        # divider switch's, so each switch's gate has its own way up.
         set tie [expr {$first_x + $tie_offset}]
         set y $tie_switch_y
         place fbnet_tie_switch $tie $y
         rect m1 [expr {$tie - 0.7}] [expr {$y - 0.275}] [expr {$tie - 0.4}] [expr {0.15 - $piece_contact}]
         rect m1 [expr {$tie + 0.265}] [expr {$y - 0.275}] [expr {$strip + 0.17}] [expr {$y + 0.085}]
         set wire [expr {$y + 0.9}]
+        set drop [expr {$trim_x - 1.0}]
+        set landing [expr {$y + 2.1}]
         rect m2 [expr {$tie - 0.115}] [expr {$y + 0.23}] [expr {$tie + 0.115}] [expr {$wire + 0.15}]
-        rect m2 [expr {$tie - 0.115}] [expr {$wire - 0.15}] [expr {$trim_x + 0.3}] [expr {$wire + 0.15}]
+        rect m2 [expr {$tie - 0.115}] [expr {$wire - 0.15}] [expr {$drop + 0.3}] [expr {$wire + 0.15}]
+        stack $drop $wire via2
+        rect m3 [expr {$drop - 0.15}] $wire [expr {$drop + 0.15}] [expr {$landing + 0.15}]
+        rect m3 [expr {$drop - 0.15}] [expr {$landing - 0.15}] [expr {$trim_x + 0.3}] [expr {$landing + 0.15}]
+        stack $trim_x $landing via3
 
         # Divider switch: drains joined below, sources above, gate bar on top
         # With no bottom gate contact the generator sets the device 0.095 low.
