@@ -10,12 +10,13 @@ capacitance of the resistor then carries almost no signal current, and the
 discharge stays a single exponential. A 5-bit trim on `tau[4:0]` bypasses
 binary sections of the line and the matching units of the divider, so you
 set the time constant to 5 us at the operating point whatever the process
-corner and temperature. A PMOS source follower drives the output. The macro
-powers down between acquisition windows, and a wake-up sequencer in
-SystemVerilog holds the feedback capacitor in reset until the bias has
-settled. The reset gate's wells and the level shifters of the reset and the
-trim run from a filtered copy of vdd, so that supply ripple does not reach
-the input.
+corner and temperature. A bypassed section is cut off the line at both ends
+and held at its own well, so its thermal noise stays out of the input. A
+PMOS source follower drives the output. The macro powers down between
+acquisition windows, and a wake-up sequencer in SystemVerilog holds the
+feedback capacitor in reset until the bias has settled. The reset gate's
+wells and the level shifters of the reset and the trim run from a filtered
+copy of vdd, so that supply ripple does not reach the input.
 
 ```
                  +------------- rstsw ----------------------------------+
@@ -39,32 +40,32 @@ buffer and the reset switch (`layout/*.tcl`). The bias and the level
 shifters remain transistor schematics. Every analog figure below simulates
 the four drawn blocks as extracted from their layouts (capacitance only),
 with the bias and the level shifters as schematics and the estimated loads
-of the tracks between blocks in `spice/mitwell.spice`. The model's figures come from the real-number model
-in Icarus, with its parameters from block decks at the same corner, and the
-logic's from the sequencer's RTL in Icarus and the OpenROAD flow. The run is
-`signoff run signoff/mitwell.toml` of 2026-12-23 on the sources of this
-release, as `.ci/run` calls it. It ends `SIGNOFF PASS`, in 19.4 minutes on
-8 cores that another simulation job shared. The benches that depend on the time constant set the trim code
-themselves at each corner and sample, as you would at the part's operating
-point: 10 at tt, 1 at slow and 28 at fast.
+of the tracks between blocks in `spice/mitwell.spice`. The model's figures
+come from the real-number model in Icarus, with its parameters from block
+decks at the same corner, and the logic's from the sequencer's RTL in Icarus
+and the OpenROAD flow. The run is `signoff run signoff/mitwell.toml` of
+2026-12-24 on the sources of this release, as `.ci/run` calls it. It ends
+`SIGNOFF PASS`, in 48.9 minutes on 8 cores. The benches that depend on the
+time constant set the trim code themselves at each corner and sample, as you
+would at the part's operating point: 10 at tt, 1 at slow and 27 at fast.
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.884 | 1.696 | 2.113 | mV/fC |
-| discharge time constant (judged at tt), calibrated | 4.5 to 5.5 | 5.006 | 5.005 | 5.017 | us |
-| residual of the one-exponential fit | at most 1 | 0.116 | 0.117 | 0.149 | % of peak |
-| residual over 5 mismatch samples at tt | at most 1 | 0.122 | | | % of peak |
-| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.076 | 0.088 | 0.052 | % of full scale |
-| ENC at 5 pF, 1 us CR-RC | at most 400 | 358 | 338 | 366 | e rms |
-| ENC stretch (tt, gates nothing) | 300 | **358, missed** | | | e rms |
-| phase margin at 0 pF | at least 60 | 68.6 | 69.4 | 67.8 | deg |
-| phase margin at 20 pF | at least 60 | 86.5 | 87.3 | 85.1 | deg |
+| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.894 | 1.706 | 2.111 | mV/fC |
+| discharge time constant (judged at tt), calibrated | 4.5 to 5.5 | 5.034 | 5.023 | 4.958 | us |
+| residual of the one-exponential fit | at most 1 | 0.087 | 0.023 | 0.019 | % of peak |
+| residual over 5 mismatch samples at tt | at most 1 | 0.097 | | | % of peak |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.062 | 0.077 | 0.052 | % of full scale |
+| ENC at 5 pF, 1 us CR-RC | at most 400 | 333 | 313 | 366 | e rms |
+| ENC stretch (tt, gates nothing) | 300 | **333, missed** | | | e rms |
+| phase margin at 0 pF | at least 60 | 67.1 | 68.1 | 66.0 | deg |
+| phase margin at 20 pF | at least 60 | 86.4 | 87.1 | 85.0 | deg |
 | settling after enable, 2 mV band | at most 50 | 4.1 | 5.7 | 15.3 | us |
 | power-down current, 85 C and 3.6 V | at most 100 | 10.7 | 4.2 | 50.0 | nA |
 | active power (tt) | at most 1 | 0.541 | | | mW |
 | reference start-up | at most 10 | 3.1 | 3.4 | 1.9 | us |
-| model's charge gain against the transistors | at most 3 | 0.09 | 0.15 | 0.47 | % |
-| extracted discharge against one unsegmented line, code 0 | at least 1 | 2.83 | 2.46 | 3.32 | % of peak |
+| model's charge gain against the transistors | at most 3 | 0.56 | 0.47 | 0.46 | % |
+| extracted discharge against one unsegmented line, code 0 | at least 1 | 2.75 | 2.40 | 3.27 | % of peak |
 | failed checks of the sequencer's testbench (model and RTL) | 0 | 0 | | | |
 | unknown sequencer outputs in the reset test | 0 | 0 | | | |
 | violations after detailed routing of the sequencer | 0 | 0 | | | |
@@ -75,25 +76,26 @@ The project's own rows of the same run:
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| time constant after calibration | 4.75 to 5.25 | 5.006 | 5.005 | 5.017 | us |
-| the same over 5 mismatch samples at tt | 4.75 to 5.25 | 5.026 to 5.052 | | | us |
-| residual at forced codes 24, 6 and 21 (tt) | at most 1 | 0.227 | | | % of peak |
-| ENC goal (stretch, gates nothing) | at most 380 | 358 | 338 | 366 | e rms |
-| open-loop gain at rest, Rf as load | at least 70 | 77.3 | 78.7 | 75.2 | dB |
+| ENC with the corner at 85 C | at most 400 | 372 | 385 | 366 | e rms |
+| time constant after calibration | 4.75 to 5.25 | 5.034 | 5.023 | 4.958 | us |
+| the same over 5 mismatch samples at tt | 4.75 to 5.25 | 5.064 to 5.073 | | | us |
+| residual at forced codes 24, 6 and 21 (tt) | at most 1 | 0.344 | | | % of peak |
+| ENC goal (stretch, gates nothing) | at most 380 | 333 | 313 | 366 | e rms |
+| open-loop gain at rest, Rf as load | at least 70 | 77.4 | 78.8 | 75.3 | dB |
 | vdd pin to `out` at 1 kHz | at most -40 | -46.7 | -46.6 | -44.9 | dB |
-| vdd pin to `out` at 100 kHz | at most -40 | -55.5 | -62.3 | -49.1 | dB |
-| vdd pin to `out` at 1 MHz | at most -40 | -45.3 | -44.6 | -45.2 | dB |
-| the same with vdd at 3.0 V | at most -40 | -44.7 | -44.6 | -44.2 | dB |
+| vdd pin to `out` at 100 kHz | at most -40 | -55.6 | -62.3 | -49.1 | dB |
+| vdd pin to `out` at 1 MHz | at most -40 | -45.4 | -44.8 | -45.2 | dB |
+| the same with vdd at 3.0 V | at most -40 | -44.7 | -44.8 | -44.2 | dB |
 | the same at fast, 3.6 V and 3.0 V, 1 dB inside (stretch) | at most -41 | | | -45.2, -44.2 | dB |
-| 50 mV vdd step through the 1 us CR-RC chain | at most 50 | 5.6 | 5.7 | 11.4 | e per mV |
-| residual at 20 pF, window from 1 us after the peak | at most 1 | 0.058 | 0.092 | 0.078 | % of peak |
-| settling after enable from a long power-down | at most 50 | 16.7 | 22.7 | 15.1 | us |
-| distance of `out` from its baseline after `ready` | at most 2 | 0.077 | 0.079 | 0.015 | mV |
+| 50 mV vdd step through the 1 us CR-RC chain | at most 50 | 5.6 | 5.5 | 11.4 | e per mV |
+| residual at 20 pF, window from 1 us after the peak | at most 1 | 0.069 | 0.083 | 0.008 | % of peak |
+| settling after enable from a long power-down | at most 50 | 15.1 | 16.7 | 3.2 | us |
+| distance of `out` from its baseline after `ready` | at most 2 | 0.077 | 0.078 | 0.015 | mV |
 | the same over 5 mismatch samples at tt | at most 2 | 0.079 | | | mV |
 | start-up over 5 mismatch samples at tt | at most 10 | 3.2 | | | us |
 | settling over 5 mismatch samples at tt | at most 50 | 4.2 | | | us |
-| model's charge gain | 1.6 to 2.4 | 1.883 | 1.698 | 2.103 | mV/fC |
-| every rhigh body on `vret` against the closed-form line, code 0 | at most 0.5 | 0.067 | 0.121 | 0.099 | % of peak |
+| model's charge gain | 1.6 to 2.4 | 1.883 | 1.698 | 2.102 | mV/fC |
+| every rhigh body on `vret` against the closed-form line, code 0 | at most 0.5 | 0.035 | 0.033 | 0.049 | % of peak |
 
 The corners are tt (3.3 V, 27 C), slow (ss, rhigh and MIM at wcs, 3.0 V,
 -20 C, vddd 1.08 V) and fast (ff, bcs, 3.6 V, 85 C, vddd 1.32 V). The
@@ -107,10 +109,10 @@ The same run plants seven faults and catches each one:
 | fault | row that fails | figure |
 |---|---|---|
 | start-up device left open in the bias | startup | 38 us at every corner |
-| follower's n-well on `vdd` | gain | 1.20 to 1.57 mV/fC |
+| follower's n-well on `vdd` | gain | 1.21 to 1.57 mV/fC |
 | the same fault, seen by the model | model's charge gain (own row) | 1.20 to 1.56 mV/fC |
-| well straps tied to the `vret` end of the divider | distributed line | 0.07 to 0.12 % |
-| largest trim section's divider switch on the least significant bit | residual at forced codes | 6.03 % at code 24 |
+| well straps tied to the `vret` end of the divider | distributed line | 0.03 to 0.05 % |
+| largest trim section's divider switch on the least significant bit | residual at forced codes | 5.27 % at code 24 |
 | sequencer releases the reset one cycle after enable | sequencer testbench | 397 failed checks |
 | sequencer's output register without a reset | reset test | 720 unknown samples |
 
@@ -120,11 +122,14 @@ too (see below).
 The trim brought ENC at the fast corner from 415 to 377 e rms with the
 amplifier as schematics, because the calibrated line there is 11.2 Mohm
 instead of 6.6 Mohm (`doc/notes/enc-fast-corner.md`); with the amplifier
-drawn it is 366 e rms.
+drawn it is 366 e rms. ENC is worst at slow process hot, where the
+calibrated line is shortest: 385 e rms at 85 C and 3.0 V, the highest over
+every crossing of the supply and temperature ranges with each process
+corner (see the datasheet's Crossings).
 
 Three figures outside the sign-off are not met. With the kit's n-well
 junction model on each well, which the kit's extraction deck leaves out, the
-residual on the schematic reaches 1.72 % at fast against the 1 % limit
+residual on the schematic reaches 1.56 % at fast against the 1 % limit
 (`make wells`); it stands in `signoff/pending` as `well_junction_residual`
 (`doc/notes/well-junction-residual.md`). Two capacitance budgets of the
 drawn blocks are missed by what the kit's Magic deck adds (see Amplifier
@@ -142,12 +147,13 @@ device generators. Thirteen n-wells stand in a row: the trim sections of 32,
 four pieces. Each well has an n-tap strip down its middle. The 94 divider
 units lie below, each under its own piece, with a dummy at each end, so the
 mid-point node of every well is tapped straight up to its strip. The trim
-wells reach further up and down to hold their bypass switches, the line
-switch above the pieces and the divider switch below them. Each trim line
-runs down on Metal4 beside its well to a pin at the bottom edge. Cf sits above
-the left end of the row, its top plate dropping onto the first piece, and `vo`
-returns to the bottom plate on Metal5. A substrate ring (`vss`) surrounds the
-cell.
+wells reach further up and down to hold their switches: above the pieces a
+series switch at each end of the section with the line switch over them,
+below the pieces the tie switch and the divider switch. Each trim line runs
+down on Metal4 at the right of its well, and its complement at the left, to
+pins at the bottom edge. Cf sits above the left end of the row, its top
+plate dropping onto `in` above the first piece, and `vo` returns to the
+bottom plate on Metal5. A substrate ring (`vss`) surrounds the cell.
 
 ![fbnet layout](doc/plots/fbnet_layout.png)
 
@@ -158,24 +164,24 @@ n-tap strips and the ring (dark green), Metal1 (blue), Metal2 (cyan), Metal3
 `signoff run signoff/fbnet.toml` checks the drawn network alone and simulates
 the pulse testbench with it extracted and the other blocks as schematics. The
 testbench picks the trim code at each corner (10 at tt, 1 at slow, 28 at
-fast). The run of 2026-12-23 ends `SIGNOFF PASS`.
+fast). The run of 2026-12-24 ends `SIGNOFF PASS`.
 
 | check | result | tt | slow | fast |
 |---|---|---|---|---|
 | DRC, kit deck | no violation | | | |
-| LVS | 199 devices and 10 ports match | | | |
-| residual of the one-exponential fit (at most 1%) | pass | 0.116% | 0.121% | 0.138% |
-| residual with the well straps on `vret` (planted fault) | caught, 1.2 to 11.2% over the corners | | | |
+| LVS | 214 devices and 15 ports match | | | |
+| residual of the one-exponential fit (at most 1%) | pass | 0.096% | 0.030% | 0.030% |
+| residual with the well straps on `vret` (planted fault) | caught, 1.1 to 10.8% over the corners | | | |
 
-The cell is 169.7 by 127.6 um (21651 um2), with 1074 fF of extracted wiring.
+The cell is 169.7 by 130.9 um (22211 um2), with 1124 fF of extracted wiring.
 
 | well | size | area | perimeter |
 |---|---|---|---|
-| ws4 | 35.40 by 80.00 um | 2832.00 um2 | 230.80 um |
-| ws3 | 19.40 by 80.00 um | 1552.00 um2 | 198.80 um |
-| ws2 | 11.40 by 80.00 um | 912.00 um2 | 182.80 um |
-| ws1 | 8.50 by 80.00 um | 680.00 um2 | 177.00 um |
-| ws0 | 7.50 by 80.00 um | 600.00 um2 | 175.00 um |
+| ws4 | 35.40 by 83.30 um | 2948.82 um2 | 237.40 um |
+| ws3 | 19.40 by 83.30 um | 1616.02 um2 | 205.40 um |
+| ws2 | 11.40 by 83.30 um | 949.62 um2 | 189.40 um |
+| ws1 | 8.50 by 83.30 um | 708.05 um2 | 183.60 um |
+| ws0 | 7.50 by 83.30 um | 624.75 um2 | 181.60 um |
 | w1 to w8 | 7.40 by 62.10 um | 459.54 um2 | 139.00 um |
 
 The kit's Magic deck extracts no n-well junction capacitance, so the residual
@@ -196,13 +202,13 @@ pictures and the capacitance budgets.
 ![core layout](doc/plots/core_layout.png)
 
 Each block has a configuration of its own, with the block as its only cell,
-so the other leaves stay schematics there. Each run below is of 2026-12-23
+so the other leaves stay schematics there. Each run below is of 2026-12-24
 and ends `SIGNOFF PASS`.
 
 | block | size | area | configuration | row at tt, slow and fast | figures |
 |---|---|---|---|---|---|
-| core | 178.3 by 189.2 um | 33731 um2 | `signoff/core.toml` | psrr_1m, at most -40 dB | -45.4, -44.9, -45.2 dB |
-| buffer | 30.1 by 32.0 um | 980 um2 | `signoff/buffer.toml` | gain, 1.6 to 2.4 mV/fC | 1.887, 1.697, 2.117 mV/fC |
+| core | 178.3 by 189.2 um | 33731 um2 | `signoff/core.toml` | psrr_1m, at most -40 dB | -45.5, -45.1, -45.2 dB |
+| buffer | 30.1 by 32.0 um | 980 um2 | `signoff/buffer.toml` | gain, 1.6 to 2.4 mV/fC | 1.896, 1.707, 2.118 mV/fC |
 | rstsw | 204.7 by 91.4 um | 18727 um2 | `signoff/rstsw.toml` | psrr_1m, at most -40 dB | -44.2, -45.1, -42.3 dB |
 
 The core's planted fault runs vbp along both sides of the `in` track in
@@ -213,7 +219,7 @@ the drawing alike, and its gain falls to 1.21 to 1.57 mV/fC. The reset
 switch's run plants no fault.
 
 Two of the plan's capacitance budgets are missed, both by capacitance that
-the kit's Magic deck adds to gate areas and MIM top plates: 100.5 fF on
+the kit's Magic deck adds to gate areas and MIM top plates: 100.8 fF on
 `vo` against 100 fF, and 8.24 fF from vbp to vss against 5 fF (`make
 budget`). They stand in `signoff/pending` with the drawings tried.
 
@@ -281,11 +287,15 @@ is on the list in `signoff/pending`.
 | `make tolerance` | runs the pulse and linearity testbenches at tt and fast with the simulator's tolerances tightened tenfold |
 | `make flow` | runs the sequencer's OpenROAD flow into `build/flow` and prints its route and slack figures |
 
-`signoff run signoff/mitwell.toml` took 19.4 minutes on 8 cores shared with
-another simulation job, of which the faults took 4.5 minutes; with only the
-feedback network drawn it had taken 9.4 minutes. `signoff/fbnet.toml`,
+`signoff run signoff/mitwell.toml` took 48.9 minutes on 8 cores, with the
+four block configurations running one after another beside it, of which
+the faults took 9.6 minutes. That is more than the 30 minutes that CI aims
+at. The previous release's record gives 19.4 minutes for its own sources,
+but on this machine a testbench of that release runs about as long as this
+one's (the linearity testbench at tt, alone: 456 s against 477 s), so the
+difference lies mostly in the machine. `signoff/fbnet.toml`,
 `signoff/core.toml`, `signoff/buffer.toml` and `signoff/rstsw.toml` take
-about 1 to 3 minutes each.
+about 6 to 8 minutes each.
 
 ## Layout of the project
 

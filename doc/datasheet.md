@@ -4,20 +4,22 @@ mitwell converts a detector charge into a voltage step at `out` that decays
 as a single exponential. The charge gain is about 1.9 mV/fC, and the decay
 time constant is 5 us at every corner once the trim code `tau[4:0]` is set
 for the part's operating point (see Time-constant calibration). Unless a figure names another run, it
-comes from `signoff run signoff/mitwell.toml` of 2026-12-23, the run that the
+comes from `signoff run signoff/mitwell.toml` of 2026-12-24, the run that the
 README's table gives. That run simulates the feedback network, the core, the
 buffer and the reset switch extracted from their layouts (capacitance only),
 with the bias and the level shifters as transistor schematics, and each plot
 below names it too. Records that were run before the core, the buffer and the
-reset switch were drawn, with only the feedback network extracted, say so.
-Figures of the real-number model say so.
+reset switch were drawn, with only the feedback network extracted, say so,
+and so do records of the previous release (2026-12-23), before the trim's
+series and tie switches were added. Figures of the real-number model say
+so.
 
 ## Normal operation
 
 You drive `pd` and `rst` from the wake-up sequencer. After `en` rises the
 sequencer lowers `pd` within three clock cycles, releases the reset 150
 cycles (15 us) later and raises `ready` at 500 cycles (50 us). The output
-reaches its baseline within 2 mV some 4 to 23 us after enable, well before
+reaches its baseline within 2 mV some 3 to 17 us after enable, well before
 `ready`. A positive charge into `in` makes `out` fall, and the step
 decays back with Rf Cf.
 
@@ -25,23 +27,23 @@ decays back with Rf Cf.
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| trim code found by the testbench | 10 | 1 | 28 | |
-| charge gain, 0.1 pC into 5 pF | 1.884 | 1.696 | 2.113 | mV/fC |
-| decay time constant, calibrated | 5.006 | 5.005 | 5.017 | us |
-| residual of the one-exponential fit | 0.116 | 0.117 | 0.149 | % of peak |
-| follower gain | 0.991 | 0.986 | 0.994 | |
+| trim code found by the testbench | 10 | 1 | 27 | |
+| charge gain, 0.1 pC into 5 pF | 1.894 | 1.706 | 2.111 | mV/fC |
+| decay time constant, calibrated | 5.034 | 5.023 | 4.958 | us |
+| residual of the one-exponential fit | 0.087 | 0.023 | 0.019 | % of peak |
+| follower gain | 0.991 | 0.986 | 0.993 | |
 | input offset from vref | 0.02 | 0.00 | 0.03 | mV |
 | settling after enable | 4.1 | 5.7 | 15.3 | us |
-| settling after enable, from a long power-down | 16.7 | 22.7 | 15.1 | us |
-| distance from the baseline once `ready` is high | 0.077 | 0.079 | 0.015 | mV |
+| settling after enable, from a long power-down | 15.1 | 16.7 | 3.2 | us |
+| distance from the baseline once `ready` is high | 0.077 | 0.078 | 0.015 | mV |
 | reference start-up | 3.1 | 3.4 | 1.9 | us |
 
 The pulse testbench sets the trim code itself at each corner and sample, as
 you would at the operating point, and the gain and the residual are taken at
 that code. The wake, start-up, power and power-down testbenches run at the
 default code 10. Over five mismatch samples at tt every sample chose code 10;
-the calibrated time constant spans 5.026 to 5.052 us, the input offset -0.34
-to +0.19 mV, the residual 0.091 to 0.122 %, start-up 3.00 to 3.17 us and
+the calibrated time constant spans 5.064 to 5.073 us, the input offset -0.34
+to +0.19 mV, the residual 0.079 to 0.097 %, start-up 2.99 to 3.17 us and
 settling 4.1 to 4.2 us. With the core as a schematic the offset spanned
 -2.19 to +3.06 mV: there the input pair is one device of 40 fingers, drawn
 it is 40 devices, each with its own mismatch sample. Which of the two the
@@ -124,30 +126,35 @@ at code 0, so the nearest code lies within about 3 % of 5 us wherever the
 range reaches. The divider that drives the wells is trimmed by the same
 bits with the same ratios, so every well stays at the potential of its
 section's middle at every code. Each section sits over its own n-well with
-a PMOS bypass switch in that well. Five more level shifters take the bits
-to 3.3 V, on the reset gate's filtered rail. The code is static: set it
+its switches in that well: a PMOS bypass across it, a series switch at each
+end, driven by the complement of its bit, and a tie to the well. A
+bypassed section is therefore cut off the line at both ends and held at its
+well, so neither its thermal noise nor its body capacitance reaches the
+line (see Noise). Five more level shifters take the bits to 3.3 V, with
+true and complement outputs, on the reset gate's filtered rail. The code is static: set it
 before `en` rises, and don't move it during an acquisition window.
 
 ![Decay against trim code](plots/tau_codes.png)
 
 `make tau-codes` measured the decay at every code at the three corners
-(2026-12-23, transistors with the four drawn blocks extracted, the same |H|
+(2026-12-24, transistors with the four drawn blocks extracted, the same |H|
 measure as the calibration):
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| decay at code 0 | 3.072 | 4.713 | 1.800 | us |
-| decay at code 31 | 9.109 | 13.933 | 5.371 | us |
-| code nearest 5 us | 10 | 1 | 28 | |
-| decay at that code | 5.003 | 5.005 | 5.025 | us |
-| mean step | 0.195 | 0.297 | 0.115 | us |
-| step from code 15 to 16 | 0.219 | 0.331 | 0.136 | us |
+| decay at code 0 | 3.077 | 4.718 | 1.806 | us |
+| decay at code 31 | 9.159 | 13.989 | 5.421 | us |
+| code nearest 5 us | 10 | 1 | 27 | |
+| decay at that code | 5.030 | 5.024 | 4.953 | us |
+| mean step | 0.196 | 0.299 | 0.117 | us |
+| step from code 15 to 16 | 0.194 | 0.304 | 0.108 | us |
+| smallest and largest step | 0.172, 0.207 | 0.272, 0.312 | 0.094, 0.127 | us |
 
-The range reaches 5.7 % below 5 us at slow and 7.4 % above it at fast, so
-mismatch and temperature have room at both ends. The step from code 15 to
-16, where the largest section comes in for the four smaller ones, is 11 to
-18 % larger than the mean step. Every step is positive, so the decay rises
-with the code at every corner.
+The range reaches 5.6 % below 5 us at slow and 8.4 % above it at fast, so
+mismatch and temperature have room at both ends. Every step is positive, so
+the decay rises with the code at every corner, and no step is more than
+9 % from the mean, the one from code 15 to 16 included, where the largest
+section comes in for the four smaller ones.
 
 The testbenches calibrate as a user would, and each does it for itself. At
 the operating point, with the macro awake and settled, the search tries the
@@ -160,15 +167,16 @@ decay from the transfer from a detector current to `out`: with one pole at
 chip you can equally take it from the fitted decay of a test charge. Any
 measure serves if it is the same at every code. Calibrate again when the
 temperature moves by more than about 10 C: the sweep below moves the code
-by one step in 10 to 20 C.
+by one step in 12 to 25 C.
 
 | figure | limit | tt | slow | fast | unit | source |
 |---|---|---|---|---|---|---|
-| code found by the pulse testbench | | 10 | 1 | 28 | | extracted |
-| calibrated time constant (row tau_calibrated) | 4.75 to 5.25 | 5.006 | 5.005 | 5.017 | us | extracted |
-| the same over 5 mismatch samples at tt | 4.75 to 5.25 | 5.026 to 5.052 | | | us | extracted |
-| Rf at the code found (model bench) | | 10.10 | 9.20 | 11.18 | Mohm | extracted |
-| ENC at the code found (row enc_goal, stretch) | at most 380 | 358 | 338 | 366 | e rms | extracted, .noise |
+| code found by the pulse testbench | | 10 | 1 | 27 | | extracted |
+| calibrated time constant (row tau_calibrated) | 4.75 to 5.25 | 5.034 | 5.023 | 4.958 | us | extracted |
+| the same over 5 mismatch samples at tt | 4.75 to 5.25 | 5.064 to 5.073 | | | us | extracted |
+| Rf at the code found (model bench) | | 10.15 | 9.20 | 11.06 | Mohm | extracted |
+| ENC at the code found (row enc_goal, stretch) | at most 380 | 333 | 313 | 366 | e rms | extracted, .noise |
+| ENC with the corner at 85 C (row enc_hot) | at most 400 | 372 | 385 | 366 | e rms | extracted, .noise |
 
 The residual row holds at the calibrated code at every corner. A row of the
 project's own also runs the pulse testbench at tt at three forced codes, 24,
@@ -177,38 +185,40 @@ least once. A bit wired to the wrong section would show as a residual there.
 
 | forced code | 24 | 6 | 21 | unit |
 |---|---|---|---|---|
-| residual (row residual_codes, at most 1) | 0.193 | 0.071 | 0.227 | % of peak |
+| residual (row residual_codes, at most 1) | 0.266 | 0.032 | 0.344 | % of peak |
 
 With the most significant section's divider switch driven by the least
 significant bit (a planted fault), the wells beyond that section sit at the
-wrong potential, and the residual at code 24 rises to 6.0 %, so the row
-fails.
+wrong potential, and the residual at code 24 rises to 5.3 %, so the row
+fails. Each closed series or bypass switch puts about 1 fF of gate on the
+line, and eight are closed at code 21, the worst of the three codes.
 
-The trim cost the feedback network 9177 um2 of area: the drawn cell grew
-from 12474 to 21651 um2. At the fast corner it cut ENC from 415 to 377 e
-rms (both with the amplifier as schematics), because the calibrated line there is 11.2 Mohm instead of 6.6 Mohm.
-At tt and slow ENC rose, from 340 to 366 and from 296 to 346 e rms. A
-bypassed section stays in the network, and its own thermal noise still
-drives its body capacitance (`doc/notes/trim-bypassed-noise.md`).
+The trim cost the feedback network 9737 um2 of area: the drawn cell grew
+from 12474 to 22211 um2, of which 560 um2 hold the series and tie switches.
+At the fast corner it cut ENC from 415 to 377 e rms (both with the amplifier
+as schematics), because the calibrated line there is 11.2 Mohm instead of
+6.6 Mohm. At tt and slow the untrimmed 10 Mohm line gave 340 and 296 e rms,
+and the trimmed one gives 333 and 313 e rms with the amplifier drawn, since
+a bypassed section is cut off the line (see Noise).
 
 `make tau-sweep` ran the calibrated pulse testbench from -20 to 85 C at the
 slow corner's process (ss, wcs passives, 3.0 V) and the fast corner's (ff,
-bcs passives, 3.6 V), each run calibrating at its own temperature (2026-12-23,
-transistors with the extracted network, before the amplifier was drawn):
+bcs passives, 3.6 V), each run calibrating at its own temperature (2026-12-24,
+transistors with the four drawn blocks extracted):
 
 | temperature | -20 | 0 | 27 | 50 | 85 | C |
 |---|---|---|---|---|---|---|
-| slow: code found | 1 | 2 | 3 | 4 | 6 | |
-| slow: time constant | 5.000 | 5.059 | 5.017 | 5.008 | 5.073 | us |
-| slow: residual | 0.121 | 0.126 | 0.109 | 0.144 | 0.108 | % of peak |
-| fast: code found | 18 | 20 | 22 | 24 | 28 | |
-| fast: time constant | 4.963 | 5.017 | 4.973 | 4.957 | 5.017 | us |
-| fast: residual | 0.192 | 0.145 | 0.063 | 0.044 | 0.138 | % of peak |
+| slow: code found | 1 | 2 | 3 | 4 | 5 | |
+| slow: time constant | 5.023 | 5.083 | 5.059 | 5.034 | 4.887 | us |
+| slow: residual | 0.023 | 0.024 | 0.038 | 0.042 | 0.055 | % of peak |
+| fast: code found | 18 | 20 | 22 | 24 | 27 | |
+| fast: time constant | 4.978 | 5.034 | 5.005 | 4.981 | 4.958 | us |
+| fast: residual | 0.229 | 0.183 | 0.160 | 0.028 | 0.019 | % of peak |
 
-The calibrated time constant stays within 1.5 % of 5 us over the whole
-range at both corners, and the code moves by 5 at slow and by 10 at fast
+The calibrated time constant stays within 2.3 % of 5 us over the whole
+range at both corners, and the code moves by 4 at slow and by 9 at fast
 over the 105 C. A part calibrated at one temperature drifts by about one
-code step in 20 C at slow and in 10 C at fast.
+code step in 25 C at slow and in 12 C at fast.
 
 ## Results by corner
 
@@ -222,29 +232,33 @@ at that corner, and "logic" the sequencer's RTL in Icarus.
 
 | row | limit | tt | slow | fast | unit | source |
 |---|---|---|---|---|---|---|
-| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.884 | 1.696 | 2.113 | mV/fC | extracted |
-| decay time constant (judged at tt) | 4.5 to 5.5 | 5.006 | 5.005 | 5.017 | us | extracted, calibrated |
-| residual of the one-exponential fit | at most 1 | 0.116 | 0.117 | 0.149 | % of peak | extracted |
-| residual over 5 mismatch samples at tt | at most 1 | 0.122 | | | % of peak | extracted |
-| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.076 | 0.088 | 0.052 | % of full scale | extracted |
-| ENC at 5 pF, 1 us CR-RC | at most 400 | 358 | 338 | 366 | e rms | extracted, .noise |
-| ENC stretch (tt, gates nothing) | 300 | 358 | | | e rms | extracted, .noise |
-| phase margin at 0 pF | at least 60 | 68.6 | 69.4 | 67.8 | deg | extracted |
-| phase margin at 20 pF | at least 60 | 86.5 | 87.3 | 85.1 | deg | extracted |
+| charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.894 | 1.706 | 2.111 | mV/fC | extracted |
+| decay time constant (judged at tt) | 4.5 to 5.5 | 5.034 | 5.023 | 4.958 | us | extracted, calibrated |
+| residual of the one-exponential fit | at most 1 | 0.087 | 0.023 | 0.019 | % of peak | extracted |
+| residual over 5 mismatch samples at tt | at most 1 | 0.097 | | | % of peak | extracted |
+| linearity, 0.02 to 0.5 pC | at most 0.3 | 0.062 | 0.077 | 0.052 | % of full scale | extracted |
+| ENC at 5 pF, 1 us CR-RC | at most 400 | 333 | 313 | 366 | e rms | extracted, .noise |
+| the same with the corner at 85 C (own row enc_hot) | at most 400 | 372 | 385 | 366 | e rms | extracted, .noise |
+| ENC stretch (tt, gates nothing) | 300 | 333 | | | e rms | extracted, .noise |
+| phase margin at 0 pF | at least 60 | 67.1 | 68.1 | 66.0 | deg | extracted |
+| phase margin at 20 pF | at least 60 | 86.4 | 87.1 | 85.0 | deg | extracted |
 | settling after enable | at most 50 | 4.1 | 5.7 | 15.3 | us | extracted, sequencer co-simulated |
 | power-down current, 85 C and 3.6 V | at most 100 | 10.7 | 4.2 | 50.0 | nA | extracted |
 | active power (tt) | at most 1 | 0.541 | | | mW | extracted |
 | reference start-up | at most 10 | 3.1 | 3.4 | 1.9 | us | extracted |
-| model against transistors, charge gain | at most 3 | 0.09 | 0.15 | 0.47 | % | model and extracted |
-| extracted discharge against one unsegmented line, code 0 | at least 1 | 2.83 | 2.46 | 3.32 | % of peak | extracted |
+| model against transistors, charge gain | at most 3 | 0.56 | 0.47 | 0.46 | % | model and extracted |
+| extracted discharge against one unsegmented line, code 0 | at least 1 | 2.75 | 2.40 | 3.27 | % of peak | extracted |
 | sequencer testbench, failed checks | 0 | 0 | | | | logic and model |
 | reset test, unknown outputs | 0 | 0 | | | | logic |
 | routed sequencer, violations and worst slack | see Sequencer | | | | | OpenROAD |
 
 Every row is met. The decay time constant is the calibrated one at every
-corner; the specification judges it at tt only. The section The drawn
-amplifier gives every row before and after the core, the buffer and the
-reset switch were drawn. The rows of the project's
+corner; the specification judges it at tt only. The specification's ranges
+allow every process corner at 85 C, and the row enc_hot holds ENC there;
+the datasheet's Crossings gives ENC over every crossing of the supply and
+temperature ranges. The section The drawn amplifier gives every row of the
+previous release before and after the core, the buffer and the reset
+switch were drawn. The rows of the project's
 own are given in their sections: the calibrated time constant, the residual
 at three trim codes and the ENC goal (Time-constant calibration), the
 open-loop gain at rest, the supply rejection, the residual at 20 pF,
@@ -260,8 +274,9 @@ peak from a run with a 1 ns step and its decay from a 60 us record with a
 step the peak sat 0.18 % deeper than with 1 ns at any reltol. `make
 tolerance` runs both testbenches at tt and fast once more with reltol and
 every step tightened tenfold (`tighten = 10`); the calibration search runs
-in both. The pulse rows below are of this release's sources with the four
-drawn blocks extracted (2026-12-23). With the blocks extracted, the
+in both. The pulse rows below are of the previous release's sources with
+the four drawn blocks extracted (2026-12-23), before the trim's series and
+tie switches, whose testbenches and tolerances are unchanged. With the blocks extracted, the
 tightened linearity run at tt did not finish within the sign-off's
 30-minute time-out, so the linearity rows are those of the run before the
 amplifier was drawn, with only the feedback network extracted:
@@ -298,21 +313,23 @@ otherwise, same corner, same code):
 | power | tt | active power | 0.54137 | 0.54136 | mW |
 | startup | tt | reference start-up | 3.004 | 3.020 | us |
 
-The noise and psrr testbenches of this release's sign-off run were run once
-more the same way at fast, with the four blocks extracted: ENC moved from
+The noise and psrr testbenches of the previous release's sign-off run were
+run once more the same way at fast, with the four blocks extracted: ENC moved from
 365.854 to 365.857 e rms, vdd to `out` at 1 kHz, 100 kHz and 1 MHz and its
 worst (-44.878, -49.067, -45.181 and -37.00 dB) by less than 0.001 dB, and
 the supply step from 11.426 to 11.427 e per mV.
 
 Each figure moves by far less than its limit's margin. The model and
 distributed-line commands generate their decks internally and were not run
-tightened in this release.
+tightened. The tightened runs were not repeated on this release.
 
 ## Operating point
 
 These figures come from `benches/operating.sp` in `records/mitwell-records.toml`
 (`signoff sim records/mitwell-records.toml operating --corner C --schematic`),
-run on the schematics of this release.
+run on the schematics of the previous release (2026-12-23). The trim's
+series and tie switches, added since, carry no DC current, and the
+operating point was not run again.
 
 | node | tt | slow | fast | unit |
 |---|---|---|---|---|
@@ -430,11 +447,11 @@ line.
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| trim code found by the testbench | 10 | 1 | 28 | |
-| largest deviation from the line | 0.076 | 0.088 | 0.052 | % of full scale |
-| spread of the peak per unit charge | 0.22 | 0.25 | 0.15 | % |
-| swing of the output-side fold node | 70 | 64 | 76 | mV |
-| swing of the mirror-side fold node | 986 | 1133 | 801 | mV |
+| trim code found by the testbench | 10 | 1 | 27 | |
+| largest deviation from the line | 0.062 | 0.077 | 0.052 | % of full scale |
+| spread of the peak per unit charge | 0.17 | 0.21 | 0.14 | % |
+| swing of the output-side fold node | 70 | 65 | 76 | mV |
+| swing of the mirror-side fold node | 987 | 1136 | 801 | mV |
 
 The fold nodes are read at the labels fa and fb of the drawn core.
 
@@ -484,18 +501,18 @@ current injection (loop testbench), at the default trim code 10.
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| phase margin at 0 pF | 68.6 | 69.4 | 67.8 | deg |
-| crossover at 0 pF | 11.0 | 9.9 | 12.1 | MHz |
-| phase margin at 5 pF | 84.7 | 85.0 | 84.2 | deg |
-| phase margin at 20 pF | 86.5 | 87.3 | 85.1 | deg |
-| crossover at 5 pF | 2.38 | 2.15 | 2.60 | MHz |
-| reset mode, margin at 5 pF | 60.7 | 61.4 | 59.3 | deg |
-| reset mode, margin at 20 pF | 74.0 | 74.1 | 73.2 | deg |
-| open-loop gain at rest, Rf as load (row, at least 70) | 77.3 | 78.7 | 75.2 | dB |
+| phase margin at 0 pF | 67.1 | 68.1 | 66.0 | deg |
+| crossover at 0 pF | 11.2 | 10.0 | 12.3 | MHz |
+| phase margin at 5 pF | 84.0 | 84.4 | 83.5 | deg |
+| phase margin at 20 pF | 86.4 | 87.1 | 85.0 | deg |
+| crossover at 5 pF | 2.40 | 2.16 | 2.63 | MHz |
+| reset mode, margin at 5 pF | 60.6 | 61.3 | 59.1 | deg |
+| reset mode, margin at 20 pF | 73.9 | 74.1 | 73.1 | deg |
+| open-loop gain at rest, Rf as load (row, at least 70) | 77.4 | 78.8 | 75.3 | dB |
 | open-loop gain at vo = 0.65 V | 73.8 | 76.2 | 65.7 | dB |
 
-Drawing the core took the margin at 0 pF down by about 4.5 deg (73.1, 73.6
-and 72.5 deg on the schematic). The extracted pair has less gate
+On the schematics the margin at 0 pF was 73.1, 73.6 and 72.5 deg (previous
+release, 2026-12-23). The extracted pair has less gate
 capacitance than the schematic's (see The drawn amplifier), so at 0 pF the
 feedback factor and the crossover rise, towards the folding pole.
 
@@ -503,7 +520,7 @@ The open-loop gain is `vo` over the input difference at 10 Hz, with the
 loop closed through the feedback network and driven by a detector current,
 so it reads only ports and top-level nodes and stays valid once the core is
 drawn. At `vo` = 0.65 V, below the lowest `vo` of a 0.5 pC pulse at any
-corner, the gain falls to 65.5 dB at fast, where the sinks lose part of their
+corner, the gain falls to 65.7 dB at fast, where the sinks lose part of their
 margin. The linearity row holds at every corner.
 
 ## Noise
@@ -524,52 +541,56 @@ electron, so the square of each curve integrates to the square of ENC.
 
 ![Weighted output noise](plots/noise.png)
 
-| figure | limit | tt | slow | fast | unit |
-|---|---|---|---|---|---|
-| trim code | | 10 | 1 | 28 | |
-| ENC at 5 pF (row enc) | at most 400 | 357.6 | 338.2 | 365.9 | e rms |
-| input-referred, ideal CR-RC weighting | | 373.1 | 358.4 | 378.7 | e rms |
+| figure | limit | tt | slow | fast | tt, 85 C | slow, 85 C | unit |
+|---|---|---|---|---|---|---|---|
+| trim code | | 10 | 1 | 27 | 13 | 5 | |
+| ENC at 5 pF (rows enc and enc_hot) | at most 400 | 333.2 | 312.8 | 365.9 | 372.1 | 384.8 | e rms |
+| input-referred, ideal CR-RC weighting | | 348.8 | 332.5 | 378.7 | 390.4 | 410.4 | e rms |
+
+The fast corner already runs at 85 C, so its enc_hot figure is the enc run.
 
 The sign-off's noise testbench prints the totals only, because a drawn
 block's devices are renumbered in its extraction. The breakdown by block
-comes from `make noise-blocks` (2026-12-23, sources of this release), which
+comes from `make noise-blocks` (2026-12-24, sources of this release), which
 runs `benches/noise_blocks.sp` with every leaf as a transistor schematic,
-the feedback network included:
+the feedback network included, and from the same testbench at 85 C
+(`signoff sim records/mitwell-records.toml noise_blocks --corner tt,slow
+--at temp=85 --schematic --samples 0`, same day):
 
-| source | tt | slow | fast |
-|---|---|---|---|
-| trim code | 10 | 1 | 28 |
-| feedback network (Rf with its trim, divider, Cf) | 284 | 263 | 291 |
-| input pair | 190 | 185 | 196 |
-| current sinks | 100 | 97 | 103 |
-| bias, vbp (reference core, start-up and filter) | 33 | 31 | 41 |
-| cascode mirror | 46 | 46 | 47 |
-| bias, vcn | 19 | 13 | 27 |
-| bias, vbn | 11 | 8 | 16 |
-| follower | 29 | 32 | 27 |
-| folded cascodes | 10 | 9 | 11 |
-| tail source | 16 | 15 | 18 |
-| reset gate, its rail filter and the level shifters | 2 | 1 | 14 |
-| reference sources | 7 | 7 | 8 |
-| core capacitors, bias vcp, supply | 0.2 | 0.2 | 0.2 |
-| total, every leaf a schematic | 363 | 343 | 374 |
+| source | tt | slow | fast | tt, 85 C | slow, 85 C |
+|---|---|---|---|---|---|
+| trim code | 10 | 1 | 28 | 14 | 6 |
+| feedback network (Rf with its trim, divider, Cf) | 259 | 240 | 290 | 286 | 288 |
+| input pair | 185 | 177 | 196 | 207 | 219 |
+| current sinks | 98 | 93 | 103 | 110 | 118 |
+| cascode mirror | 45 | 44 | 47 | 50 | 54 |
+| bias, vbp (reference core, start-up and filter) | 33 | 31 | 41 | 37 | 37 |
+| follower | 29 | 32 | 27 | 32 | 38 |
+| bias, vcn | 19 | 13 | 27 | 21 | 17 |
+| tail source | 17 | 15 | 18 | 18 | 19 |
+| bias, vbn | 11 | 8 | 16 | 13 | 11 |
+| folded cascodes | 10 | 9 | 11 | 11 | 11 |
+| reset gate, its rail filter and the level shifters | 2 | 2 | 14 | 13 | 11 |
+| reference sources | 7 | 7 | 8 | 8 | 8 |
+| core capacitors, bias vcp, supply | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| total, every leaf a schematic | 340 | 320 | 373 | 378 | 389 |
 
 All values are e rms at 5 pF; they add in quadrature. The network's share
-is what the named groups leave, since its netlist names no groups. The totals lie 5
-to 8 e rms above the sign-off's, which simulates the four drawn blocks
-extracted: the schematic's devices carry the kit's pre-layout estimate of
-gate capacitance, which raises the input capacitance and with it the pair's
-share (see The drawn amplifier). With only the feedback network extracted,
-before the amplifier was drawn, the sign-off gave 366, 346 and 377 e rms.
+is what the named groups leave, since its netlist names no groups. The
+totals lie 4 to 8 e rms above the sign-off's, which simulates the four
+drawn blocks extracted: the schematic's devices carry the kit's pre-layout
+estimate of gate capacitance, which raises the input capacitance and with it
+the pair's share (see The drawn amplifier).
 
-Before the trim the network took 259, 209 and 340 e rms, and the total was
-340, 296 and 415 e rms, over the specification's 400 at fast. The calibrated
-line at fast is now 11.2 Mohm instead of 6.6 Mohm, which brings its share
-down to 291 e rms. At tt and slow the share rose although the line in use is
-as long as before, because the bypassed sections still add their noise
-(`doc/notes/trim-bypassed-noise.md`). The input-referred noise under an
-ideal CR-RC weighting does not converge with the sweep's end, so it is
-printed for reference only.
+Each trim section has a series switch at each end, driven by the complement
+of its bit, and a tie switch on the bit itself. A bypassed section is
+therefore cut off the line and held at its own well, and neither its thermal
+noise nor its body capacitance reaches `in`; left in the line with its ends
+shorted, its noise would drive its body and return into `in`
+(`doc/notes/trim-bypassed-noise.md`). ENC is highest at slow process and
+85 C, where the calibrated line is shortest and every thermal term is
+largest. The input-referred noise under an ideal CR-RC weighting does not
+converge with the sweep's end, so it is printed for reference only.
 
 ### Reference noise
 
@@ -620,15 +641,15 @@ would see, in electrons per mV of step.
 
 | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| trim code | | 10 | 1 | 28 | |
+| trim code | | 10 | 1 | 27 | |
 | vdd pin to `out`, 1 kHz | at most -40 | -46.7 | -46.6 | -44.9 | dB |
-| vdd pin to `out`, 100 kHz | at most -40 | -55.5 | -62.3 | -49.1 | dB |
-| vdd pin to `out`, 1 MHz | at most -40 | -45.3 | -44.6 | -45.2 | dB |
-| the same with vdd at 3.0 V (row psrr_1m_3v0) | at most -40 | -44.7 | -44.6 | -44.2 | dB |
-| worst from 1 kHz to 10 MHz | | -37.6 | -37.8 | -37.0 | dB |
+| vdd pin to `out`, 100 kHz | at most -40 | -55.6 | -62.3 | -49.1 | dB |
+| vdd pin to `out`, 1 MHz | at most -40 | -45.4 | -44.8 | -45.2 | dB |
+| the same with vdd at 3.0 V (row psrr_1m_3v0) | at most -40 | -44.7 | -44.8 | -44.2 | dB |
+| worst from 1 kHz to 10 MHz | | -37.6 | -37.7 | -37.0 | dB |
 | at | | 6.3 | 5.6 | 6.3 | MHz |
-| worst from 1 kHz to 10 MHz, vdd at 3.0 V | | -37.2 | -37.8 | -36.3 | dB |
-| 50 mV vdd step through the chain | at most 50 | 5.6 | 5.7 | 11.4 | e per mV |
+| worst from 1 kHz to 10 MHz, vdd at 3.0 V | | -37.2 | -37.7 | -36.3 | dB |
+| 50 mV vdd step through the chain | at most 50 | 5.6 | 5.5 | 11.4 | e per mV |
 
 Before the filtered rail the transfer was about -20 dB from 100 kHz to
 1 MHz and the step 320 e per mV. The limits are rows of the project's own,
@@ -636,7 +657,7 @@ at the three frequencies; the slow corner runs at 3.0 V already. Two
 stretch rows hold psrr_1m 1 dB inside its limit at fast, at 3.6 V and at
 3.0 V (at most -41 dB): they read -45.2 and -44.2 dB, 5.2 and 4.2 dB
 inside the -40 dB limit. Between 3 and 10 MHz, above the loop's crossover
-at 5 pF, the transfer rises to its worst, -36.3 to -37.8 dB, where the
+at 5 pF, the transfer rises to its worst, -36.3 to -37.7 dB, where the
 shaper's weighting is already small. On the schematics it was -39.0 dB at
 5.6 MHz at fast on the same sweep, and the same with the feedback network
 and the reset switch extracted; the drawn core and buffer raise it (-37.2
@@ -694,20 +715,20 @@ testbench in ngspice, and measures both with the pulse measurement.
 
 | parameter or figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| TAU_CODE, from the macro's own calibration | 10 | 1 | 28 | |
+| TAU_CODE, from the macro's own calibration | 10 | 1 | 27 | |
 | RF_FIXED, the line at code 0 | 6.237 | 8.659 | 4.102 | Mohm |
-| RF_STEP, (RF at code 31 - RF_FIXED) / 31 | 0.3859 | 0.5371 | 0.2526 | Mohm |
-| RF = RF_FIXED + TAU_CODE RF_STEP | 10.096 | 9.196 | 11.175 | Mohm |
-| CF, with the open reset gate | 0.5014 | 0.5510 | 0.4518 | pF |
+| RF_STEP, (RF at code 31 - RF_FIXED) / 31 | 0.3909 | 0.5423 | 0.2575 | Mohm |
+| RF = RF_FIXED + TAU_CODE RF_STEP | 10.147 | 9.202 | 11.056 | Mohm |
+| CF, with the open reset gate | 0.5025 | 0.5521 | 0.4529 | pF |
 | GM | 1.141 | 1.030 | 1.257 | mS |
 | GO | 0.056 | 0.048 | 0.067 | uS |
 | C_IN | 0.591 | 0.574 | 0.614 | pF |
 | C_LOAD | 5.52 | 6.06 | 4.98 | pF |
-| A_BUF | 0.9911 | 0.9859 | 0.9944 | |
+| A_BUF | 0.9911 | 0.9859 | 0.9943 | |
 | OFFSET | 0.656 | 0.745 | 0.552 | V |
-| charge gain of the model | 1.883 | 1.698 | 2.103 | mV/fC |
-| charge gain of the transistors | 1.884 | 1.696 | 2.113 | mV/fC |
-| difference (row model_gain, at most 3) | 0.09 | 0.15 | 0.47 | % |
+| charge gain of the model | 1.883 | 1.698 | 2.102 | mV/fC |
+| charge gain of the transistors | 1.894 | 1.706 | 2.111 | mV/fC |
+| difference (row model_gain, at most 3) | 0.56 | 0.47 | 0.46 | % |
 
 GM, GO, C_IN and C_LOAD come from the extracted core, A_BUF and OFFSET from
 the extracted buffer. With the core as a schematic C_IN was 1.044, 1.009
@@ -811,7 +832,7 @@ for the tracks between blocks, which the macro's assembly draws later.
 
 | block | size | area | DRC and LVS | own configuration and its row |
 |---|---|---|---|---|
-| fbnet | 169.6 x 127.5 um | 21651 um2 | pass | `signoff/fbnet.toml`, residual |
+| fbnet | 169.7 x 130.9 um | 22211 um2 | pass | `signoff/fbnet.toml`, residual |
 | core | 178.3 x 189.2 um | 33731 um2 | pass | `signoff/core.toml`, psrr_1m |
 | buffer | 30.1 x 32.0 um | 980 um2 | pass | `signoff/buffer.toml`, gain |
 | rstsw | 204.7 x 91.4 um | 18727 um2 | pass | `signoff/rstsw.toml`, psrr_1m |
@@ -858,20 +879,20 @@ TopMetal1 (yellow and orange) and the MIMs (purple).
 
 ### Budgets
 
-`make budget` (2026-12-23, sources of this release) extracts the four drawn
+`make budget` (2026-12-24, sources of this release) extracts the four drawn
 blocks with `signoff extract` and prints each capacitance budget of the plan
 beside its limit, block by block and summed. Each net's weight is its ripple
 at 1 MHz relative to vdd's, read from `psrr_nodes.raw` of a run of the psrr
 testbench at fast on the calibrated macro with the four blocks extracted
-(`signoff sim signoff/mitwell.toml psrr --corner fast`, code 28). It printed:
+(`signoff sim signoff/mitwell.toml psrr --corner fast`, code 27). It printed:
 
 | budget | core | buffer | rstsw | fbnet | sum | limit | met |
 |---|---|---|---|---|---|---|---|
-| wiring on in (fF) | 69.4 | 0 | 12.4 | 7.14 | 88.9 | 100 | yes |
+| wiring on in (fF) | 69.4 | 0 | 12.4 | 7.37 | 89.1 | 100 | yes |
 | wiring on xcore.fa (fF) | 45 | 0 | 0 | 0 | 45 | 50 | yes |
 | wiring on xcore.fb (fF) | 47.8 | 0 | 0 | 0 | 47.8 | 50 | yes |
-| wiring on vo (fF) | 36 | 33.2 | 13.9 | 17.4 | 101 | 100 | no |
-| weighted coupling onto in (fF) | 0.103 | 0 | 0.00708 | 0.0106 | 0.121 | 0.25 | yes |
+| wiring on vo (fF) | 36 | 33.2 | 13.9 | 17.7 | 101 | 100 | no |
+| weighted coupling onto in (fF) | 0.103 | 0 | 0.00705 | 0.0105 | 0.121 | 0.25 | yes |
 | pdh onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
 | pdhb onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
 | rsth onto in (fF) | 0 | 0 | 0.282 | 0 | 0.282 | 0.5 | yes |
@@ -881,17 +902,24 @@ testbench at fast on the calibrated macro with the four blocks extracted
 | trim2 onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
 | trim3 onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
 | trim4 onto in (fF) | 0 | 0 | 0 | 0.0211 | 0.0211 | 0.5 | yes |
+| trim0b onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
+| trim1b onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
+| trim2b onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
+| trim3b onto in (fF) | 0 | 0 | 0 | 0 | 0 | 0.5 | yes |
+| trim4b onto in (fF) | 0 | 0 | 0 | 0.239 | 0.239 | 0.5 | yes |
 | vbp to vss (fF) | 7.81 | 0.428 | 0 | 0 | 8.24 | 5 | no |
 | vdd-following nets onto fbnet's inner nodes, weighted (fF) | 0 | 0 | 0 | 0 | 0 | 0.25 | yes |
 
 The largest weighted couplings onto `in` that it listed are `cs` in the core
 (51.9 fF at a weight of 0.0016, 0.084 fF), fa (1.7 fF at 0.0099, 0.017 fF)
 and `vo` in fbnet and rstsw (1.63 and 1.08 fF at 0.0055). The weighted sum,
-0.121 fF, is half its budget.
+0.121 fF, is half its budget. The complement line trim4b lies 0.239 fF from
+`in`, through the gate of the series switch at `in`; it sits at the quiet
+rail's level, so its weight is 0.001.
 
 Two budgets are missed, both by capacitance that the kit's Magic deck adds:
 
-- `vo`, 100.5 fF against 100 fF. 26 fF of the buffer's 33.2 fF lies
+- `vo`, 100.8 fF against 100 fF. 26 fF of the buffer's 33.2 fF lies
   between `vo` and `out`: the deck counts the follower's gate area over its
   well as poly capacitance on top of the model's own gate capacitance, and
   `out` follows `vo` with a gain of 0.99, so it loads `vo` by about 0.3 fF.
@@ -920,7 +948,7 @@ The core's planted layout fault runs vbp on Metal3 along both sides of the
 46.8 um long, so the two sides and the loop round its end give 95 um beside
 `in`, the most that the track allows, and the extracted coupling from vbp
 onto `in` rises from none to about 14 fF. LVS still matches. In
-`signoff run signoff/core.toml` (2026-12-23) psrr_1m reads -45.4, -44.9 and
+`signoff run signoff/core.toml` (2026-12-24) psrr_1m reads -45.5, -45.1 and
 -45.2 dB at tt, slow and fast without the fault, and -29.8 dB at fast with
 it: the clean core passes by 5.2 dB and the fault fails by 10.2 dB.
 
@@ -928,8 +956,9 @@ it: the clean core passes by 5.2 dB and the fault fails by 10.2 dB.
 
 "Before" is the sign-off run of 2026-12-23 on the sources before the core,
 the buffer and the reset switch were drawn, with only the feedback network
-extracted; "after" is this release's sign-off run with the four blocks
-extracted. Mismatch rows give their worst sample, the logic and flow rows
+extracted; "after" is the previous release's sign-off run of the same day
+with the four blocks extracted, before the trim's series and tie switches.
+Results by corner gives this release's figures. Mismatch rows give their worst sample, the logic and flow rows
 their one run.
 
 | row | limit | tt before | tt after | slow before | slow after | fast before | fast after | unit |
@@ -1010,61 +1039,62 @@ the configuration, `signoff sim` at one corner):
 
 ### ENC against detector capacitance
 
-`make enc-cdet` (2026-12-23, sources of this release) ran the noise
+`make enc-cdet` (2026-12-24, sources of this release) ran the noise
 testbench at each detector capacitance with the four blocks extracted, each
 run calibrating its own code:
 
 | detector capacitance | 0 | 2 | 5 | 10 | 20 | pF |
 |---|---|---|---|---|---|---|
-| ENC at tt | 295.7 | 312.7 | 357.6 | 459.5 | 690.4 | e rms |
-| ENC at slow | 275.6 | 293.2 | 338.2 | 437.2 | 657.2 | e rms |
-| ENC at fast | 304.1 | 318.2 | 365.9 | 475.0 | 723.4 | e rms |
+| ENC at tt | 268.2 | 285.8 | 333.2 | 439.8 | 676.7 | e rms |
+| ENC at slow | 248.3 | 266.0 | 312.8 | 415.9 | 643.1 | e rms |
+| ENC at fast | 301.4 | 318.6 | 365.9 | 474.1 | 722.7 | e rms |
 
-A least-squares line through the five points has a slope of 20.2 e per pF
-at tt, 19.5 at slow and 21.6 at fast; from 10 to 20 pF, where the
-capacitance's share dominates, the slope is 23.1, 22.0 and 24.8 e per pF.
+A least-squares line through the five points has a slope of 20.9 e per pF
+at tt, 20.2 at slow and 21.6 at fast; from 10 to 20 pF, where the
+capacitance's share dominates, the slope is 23.7, 22.7 and 24.9 e per pF.
 Read off the line between 5 and 10 pF, the 400 e rms limit holds up to about
-6.5 pF at fast. The code found moves by one at 0 pF at fast (27) and at
-20 pF at every corner (11, 2 and 29); the cause was not examined.
+6.6 pF at fast. The code found moves by one at 10 pF at fast (28) and at
+20 pF at tt and fast (11 and 29); the cause was not examined.
 
 ## Feedback network
 
 The drawn network passes DRC and LVS in `signoff run signoff/fbnet.toml`, and
-its extraction is what every figure here simulates. The run of 2026-12-23
+its extraction is what every figure here simulates. The run of 2026-12-24
 gives:
 
 | check | result | tt | slow | fast |
 |---|---|---|---|---|
 | DRC, kit deck | no violation | | | |
-| LVS | 199 devices and 10 ports match | | | |
-| extracted wiring | 1074 fF | | | |
+| LVS | 214 devices and 15 ports match | | | |
+| extracted wiring | 1124 fF | | | |
 | trim code found by the pulse testbench | | 10 | 1 | 28 |
-| residual of the one-exponential fit (at most 1 %) | pass | 0.116 % | 0.121 % | 0.138 % |
+| residual of the one-exponential fit (at most 1 %) | pass | 0.096 % | 0.030 % | 0.030 % |
 
-The cell is 169.7 by 127.6 um (21651 um2). With the well straps tied to the
+The cell is 169.7 by 130.9 um (22211 um2). With the well straps tied to the
 `vret` end of the divider (the planted layout fault), the wells stand still,
-the resistor acts as one unsegmented line, and the residual rises to 1.2 to
-11.2 % of peak over the three corners.
+the resistor acts as one unsegmented line, and the residual rises to 1.1 to
+10.8 % of peak over the three corners.
 
 The kit's Magic deck extracts no n-well junction capacitance, so no row of
 the sign-off sees the wells' junctions to the substrate. `make wells` ran the
 pulse testbench on the schematic once with the kit's n-well junction model
 (ddnwpsub) on each of the thirteen wells, sized as drawn, and once without
-(2026-12-23, sources of this release; each run calibrates):
+(2026-12-24, sources of this release; each run calibrates):
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
 | code found, no junctions | 10 | 1 | 28 | |
-| residual, no junctions | 0.026 | 0.088 | 0.408 | % of peak |
-| residual, with the junctions | 0.666 | 0.013 | **1.718** | % of peak |
-| time constant, no junctions | 4.997 | 4.991 | 5.004 | us |
-| time constant, with the junctions | 4.982 | 4.991 | 4.933 | us |
-| charge gain, no junctions | 1.887 | 1.697 | 2.117 | mV/fC |
-| charge gain, with the junctions | 1.905 | 1.702 | 2.142 | mV/fC |
+| code found, with the junctions | 10 | 1 | 27 | |
+| residual, no junctions | 0.004 | 0.013 | 0.238 | % of peak |
+| residual, with the junctions | 0.577 | 0.077 | **1.564** | % of peak |
+| time constant, no junctions | 5.023 | 5.010 | 5.043 | us |
+| time constant, with the junctions | 5.015 | 5.010 | 4.882 | us |
+| charge gain, no junctions | 1.896 | 1.707 | 2.118 | mV/fC |
+| charge gain, with the junctions | 1.912 | 1.712 | 2.141 | mV/fC |
 
-With the junctions the residual at fast is 1.72 %, over the specification's
-1 %, and 0.67 % at tt. On the untrimmed network the same record gave 0.18,
-0.15 and 0.19 %. The trim's section wells are larger (ws4 is 2832 um2
+With the junctions the residual at fast is 1.56 %, over the specification's
+1 %, and 0.58 % at tt. On the untrimmed network the same record gave 0.18,
+0.15 and 0.19 %. The trim's section wells are larger (ws4 is 2949 um2
 against 460 um2 for a fixed segment), and the extraction that the sign-off
 uses cannot show their load. This miss stays open in `signoff/pending`
 under `well_junction_residual` with its figure; see
@@ -1108,11 +1138,11 @@ window from 0.3 us (1.36 % at code 6, tt), as the calibrated run does.
 
 The `diffline` testbench shows what the segmented wells buy. It runs at
 trim code 0, where every section is bypassed and the line in use is the
-fixed part of 32 pieces, uniform from end to end. The bypassed sections and
-their switches then all sit at `in`, so in the run with the bodies tied to
-`vret` they load `in` and not the line. At a code in between, a bypassed
-section's body would hang lumped in the middle of the line, and the closed
-form of a uniform line would no longer hold. That run also moves the
+fixed part of 32 pieces, uniform from end to end. The bypassed sections are
+then cut off the line and held at their wells, and the nodes of their
+switches all sit at `in`. At a code in between, the wiring of those nodes
+and the closed series switches would hang lumped along the line, and the
+closed form of a uniform line would no longer hold. That run also moves the
 extracted coupling between the rhigh terminals and the wells and divider
 nodes onto `vret` (`doc/notes/diffline-tied-bodies.md`). The testbench
 compares the
@@ -1131,17 +1161,17 @@ you can run one corner with
 | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
 | R at code 0 (`r_mohm`) | | 6.237 | 8.659 | 4.102 | Mohm |
-| stray (`stray_pf`) | | 0.2019 | 0.2005 | 0.2046 | pF |
+| stray (`stray_pf`) | | 0.1984 | 0.1979 | 0.1992 | pF |
 | Cf (`cf_pf`) | | 0.5015 | 0.5511 | 0.4519 | pF |
-| slow time constant of the line, ideal amplifier (`line_tau_us`) | | 2.907 | 4.469 | 1.705 | us |
-| the same in the two-pole form (`two_pole_tau_us`) | | 2.902 | 4.462 | 1.701 | us |
-| extracted network against the line (`difference_pct`, row distributed_line) | at least 1 | 2.83 | 2.46 | 3.32 | % of peak |
-| wells on `vret` against the line (`closed_form_gap_pct`, row line_closed_form) | at most 0.5 | 0.067 | 0.121 | 0.099 | % of peak |
-| wells on `vret` against the two-pole form (`two_pole_gap_pct`) | | 0.49 | 0.52 | 0.37 | % of peak |
+| slow time constant of the line, ideal amplifier (`line_tau_us`) | | 2.911 | 4.473 | 1.710 | us |
+| the same in the two-pole form (`two_pole_tau_us`) | | 2.906 | 4.467 | 1.706 | us |
+| extracted network against the line (`difference_pct`, row distributed_line) | at least 1 | 2.75 | 2.40 | 3.27 | % of peak |
+| wells on `vret` against the line (`closed_form_gap_pct`, row line_closed_form) | at most 0.5 | 0.035 | 0.033 | 0.049 | % of peak |
+| wells on `vret` against the two-pole form (`two_pole_gap_pct`) | | 0.53 | 0.61 | 0.39 | % of peak |
 
 With the planted layout fault (the well straps on the `vret` end of the
 divider) the extracted discharge follows the line, and `difference_pct`
-falls to 0.07 to 0.12 % at the three corners of the sign-off run, so the
+falls to 0.03 to 0.05 % at the three corners of the sign-off run, so the
 row fails as it must.
 
 ### How the figures are taken
@@ -1152,7 +1182,7 @@ the slope of the current into `in` as `vo` steps 10 mV either side of it.
 With `out` and `vret` both held, every well is an AC ground, and the transfer
 admittance from `vo` to `in` is jwCf + (1/R) theta/sinh(theta), with
 theta = sqrt(jwRC). Its imaginary part over w is Cf - C/6 at 10 Hz and Cf at
-10 MHz. At code 0 the stray comes out at 0.200 to 0.205 pF.
+10 MHz. At code 0 the stray comes out at 0.198 to 0.199 pF.
 
 The closed form is the charge amplifier of the first reference's Section III
 with the line's exact admittance. The macro's own amplifier is not ideal,
@@ -1181,17 +1211,16 @@ The two-pole form (the zero at 6/(RC) and the poles
 -3/(RC) [1 +- sqrt(1 - 2C/(3Cf))]) truncates the line's admittance to
 1/(R (1 + sRC/6)). Its slow pole is within 0.3 % of the line's at code 0,
 but its single fast pole stands for a series of faster ones, and it misses
-the line by 0.4 to 0.5 % of peak early in the window. It is printed for reference and
+the line by 0.4 to 0.6 % of peak early in the window. It is printed for reference and
 holds no row. See `doc/notes/diffline-closed-form.md`.
 
 ## Crossings
 
 `make -j4 crossings` ran each testbench once at four corners that the
-specification's ranges allow (2026-12-23, extracted feedback network, before
-the amplifier was drawn; the pulse, linearity, psrr and wake_asleep
-testbenches again after the last change to their decks). The power-down row keeps its own conditions
-(85 C and 3.6 V) at every corner, so only the process and the passives
-change there.
+specification's ranges allow (2026-12-24, sources of this release, the four
+drawn blocks extracted). The power-down row keeps its own conditions (85 C
+and 3.6 V) at every corner, so only the process and the passives change
+there, and the ENC row runs each corner again at 85 C.
 
 | corner | process | passives | vdd | temp |
 |---|---|---|---|---|
@@ -1202,38 +1231,59 @@ change there.
 
 | figure | limit | slow_cold_3v6 | fast_hot_3v0 | passives_wcs_ff_cold | passives_bcs_ss_hot | unit |
 |---|---|---|---|---|---|---|
-| charge gain | 1.6 to 2.4 | 1.697 | 2.102 | 1.698 | 2.103 | mV/fC |
-| decay time constant, calibrated | 4.75 to 5.25 | 5.005 | 5.016 | 5.002 | 5.018 | us |
-| residual | at most 1 | 0.109 | 0.084 | 0.114 | 0.094 | % of peak |
-| residual at forced codes 24, 6 and 21, worst | at most 1 | 0.366 | 0.077 | 0.370 | 0.076 | % of peak |
-| residual at 20 pF, from 1 us after the peak | at most 1 | 0.085 | 0.024 | 0.079 | 0.032 | % of peak |
-| linearity | at most 0.3 | 0.090 | 0.046 | 0.085 | 0.047 | % of full scale |
-| ENC | at most 400 | 343 | 379 | 341 | 380 | e rms |
-| phase margin at 0 pF | at least 60 | 73.4 | 72.7 | 73.7 | 72.3 | deg |
-| phase margin at 20 pF | at least 60 | 87.4 | 85.0 | 87.4 | 85.0 | deg |
-| reset mode, margin at 5 pF | | 61.5 | 58.2 | 61.8 | 57.5 | deg |
-| open-loop gain at rest | at least 70 | 79.1 | 74.9 | 79.2 | 74.8 | dB |
-| open-loop gain at vo = 0.65 V | | 76.3 | 66.7 | 76.6 | not solved | dB |
-| vdd pin to `out`, 1 kHz | at most -40 | -46.3 | -45.4 | -47.3 | -45.2 | dB |
-| vdd pin to `out`, 100 kHz | at most -40 | -50.6 | -41.7 | -48.9 | -42.8 | dB |
-| vdd pin to `out`, 1 MHz | at most -40 | -46.4 | -41.5 | -45.4 | -42.6 | dB |
-| 50 mV vdd step through the chain | at most 50 | 11.2 | 25.4 | 13.5 | 22.6 | e per mV |
-| settling after enable | at most 50 | 21.1 | 16.5 | 20.2 | 15.9 | us |
-| settling from a long power-down | at most 50 | 15.1 | 16.5 | 15.1 | 15.9 | us |
-| distance from the baseline once `ready` is high | at most 2 | 0.115 | 0.021 | 0.123 | 0.010 | mV |
-| power-down current | at most 100 | 5.5 | 53.9 | 47.5 | 5.6 | nA |
-| reference start-up | at most 10 | 4.4 | 3.4 | 4.3 | 3.7 | us |
+| trim code found | | 1 | 28 | 1 | 27 | |
+| charge gain | 1.6 to 2.4 | 1.711 | 2.109 | 1.712 | 2.106 | mV/fC |
+| decay time constant, calibrated | 4.75 to 5.25 | 5.027 | 5.056 | 5.019 | 4.984 | us |
+| residual | at most 1 | 0.017 | 0.050 | 0.018 | 0.072 | % of peak |
+| residual at forced codes 24, 6 and 21, worst | at most 1 | 0.484 | 0.086 | 0.501 | 0.080 | % of peak |
+| residual at 20 pF, from 1 us after the peak | at most 1 | 0.064 | 0.054 | 0.060 | 0.029 | % of peak |
+| linearity | at most 0.3 | 0.076 | 0.049 | 0.072 | 0.052 | % of full scale |
+| ENC | at most 400 | 310 | 367 | 309 | 369 | e rms |
+| ENC with the corner at 85 C | at most 400 | 382 | 367 | 377 | 369 | e rms |
+| phase margin at 0 pF | at least 60 | 67.8 | 66.3 | 68.2 | 65.9 | deg |
+| phase margin at 20 pF | at least 60 | 87.1 | 84.9 | 87.2 | 84.8 | deg |
+| reset mode, margin at 5 pF | | 62.0 | 58.9 | 62.5 | 58.1 | deg |
+| open-loop gain at rest | at least 70 | 79.1 | 75.0 | 79.2 | 74.9 | dB |
+| open-loop gain at vo = 0.65 V | | 76.4 | 66.8 | 76.6 | 64.3 | dB |
+| vdd pin to `out`, 1 kHz | at most -40 | -46.4 | -45.7 | -47.4 | -45.5 | dB |
+| vdd pin to `out`, 100 kHz | at most -40 | -61.6 | -49.2 | -61.3 | -49.5 | dB |
+| vdd pin to `out`, 1 MHz | at most -40 | -46.0 | -44.2 | -46.1 | -44.4 | dB |
+| the same with vdd at 3.0 V | at most -40 | -44.8 | -44.2 | -45.5 | -43.7 | dB |
+| 50 mV vdd step through the chain | at most 50 | 4.8 | 11.2 | 4.5 | 10.8 | e per mV |
+| settling after enable | at most 50 | 18.0 | 15.1 | 18.0 | 4.0 | us |
+| settling from a long power-down | at most 50 | 15.1 | 3.9 | 15.1 | 4.3 | us |
+| distance from the baseline once `ready` is high | at most 2 | 0.105 | 0.008 | 0.106 | 0.032 | mV |
+| power-down current | at most 100 | 4.2 | 50.0 | 46.1 | 4.3 | nA |
+| reference start-up | at most 10 | 4.5 | 3.4 | 4.3 | 3.7 | us |
 
-Every block works at every crossing, and every row is met. The time-constant
-benches calibrate at each crossing: the code comes out at 1 where the
-passives are at wcs and cold and at 28 where they are at bcs and hot. The
-open-loop gain at `vo` = 0.65 V at passives_bcs_ss_hot (a printed figure,
-no row) is not given: the operating point with the holding current came
-out with `vo` at 3.30 V, on another branch, so the loop testbench's figure
-there (-31 dB) describes no state that a pulse reaches. An earlier run of
-the crossings found the linearity at passives_bcs_ss_hot at 0.218 %, less
-than 1.5 times inside the limit, which led to the fold-node clamp
-(`doc/notes/fold-clamp.md`).
+Every block works at every crossing, and every row is met. The
+time-constant testbenches calibrate at each crossing: the code comes out at
+1 where the passives are at wcs and cold, and at 27 or 28 where they are at
+bcs and hot. At fast_hot_3v0 and passives_bcs_ss_hot the corner is already
+at 85 C, so both ENC rows are one run. An earlier run of the crossings found
+the linearity at passives_bcs_ss_hot at 0.218 %, less than 1.5 times inside
+the limit, which led to the fold-node clamp (`doc/notes/fold-clamp.md`).
+
+The ENC row was also run over every crossing of the supply and temperature
+ranges with each process corner and its own passives, each run calibrating
+at its operating point (`signoff sim signoff/mitwell.toml noise --corner
+tt,slow,fast --at vdd=3.0,3.6 --at temp=-20,85 --samples 0`, 2026-12-24):
+
+| process and passives | -20 C, 3.0 V | -20 C, 3.6 V | 85 C, 3.0 V | 85 C, 3.6 V | unit |
+|---|---|---|---|---|---|
+| tt | 303.8 (7) | 301.4 (7) | 373.2 (13) | 370.9 (13) | e rms (code) |
+| ss, wcs | 312.8 (1) | 310.1 (1) | 384.8 (5) | 382.3 (5) | e rms (code) |
+| ff, bcs | 298.0 (18) | 295.8 (18) | 367.0 (28) | 365.9 (27) | e rms (code) |
+
+The worst case is slow process hot at the low supply, 15 e rms inside the
+specification's 400. Every figure rises with temperature, because every
+thermal term does and the calibrated line is shortest there.
+
+These crossings, the ENC sweep, the detector-capacitance sweep and the
+trim's decay and temperature records ran before each tie switch's gate got
+its own via stack up to the trim line, a change of static wiring only. The
+sign-off's ENC at tt, slow, fast and 85 C came out the same to the printed
+digits before and after it.
 
 ## Gate stress
 
@@ -1254,10 +1304,10 @@ gate oxide. No row depends on it.
 Every row of the specification and every row of the project's own is met
 in the sign-off run, with the feedback network, the core, the buffer and the
 reset switch extracted. The ENC stretch row (300 e rms at tt) is missed at
-358 e rms; it gates nothing. The bias and the level shifters are still
+333 e rms; it gates nothing. The bias and the level shifters are still
 schematics, and the tracks between the blocks are estimated loads.
 
-Two capacitance budgets of the drawn blocks are missed, on `vo` (100.5 fF
+Two capacitance budgets of the drawn blocks are missed, on `vo` (100.8 fF
 against 100 fF) and from vbp to vss (8.24 fF against 5 fF), both by
 capacitance that the kit's Magic deck adds to gate areas and MIM top plates
 (see The drawn amplifier). They stay in `signoff/pending`.
@@ -1266,20 +1316,17 @@ The worst supply rejection lies between 5 and 7 MHz, -36.3 dB at fast with
 vdd at 3.0 V; no row holds it.
 
 With the kit's n-well junction model placed on the wells of the schematic,
-the residual at fast is 1.72 % against the specification's 1 % (see
+the residual at fast is 1.56 % against the specification's 1 % (see
 Feedback network). The sign-off's extraction leaves the junctions out, so
 this stands outside it, in `signoff/pending` as `well_junction_residual`.
 
 The time constant is 5 us only at the calibrated code: the part must be
 calibrated at its operating point, and again when its temperature moves by
-more than about 10 C (one code step in 10 C at fast). The default code 10
-gives 5 us at tt only.
+more than about 10 C (one code step in about 12 C at fast). The default
+code 10 gives 5 us at tt only.
 
 A detector leakage over 10 nA breaks the linearity row at fast, where the
 calibrated line is 11.2 Mohm (see Detector leakage).
-
-The open-loop gain with `vo` held at 0.65 V at passives_bcs_ss_hot is not
-given (see Crossings): its operating point settled on another branch.
 
 The power-down current at fast is 50.0 nA, of which 43 nA flows into vddd,
 which feeds only the seven level shifters. The startup testbench reads the
