@@ -323,13 +323,10 @@ foreach well $floor gap_left [concat {{}} $gaps] gap_right $gaps {
             stack $start $series_wire_y via1
         }
 
-        # Line nodes in the gaps, down to the first fixed piece after the last section
-        foreach node [list $gap_left $gap_right] {
-            if {$node ne ""} {
-                rect m2 [expr {$node - 0.15}] [expr {$series_wire_y - 0.15}] \
-                    [expr {$node + 0.15}] [expr {$line_switch_y + 0.15}]
-            }
-        }
+        # Line node in the right gap, down to the first fixed piece after the last section
+        # The gap to the left is the previous section's, or in at the first.
+        rect m2 [expr {$gap_right - 0.15}] [expr {$series_wire_y - 0.15}] \
+            [expr {$gap_right + 0.15}] [expr {$line_switch_y + 0.15}]
         if {$first + $pieces == $first_fixed} {
             strap $gap_right [piece_x $first_fixed] $piece_contact
             drop $gap_right $series_wire_y $piece_contact
