@@ -415,12 +415,24 @@ foreach unit [lrange $cascodes 1 end-1] {
 set cascode_right [dict get [lindex $cascodes end] right]
 
 # Substrate taps beside the sinks and the cascodes
+# The sink row is 81 um long, so its end taps leave its middle beyond 20 um.
+# A strip under the row, below the gate bars, joins them and keeps every part
+# of the sinks within 16 um of a tie (LU.b) without moving a unit.
 set sink_taps [list [expr {$sink_left - 2.0}] [expr {$sink_right + 2.0}]]
 set cascode_taps [list [expr {$cascode_left - 1.5}] [expr {$cascode_right + 1.5}]]
+set strip_bottom [expr {$sink_bottom - 3.0}]
+set strip_top [expr {$strip_bottom + $tap_width}]
 foreach x $sink_taps {
-    tap p $x $sink_bottom [expr {$sink_bottom + $sink_finger}]
+    tap p $x $strip_bottom [expr {$sink_bottom + $sink_finger}]
     drop [dict create side top bottom [expr {$sink_bottom + $sink_finger - 1.0}]] $x [dict get $fold_buses vss]
 }
+set x1 [lindex $sink_taps 0]
+set x2 [lindex $sink_taps 1]
+set y1 [expr {$strip_bottom + 0.33}]
+set y2 [expr {$strip_top - 0.33}]
+rect hvpsd $x1 $strip_bottom $x2 $strip_top
+rect hvpsc [expr {$x1 + 0.7}] $y1 [expr {$x2 - 0.7}] $y2
+rect m1 $x1 $y1 $x2 $y2
 set link_y [expr {$cascode_bottom - 0.6}]
 foreach x $cascode_taps strip [list [lindex [dict get [lindex $cascodes 0] strips] 0] \
         [lindex [dict get [lindex $cascodes end] strips] end]] {

@@ -202,8 +202,9 @@ pictures and the capacitance budgets.
 ![core layout](doc/plots/core_layout.png)
 
 Each block has a configuration of its own, with the block as its only cell,
-so the other leaves stay schematics there. Each run below is of 2026-12-24
-and ends `SIGNOFF PASS`.
+so the other leaves stay schematics there. The core's run below is of
+2026-12-25, the buffer's and the reset switch's of 2026-12-24, and each ends
+`SIGNOFF PASS`.
 
 | block | size | area | configuration | row at tt, slow and fast | figures |
 |---|---|---|---|---|---|

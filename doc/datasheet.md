@@ -847,7 +847,9 @@ The core. The input pair stands in two rows, A B B A over B A A B, each unit
 ten 25 um fingers, with an off dummy at each row end, in one n-well on `cs`.
 The `in` and vref gate tracks run on Metal3 in the channel between the rows,
 of equal length, each between vss shields and over a vss Metal2 sheet. The
-sinks lie A B B A between dummies below, the folded cascodes above them,
+sinks lie A B B A between dummies below, over a substrate strip that joins
+the taps at the row's ends and keeps every part of them within 16 um of a
+tie (IHP's latch-up rule LU.b asks 20 um), the folded cascodes above them,
 and the PMOS mirror with its cascodes in one vdd well to the right. The tail
 sits above the pair in its own vdd well, and its gate runs up to vbp on
 Metal3 over a vdd Metal2 sheet. C1 (60 x 60 um, top plate `vo`, Metal5 plate
@@ -948,7 +950,7 @@ The core's planted layout fault runs vbp on Metal3 along both sides of the
 46.8 um long, so the two sides and the loop round its end give 95 um beside
 `in`, the most that the track allows, and the extracted coupling from vbp
 onto `in` rises from none to about 14 fF. LVS still matches. In
-`signoff run signoff/core.toml` (2026-12-24) psrr_1m reads -45.5, -45.1 and
+`signoff run signoff/core.toml` (2026-12-25) psrr_1m reads -45.5, -45.1 and
 -45.2 dB at tt, slow and fast without the fault, and -29.8 dB at fast with
 it: the clean core passes by 5.2 dB and the fault fails by 10.2 dB.
 

@@ -48,3 +48,18 @@ wiring on vo in the core; one 60 x 60 um unit, the schematic's own size,
 gives 36.0 fF, and C3 is likewise drawn as one 50 x 50 um unit. Moving the
 fold buses 0.4 um apart took vo only to 35.7 fF and broke DRC, so it was not
 kept.
+
+## Substrate ties under the sinks
+
+IHP's latch-up rule LU.b allows no part of an N+ active area outside an
+n-well more than 20 um from a substrate tie. The sink row is 81 um long,
+so taps at its two ends alone leave four stretches of its middle, from
+x = 23.5 to 67.1 um, beyond reach. The kit's KLayout deck flags only an
+N+ area that no tie sized by 20 um touches at all, so it passes that row.
+
+Fix: a 1 um substrate strip runs under the whole row, 2 um below the sinks
+and below their gate bars, joined to both end taps in diffusion and Metal1.
+Every part of the sinks is now within 16 um of a tie, and no unit moved.
+The extraction changes by 0.22 fF more from vbn to vss and 0.02 fF more
+from vcn to vss (`signoff extract signoff/core.toml core` before and
+after), beside C3's 5 pF on vbn.
