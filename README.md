@@ -44,8 +44,8 @@ of the tracks between blocks in `spice/mitwell.spice`. The model's figures
 come from the real-number model in Icarus, with its parameters from block
 decks at the same corner, and the logic's from the sequencer's RTL in Icarus
 and the OpenROAD flow. The run is `signoff run signoff/mitwell.toml` of
-2026-12-24 on the sources of this release, as `.ci/run` calls it. It ends
-`SIGNOFF PASS`, in 48.9 minutes on 8 cores. The benches that depend on the
+2026-12-25 on the sources of this release, as `.ci/run` calls it. It ends
+`SIGNOFF PASS`, in 31.3 minutes on 8 cores. The benches that depend on the
 time constant set the trim code themselves at each corner and sample, as you
 would at the part's operating point: 10 at tt, 1 at slow and 27 at fast.
 
@@ -54,7 +54,7 @@ would at the part's operating point: 10 at tt, 1 at slow and 27 at fast.
 | charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.894 | 1.706 | 2.111 | mV/fC |
 | discharge time constant (judged at tt), calibrated | 4.5 to 5.5 | 5.034 | 5.023 | 4.958 | us |
 | residual of the one-exponential fit | at most 1 | 0.087 | 0.023 | 0.019 | % of peak |
-| residual over 5 mismatch samples at tt | at most 1 | 0.097 | | | % of peak |
+| residual over 5 mismatch samples at tt | at most 1 | 0.092 | | | % of peak |
 | linearity, 0.02 to 0.5 pC | at most 0.3 | 0.062 | 0.077 | 0.052 | % of full scale |
 | ENC at 5 pF, 1 us CR-RC | at most 400 | 333 | 313 | 366 | e rms |
 | ENC stretch (tt, gates nothing) | 300 | **333, missed** | | | e rms |
@@ -88,7 +88,7 @@ The project's own rows of the same run:
 | the same with vdd at 3.0 V | at most -40 | -44.7 | -44.8 | -44.2 | dB |
 | the same at fast, 3.6 V and 3.0 V, 1 dB inside (stretch) | at most -41 | | | -45.2, -44.2 | dB |
 | 50 mV vdd step through the 1 us CR-RC chain | at most 50 | 5.6 | 5.5 | 11.4 | e per mV |
-| residual at 20 pF, window from 1 us after the peak | at most 1 | 0.069 | 0.083 | 0.008 | % of peak |
+| residual at 20 pF, window from 1 us after the peak | at most 1 | 0.069 | 0.083 | 0.007 | % of peak |
 | settling after enable from a long power-down | at most 50 | 15.1 | 16.7 | 3.2 | us |
 | distance of `out` from its baseline after `ready` | at most 2 | 0.077 | 0.078 | 0.015 | mV |
 | the same over 5 mismatch samples at tt | at most 2 | 0.079 | | | mV |
@@ -288,15 +288,17 @@ is on the list in `signoff/pending`.
 | `make tolerance` | runs the pulse and linearity testbenches at tt and fast with the simulator's tolerances tightened tenfold |
 | `make flow` | runs the sequencer's OpenROAD flow into `build/flow` and prints its route and slack figures |
 
-`signoff run signoff/mitwell.toml` took 48.9 minutes on 8 cores, with the
-four block configurations running one after another beside it, of which
-the faults took 9.6 minutes. That is more than the 30 minutes that CI aims
-at. The previous release's record gives 19.4 minutes for its own sources,
-but on this machine a testbench of that release runs about as long as this
-one's (the linearity testbench at tt, alone: 456 s against 477 s), so the
-difference lies mostly in the machine. `signoff/fbnet.toml`,
-`signoff/core.toml`, `signoff/buffer.toml` and `signoff/rstsw.toml` take
-about 6 to 8 minutes each.
+`signoff run signoff/mitwell.toml` took 31.3 minutes on 8 cores
+(2026-12-25), with the four block configurations running one after another
+beside it, of which the faults took 6.6 minutes; the whole of `.ci/run`
+took 31.9 minutes. That is more than the 30 minutes that CI aims at. The
+same sources but for the core's substrate strip took 48.9 minutes on
+2026-12-24, and the previous release's record gives 19.4 minutes for its
+own, although on this machine a testbench of that release runs about as
+long as this one's (the linearity testbench at tt, alone: 456 s against
+477 s), so the time varies with the machine by more than with the sources.
+`signoff/fbnet.toml`, `signoff/core.toml`, `signoff/buffer.toml` and
+`signoff/rstsw.toml` took 2 to 5 minutes each.
 
 ## Layout of the project
 

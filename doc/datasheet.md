@@ -4,14 +4,22 @@ mitwell converts a detector charge into a voltage step at `out` that decays
 as a single exponential. The charge gain is about 1.9 mV/fC, and the decay
 time constant is 5 us at every corner once the trim code `tau[4:0]` is set
 for the part's operating point (see Time-constant calibration). Unless a figure names another run, it
-comes from `signoff run signoff/mitwell.toml` of 2026-12-24, the run that the
+comes from `signoff run signoff/mitwell.toml` of 2026-12-25, the run that the
 README's table gives. That run simulates the feedback network, the core, the
 buffer and the reset switch extracted from their layouts (capacitance only),
 with the bias and the level shifters as transistor schematics, and each plot
 below names it too. Records that were run before the core, the buffer and the
 reset switch were drawn, with only the feedback network extracted, say so,
 and so do records of the previous release (2026-12-23), before the trim's
-series and tie switches were added. Figures of the real-number model say
+series and tie switches were added. Records of 2026-12-24 with the drawn
+blocks extracted ran before the substrate strip under the core's sinks was
+drawn; its extraction adds 0.22 fF from vbn to vss and 0.02 fF from vcn to
+vss (`doc/notes/core-layout.md`). Of the figures in the README's tables,
+the sign-off runs of the two days differ only in two residuals, over the
+mismatch samples (0.097 against 0.092 %) and at 20 pF at fast (0.008
+against 0.007 %); the pulse testbench at tt, run on both sources on
+2026-12-25, gave the same trim codes and time constants, and residuals that
+differ by up to 0.005 % of peak (samples 3 and 5, forced code 6). Figures of the real-number model say
 so.
 
 ## Normal operation
@@ -43,7 +51,7 @@ you would at the operating point, and the gain and the residual are taken at
 that code. The wake, start-up, power and power-down testbenches run at the
 default code 10. Over five mismatch samples at tt every sample chose code 10;
 the calibrated time constant spans 5.064 to 5.073 us, the input offset -0.34
-to +0.19 mV, the residual 0.079 to 0.097 %, start-up 2.99 to 3.17 us and
+to +0.19 mV, the residual 0.083 to 0.092 %, start-up 3.00 to 3.17 us and
 settling 4.1 to 4.2 us. With the core as a schematic the offset spanned
 -2.19 to +3.06 mV: there the input pair is one device of 40 fingers, drawn
 it is 40 devices, each with its own mismatch sample. Which of the two the
@@ -185,7 +193,7 @@ least once. A bit wired to the wrong section would show as a residual there.
 
 | forced code | 24 | 6 | 21 | unit |
 |---|---|---|---|---|
-| residual (row residual_codes, at most 1) | 0.266 | 0.032 | 0.344 | % of peak |
+| residual (row residual_codes, at most 1) | 0.266 | 0.034 | 0.344 | % of peak |
 
 With the most significant section's divider switch driven by the least
 significant bit (a planted fault), the wells beyond that section sit at the
@@ -235,7 +243,7 @@ at that corner, and "logic" the sequencer's RTL in Icarus.
 | charge gain, 0.1 pC into 5 pF | 1.6 to 2.4 | 1.894 | 1.706 | 2.111 | mV/fC | extracted |
 | decay time constant (judged at tt) | 4.5 to 5.5 | 5.034 | 5.023 | 4.958 | us | extracted, calibrated |
 | residual of the one-exponential fit | at most 1 | 0.087 | 0.023 | 0.019 | % of peak | extracted |
-| residual over 5 mismatch samples at tt | at most 1 | 0.097 | | | % of peak | extracted |
+| residual over 5 mismatch samples at tt | at most 1 | 0.092 | | | % of peak | extracted |
 | linearity, 0.02 to 0.5 pC | at most 0.3 | 0.062 | 0.077 | 0.052 | % of full scale | extracted |
 | ENC at 5 pF, 1 us CR-RC | at most 400 | 333 | 313 | 366 | e rms | extracted, .noise |
 | the same with the corner at 85 C (own row enc_hot) | at most 400 | 372 | 385 | 366 | e rms | extracted, .noise |
@@ -881,7 +889,7 @@ TopMetal1 (yellow and orange) and the MIMs (purple).
 
 ### Budgets
 
-`make budget` (2026-12-24, sources of this release) extracts the four drawn
+`make budget` (2026-12-24) extracts the four drawn
 blocks with `signoff extract` and prints each capacitance budget of the plan
 beside its limit, block by block and summed. Each net's weight is its ripple
 at 1 MHz relative to vdd's, read from `psrr_nodes.raw` of a run of the psrr
@@ -1041,7 +1049,7 @@ the configuration, `signoff sim` at one corner):
 
 ### ENC against detector capacitance
 
-`make enc-cdet` (2026-12-24, sources of this release) ran the noise
+`make enc-cdet` (2026-12-24) ran the noise
 testbench at each detector capacitance with the four blocks extracted, each
 run calibrating its own code:
 
@@ -1219,8 +1227,8 @@ holds no row. See `doc/notes/diffline-closed-form.md`.
 ## Crossings
 
 `make -j4 crossings` ran each testbench once at four corners that the
-specification's ranges allow (2026-12-24, sources of this release, the four
-drawn blocks extracted). The power-down row keeps its own conditions (85 C
+specification's ranges allow (2026-12-24, the four drawn blocks
+extracted). The power-down row keeps its own conditions (85 C
 and 3.6 V) at every corner, so only the process and the passives change
 there, and the ENC row runs each corner again at 85 C.
 
