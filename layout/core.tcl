@@ -416,23 +416,23 @@ set cascode_right [dict get [lindex $cascodes end] right]
 
 # Substrate taps beside the sinks and the cascodes
 # The sink row is 81 um long, so its end taps leave its middle beyond 20 um.
-# A strip under the row, below the gate bars, joins them and keeps every part
-# of the sinks within 16 um of a tie (LU.b) without moving a unit.
+# A strip 2 um under the row, below the gate bars, joins them and keeps every
+# part of the sinks within 16 um of a tie (LU.b) without moving a unit.
 set sink_taps [list [expr {$sink_left - 2.0}] [expr {$sink_right + 2.0}]]
 set cascode_taps [list [expr {$cascode_left - 1.5}] [expr {$cascode_right + 1.5}]]
-set strip_bottom [expr {$sink_bottom - 3.0}]
-set strip_top [expr {$strip_bottom + $tap_width}]
+set half [expr {$tap_width / 2.0}]
+set strip_y [expr {$sink_bottom - 2.0 - $half}]
 foreach x $sink_taps {
-    tap p $x $strip_bottom [expr {$sink_bottom + $sink_finger}]
+    tap p $x [expr {$strip_y - $half}] [expr {$sink_bottom + $sink_finger}]
     drop [dict create side top bottom [expr {$sink_bottom + $sink_finger - 1.0}]] $x [dict get $fold_buses vss]
 }
-set x1 [lindex $sink_taps 0]
-set x2 [lindex $sink_taps 1]
-set y1 [expr {$strip_bottom + 0.33}]
-set y2 [expr {$strip_top - 0.33}]
-rect hvpsd $x1 $strip_bottom $x2 $strip_top
-rect hvpsc [expr {$x1 + 0.7}] $y1 [expr {$x2 - 0.7}] $y2
-rect m1 $x1 $y1 $x2 $y2
+# The strip's contact stops 0.7 um short of the end taps' own, since one
+# merged contact area is cut into contacts too close together (Cnt.b);
+# its Metal1 runs on over theirs.
+lassign $sink_taps x1 x2
+rect hvpsd $x1 [expr {$strip_y - $half}] $x2 [expr {$strip_y + $half}]
+rect hvpsc [expr {$x1 + 0.7}] [expr {$strip_y - 0.17}] [expr {$x2 - 0.7}] [expr {$strip_y + 0.17}]
+rect m1 $x1 [expr {$strip_y - 0.17}] $x2 [expr {$strip_y + 0.17}]
 set link_y [expr {$cascode_bottom - 0.6}]
 foreach x $cascode_taps strip [list [lindex [dict get [lindex $cascodes 0] strips] 0] \
         [lindex [dict get [lindex $cascodes end] strips] end]] {

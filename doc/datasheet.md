@@ -13,14 +13,11 @@ reset switch were drawn, with only the feedback network extracted, say so,
 and so do records of the previous release (2026-12-23), before the trim's
 series and tie switches were added. Records of 2026-12-24 with the drawn
 blocks extracted ran before the substrate strip under the core's sinks was
-drawn; its extraction adds 0.22 fF from vbn to vss and 0.02 fF from vcn to
-vss (`doc/notes/core-layout.md`). Of the figures in the README's tables,
-the sign-off runs of the two days differ only in two residuals, over the
-mismatch samples (0.097 against 0.092 %) and at 20 pF at fast (0.008
-against 0.007 %); the pulse testbench at tt, run on both sources on
-2026-12-25, gave the same trim codes and time constants, and residuals that
-differ by up to 0.005 % of peak (samples 3 and 5, forced code 6). Figures of the real-number model say
-so.
+drawn, whose extraction adds 0.22 fF from vbn to vss and 0.02 fF from vcn
+to vss (`doc/notes/core-layout.md`). The pulse testbench at tt, run on both
+sources on 2026-12-25, gave the same trim codes and time constants with and
+without the strip, and residuals within 0.005 % of peak of each other.
+Figures of the real-number model say so.
 
 ## Normal operation
 
