@@ -60,6 +60,10 @@ N+ area that no tie sized by 20 um touches at all, so it passes that row.
 Fix: a 1 um substrate strip runs under the whole row, 2 um below the sinks
 and below their gate bars, joined to both end taps in diffusion and Metal1.
 Every part of the sinks is now within 16 um of a tie, and no unit moved.
+The strip's contact first ran into the end taps' contacts, and Magic cut
+the merged area into contacts closer than Cnt.b allows (and Metal1 notches,
+M1.b); the strip's contact now stops 0.7 um short of theirs and its Metal1
+bridges the gap.
 The extraction changes by 0.22 fF more from vbn to vss and 0.02 fF more
 from vcn to vss (`signoff extract signoff/core.toml core` before and
 after), beside C3's 5 pF on vbn.
